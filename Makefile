@@ -13,7 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES     := dcgain resonance noise startup loop
 
-.PHONY: run check test signoff pending plots venv clean
+.PHONY: run check test signoff pending plots sim venv clean
 
 # main job: the amplifier at the typical corner; a missed row makes the
 # status non-zero after every bench has run
@@ -27,6 +27,13 @@ run: venv
 	exit $$status
 
 check: test signoff pending
+
+# one bench at one corner while designing, with the venv on the PATH
+BENCH  ?= resonance
+CORNER ?= typ
+AT     ?=
+sim: venv
+	signoff sim signoff/pomrix.toml $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
 
 # datasheet figures, committed in doc/
 SIM_RUNS := build/signoff/pomrix.sim

@@ -1,25 +1,21 @@
 * loop.sp  loop gain of both common-mode loops and of one low-pass follower
-.include ../cells/resonator.spice
-.include ../cells/ota_kj.spice
-.include ../cells/cmfb.spice
-.include ../cells/lpf.spice
 .include fixture.spice
 
 vdd     vdd  0     {vdd}
 vclk    clks 0     {vdd}
 vsig    inp  midp  0
 
-* The amplifier as in pomrix.spice, with the resonator and the low-pass
-* opened at the three loops. Each break has a series source for voltage
+* The amplifier as in pomrix.spice, with the loops that the top cell closes
+* opened between the resonator's CMO and CMI pins and between one follower's
+* output and feedback pins. Each break has a series source for voltage
 * injection and a shunt source at the driving side for current injection
 * (Middlebrook); with both off the loop is closed.
 xbias   vdd 0 ibias ibp_gm1 ibp_res ibn_res ibn_lpf vcm1 vcm2 bias
 xchin   vdd 0 clk inp inn chp chn chopper
 xgm1    vdd 0 chp chn bpp bpn ibp_gm1 gm1
-xres    vdd 0 bpp bpn ibp_res ibn_res vcm1 vcm2 cmo1 cmi1 cmo2 cmi2 resonator_open
+xres    vdd 0 bpp bpn ibp_res ibn_res vcm1 vcm2 cmo1 cmi1 cmo2 cmi2 resonator
 xchout  vdd 0 clk bpp bpn dmp dmn chopper
-xfp     vdd 0 dmp fbp outp ibn_lpf follower
-xfn     vdd 0 dmn outn outn ibn_lpf follower
+xlpf    vdd 0 dmp dmn outp outn fbp outn ibn_lpf lpf
 
 * breaks, load side first
 vcm1    cmi1 cmo1  dc 0 ac 0

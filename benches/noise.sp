@@ -12,7 +12,7 @@ vsig    inp  midp  dc 0 ac 1
 * in the amplifier the low-frequency noise of bp is chopped away from baseband
 vlpin   lpin 0  0.9
 blpbias 0 lpibn i = 10n*(temper+273.15)/300.15
-xlpf    vdd 0 lpin lpin lpoutp lpoutn lpibn lpf
+xlpf    vdd 0 lpin lpin lpoutp lpoutn lpoutp lpoutn lpibn lpf
 
 * The chopped figure is an estimate: ngspice has no periodic noise analysis,
 * so the bandpass-node noise near each odd clock harmonic is folded to

@@ -17,10 +17,10 @@ vsig    inp  midp  0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(xdut.bpp) v(xdut.bpn) v(xdut.xres.xcore.itp) v(xdut.xres.xcore.itn)
+save v(vdd) v(xdut.bpp) v(xdut.bpn) v(xdut.xres.itp) v(xdut.xres.itn)
 tran 1u 2m 0 2u
 let cm1 = 0.5 * (v(xdut.bpp) + v(xdut.bpn))
-let cm2 = 0.5 * (v(xdut.xres.xcore.itp) + v(xdut.xres.xcore.itn))
+let cm2 = 0.5 * (v(xdut.xres.itp) + v(xdut.xres.itn))
 wrdata startup_steady.dat cm1 cm2
 
 alterparam vstart = 0
@@ -28,7 +28,7 @@ reset
 tran 1u 6m 0 2u
 let supply = v(vdd)
 let cm1 = 0.5 * (v(xdut.bpp) + v(xdut.bpn))
-let cm2 = 0.5 * (v(xdut.xres.xcore.itp) + v(xdut.xres.xcore.itn))
+let cm2 = 0.5 * (v(xdut.xres.itp) + v(xdut.xres.itn))
 wrdata startup_ramp.dat supply cm1 cm2
 .endc
 .end

@@ -169,10 +169,12 @@ CWOUT     OUT     VSS     5f
 .ends follower
 
 
-.subckt lpf VDD VSS INP INN OUTP OUTN IBN
+* Each follower's feedback input is a pin, joined to its output in the top
+* cell, so the loop bench can open it on this cell.
+.subckt lpf VDD VSS INP INN OUTP OUTN FBP FBN IBN
 
 * IBN feeds both reference stacks, so each follower takes half.
-XFP       VDD VSS INP OUTP OUTP IBN follower
-XFN       VDD VSS INN OUTN OUTN IBN follower
+XFP       VDD VSS INP FBP OUTP IBN follower
+XFN       VDD VSS INN FBN OUTN IBN follower
 
 .ends lpf

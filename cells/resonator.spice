@@ -2,7 +2,9 @@
 * resonator.spice  gm-C bandpass core with common-mode loops
 *------------------------------------------------------------------------------
 
-.subckt resonator_open VDD VSS BPP BPN IBP IBN VCM1 VCM2 CMO1 CMI1 CMO2 CMI2
+* The common-mode loops close outside the cell: each CMO pin drives the CMI pin
+* of its loop in the top cell, so the loop bench can open them on this cell.
+.subckt resonator VDD VSS BPP BPN IBP IBN VCM1 VCM2 CMO1 CMI1 CMO2 CMI2
 
 * bias
 xb1   IBP   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1         l=8   ad=0.29           as=0.29           pd=2.58               ps=2.58               $ unit diode, 2.5 nA
@@ -66,8 +68,4 @@ cwbn  BPN VSS 5f
 cwip  ITP VSS 5f
 cwin  ITN VSS 5f
 
-.ends resonator_open
-
-.subckt resonator VDD VSS BPP BPN IBP IBN VCM1 VCM2
-xcore VDD VSS BPP BPN IBP IBN VCM1 VCM2 cm1 cm1 cm2 cm2 resonator_open
 .ends resonator
