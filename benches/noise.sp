@@ -40,17 +40,18 @@ ac lin 1 0.5 0.5
 let h = (v(outp) - v(outn)) / (v(xdut.dmp) - v(xdut.dmn))
 wrdata noise_glpf.dat h
 
-* bandpass-node noise around each harmonic, low-pass output noise
+* bandpass-node noise around each harmonic, low-pass output noise; the
+* summary point of 1 keeps each device's own density for the shares
 
-noise v(xdut.bpp,xdut.bpn) vsig lin 29 7993 8007
+noise v(xdut.bpp,xdut.bpn) vsig lin 29 7993 8007 1
 setplot previous
-wrdata noise_k1.dat onoise_spectrum
-noise v(xdut.bpp,xdut.bpn) vsig lin 29 23993 24007
+wrdata noise_k1.dat all
+noise v(xdut.bpp,xdut.bpn) vsig lin 29 23993 24007 1
 setplot previous
-wrdata noise_k3.dat onoise_spectrum
-noise v(xdut.bpp,xdut.bpn) vsig lin 29 39993 40007
+wrdata noise_k3.dat all
+noise v(xdut.bpp,xdut.bpn) vsig lin 29 39993 40007 1
 setplot previous
-wrdata noise_k5.dat onoise_spectrum
+wrdata noise_k5.dat all
 noise v(lpoutp,lpoutn) vsig lin 14 0.5 7
 setplot previous
 wrdata noise_lpf.dat onoise_spectrum

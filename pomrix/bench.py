@@ -18,7 +18,7 @@ import numpy as np
 from . import fold
 from .measure import (bandpass_figures, middlebrook, period_means, phase_margin, plateaus, rising_edges,
                       settled_value, settling_time)
-from .wave import WaveError, read_table
+from .wave import WaveError, read_columns, read_table
 
 CLOCK_HZ = 8000.0
 SETTLE_SKIP_S = 1.5e-3        # resonator envelope, about ten time constants
@@ -114,6 +114,9 @@ def loop(folder):
         report(f"{name}_ugf_hz", crossover, 4)
 
 
+NOISE_SHARES = {"resonator": ".xres.", "gm1": ".xgm1."}
+
+
 def noise(folder):
     harmonics = (1, 3, 5)
     response = [complex(read_table(folder / f"noise_h{k}.dat", ["h"])["h"][0]) for k in harmonics]
@@ -122,26 +125,39 @@ def noise(folder):
 
     baseband = None
     lower, upper = [], []
+    parts = {name: ([], []) for name in NOISE_SHARES}
     for k in harmonics:
-        spectrum = read_table(folder / f"noise_k{k}.dat", ["onoise_spectrum"])
-        frequency, density = spectrum["scale"], spectrum["onoise_spectrum"] ** 2
+        frequency, columns = read_columns(folder / f"noise_k{k}.dat")
+        devices = fold.device_densities(columns)
         offsets = frequency - k * CLOCK_HZ
         points = offsets[offsets > 0]
         if baseband is None:
             baseband = points
         elif len(points) != len(baseband) or np.max(np.abs(points - baseband)) > 1e-6:
             raise WaveError(f"noise_k{k}.dat is not on the same offsets as noise_k1.dat")
-        lower.append(np.interp(k * CLOCK_HZ - baseband, frequency, density))
-        upper.append(density[offsets > 0])
+        densities = {"total": columns["onoise_spectrum"] ** 2}
+        densities.update({name: fold.share(devices, marker) for name, marker in NOISE_SHARES.items()})
+        for name, density in densities.items():
+            below = np.interp(k * CLOCK_HZ - baseband, frequency, density)
+            above = density[offsets > 0]
+            if name == "total":
+                lower.append(below)
+                upper.append(above)
+            else:
+                parts[name][0].append(below)
+                parts[name][1].append(above)
     chopped = fold.chopped_density(harmonics, lower, upper)
 
     own = read_table(folder / "noise_lpf.dat", ["onoise_spectrum"])
     lowpass = np.interp(baseband, own["scale"], own["onoise_spectrum"] ** 2)
+    silent = 0 * lowpass
 
-    total = fold.input_noise(baseband, chopped, lowpass, gain, lowpass_gain)
-    report("vn_uvrms", 1e6 * total, 4)
-    report("vn_chopped_uvrms", 1e6 * fold.input_noise(baseband, chopped, 0 * lowpass, gain, lowpass_gain), 4)
+    report("vn_uvrms", 1e6 * fold.input_noise(baseband, chopped, lowpass, gain, lowpass_gain), 4)
+    report("vn_chopped_uvrms", 1e6 * fold.input_noise(baseband, chopped, silent, gain, lowpass_gain), 4)
     report("vn_lowpass_uvrms", 1e6 * fold.input_noise(baseband, 0 * chopped, lowpass, gain, lowpass_gain), 4)
+    for name, (below, above) in parts.items():
+        part = fold.chopped_density(harmonics, below, above)
+        report(f"vn_{name}_uvrms", 1e6 * fold.input_noise(baseband, part, silent, gain, lowpass_gain), 4)
 
 
 # ------------------------------------------------------------------------------

@@ -53,3 +53,35 @@ def require(value, what):
     if value is None or (isinstance(value, float) and not math.isfinite(value)):
         raise WaveError(f"{what}: not found")
     return value
+
+
+def read_columns(path):
+    """Return (scale, {name: array}) for every real column of a table.
+
+    The scale is the first column; a second copy of it under the same name, as
+    wrdata writes for `all`, is dropped. Any other repeated name is an error.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path}: no such table")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise WaveError(f"{path}: no data rows")
+    header = lines[0]
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise WaveError(f"{path}: unreadable number ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(header):
+        raise WaveError(f"{path}: rows do not match the header")
+    if not np.all(np.isfinite(rows)):
+        raise WaveError(f"{path}: a value is not finite")
+
+    columns = {}
+    for index, name in enumerate(header[1:], start=1):
+        if name == header[0] and np.array_equal(rows[:, index], rows[:, 0]):
+            continue
+        if name in columns:
+            raise WaveError(f"{path}: column {name} appears twice")
+        columns[name] = rows[:, index]
+    return rows[:, 0], columns

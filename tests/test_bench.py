@@ -114,3 +114,23 @@ def test_startup_in_the_wrong_state_fails(tmp_path, capsys):
     startup_tables(tmp_path, 0.20, 0.95)
     assert bench.main(["bench", "startup", str(tmp_path)]) == 1
     assert "settle" not in capsys.readouterr().out
+
+
+def test_columns_drop_the_repeated_scale(tmp_path):
+    table = tmp_path / "noise_k1.dat"
+    table.write_text("frequency frequency onoise_spectrum\n1 1 2e-9\n2 2 3e-9\n")
+    scale, columns = bench.read_columns(table)
+    assert list(scale) == [1, 2]
+    assert list(columns) == ["onoise_spectrum"]
+
+
+def test_columns_refuse_a_repeated_name_and_a_short_row(tmp_path):
+    table = tmp_path / "noise_k1.dat"
+    table.write_text("frequency onoise_spectrum onoise_spectrum\n1 2e-9 2e-9\n")
+    with pytest.raises(bench.WaveError):
+        bench.read_columns(table)
+    table.write_text("frequency onoise_spectrum\n1 2e-9\n2\n")
+    with pytest.raises(bench.WaveError):
+        bench.read_columns(table)
+    with pytest.raises(bench.WaveError):
+        bench.read_columns(tmp_path / "missing.dat")

@@ -58,3 +58,48 @@ def test_lowpass_noise_divided_by_gain():
 def test_negative_gain_refused():
     with pytest.raises(ValueError):
         fold.input_noise(BASEBAND, BASEBAND, BASEBAND, -100.0, 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Device shares
+# ------------------------------------------------------------------------------
+
+def noise_columns(first=3e-9, second=4e-9, total=None):
+    frequency = np.array([7993.0, 8000.0, 8007.0])
+    ones = np.ones_like(frequency)
+    return {
+        "inoise_spectrum": 9e-9 * ones,
+        "onoise.m.xdut.xres.x1.mnfet": first * ones,
+        "onoise.m.xdut.xres.x1.mnfet.id": first * ones,
+        "onoise.m.xdut.xres.x1.mnfet.1overf": 0 * ones,
+        "onoise.m.xdut.xgm1.x2.mpfet": second * ones,
+        "onoise.m.xdut.xgm1.x2.mpfet.id": second * ones,
+        "onoise_spectrum": (math.hypot(first, second) if total is None else total) * ones,
+    }
+
+
+def test_device_shares_add_in_power():
+    devices = fold.device_densities(noise_columns())
+    assert sorted(devices) == ["m.xdut.xgm1.x2.mpfet", "m.xdut.xres.x1.mnfet"]
+    assert fold.share(devices, ".xres.")[0] == pytest.approx(9e-18)
+    assert fold.share(devices, ".xgm1.")[0] == pytest.approx(16e-18)
+
+
+def test_device_shares_follow_their_devices():
+    devices = fold.device_densities(noise_columns(first=4e-9, second=3e-9))
+    assert fold.share(devices, ".xres.")[0] == pytest.approx(16e-18)
+    assert fold.share(devices, ".xgm1.")[0] == pytest.approx(9e-18)
+
+
+def test_device_shares_that_miss_the_total_are_refused():
+    with pytest.raises(ValueError):
+        fold.device_densities(noise_columns(total=10e-9))
+
+
+def test_device_shares_need_the_total_and_the_block():
+    columns = noise_columns()
+    del columns["onoise_spectrum"]
+    with pytest.raises(ValueError):
+        fold.device_densities(columns)
+    with pytest.raises(ValueError):
+        fold.share(fold.device_densities(noise_columns()), ".xlpf.")
