@@ -2,6 +2,15 @@
 * gm1.spice  cascoded PMOS input transconductor
 *------------------------------------------------------------------------------
 
+* Four series units of the NMOS mirror. The reference and the sinks are all
+* built from it, so their ratio is set by the count of stacks alone.
+.subckt fold_stack D G S B
+x1      D       G     n1       B    sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38      $ long unit, gm/ID 7, 1/f area
+x2      n1      G     n2       B    sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38      $ unit, as x1
+x3      n2      G     n3       B    sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38      $ unit, as x1
+x4      n3      G     S        B    sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38      $ unit, as x1
+.ends fold_stack
+
 .subckt gm1 VDD VSS INP INN OUTP OUTN IBP
 
 * Every current is mirrored from IBP alone, so the fold balance does not
@@ -48,72 +57,28 @@ XFEEDC     ng       IBP   feed     VDD  sky130_fd_pr__pfet_01v8     w=96    l=1.
 * NMOS mirrors, ratio 7
 *------------------------------------------------------------------------------
 
-* reference, one string of unit devices
+
+* reference, one string of unit stacks
 XNREFC     ng       ng    nref     VSS  sky130_fd_pr__nfet_01v8     w=72    l=3   nf=18 ad=10.44   as=11.6    pd=77.22   ps=85.8      $ cascode, sets sink VDS
-XNREF1     nref     ng    nref1    VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38      $ 28 units in series, 40 nA
-XNREF2     nref1    ng    nref2    VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XNREF1
-XNREF3     nref2    ng    nref3    VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XNREF1
-XNREF4     nref3    ng    nref4    VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XNREF1
-XNREF5     nref4    ng    nref5    VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XNREF1
-XNREF6     nref5    ng    nref6    VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XNREF1
-XNREF7     nref6    ng    nref7    VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XNREF1
-XNREF8     nref7    ng    nref8    VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XNREF1
-XNREF9     nref8    ng    nref9    VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XNREF1
-XNREF10    nref9    ng    nref10   VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XNREF1
-XNREF11    nref10   ng    nref11   VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XNREF1
-XNREF12    nref11   ng    nref12   VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XNREF1
-XNREF13    nref12   ng    nref13   VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XNREF1
-XNREF14    nref13   ng    nref14   VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XNREF1
-XNREF15    nref14   ng    nref15   VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XNREF1
-XNREF16    nref15   ng    nref16   VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XNREF1
-XNREF17    nref16   ng    nref17   VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XNREF1
-XNREF18    nref17   ng    nref18   VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XNREF1
-XNREF19    nref18   ng    nref19   VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XNREF1
-XNREF20    nref19   ng    nref20   VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XNREF1
-XNREF21    nref20   ng    nref21   VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XNREF1
-XNREF22    nref21   ng    nref22   VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XNREF1
-XNREF23    nref22   ng    nref23   VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XNREF1
-XNREF24    nref23   ng    nref24   VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XNREF1
-XNREF25    nref24   ng    nref25   VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XNREF1
-XNREF26    nref25   ng    nref26   VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XNREF1
-XNREF27    nref26   ng    nref27   VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XNREF1
-XNREF28    nref27   ng    VSS      VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XNREF1
+XNREF1     nref     ng    nref1    VSS  fold_stack      $ 28 units in series, 40 nA
+XNREF2     nref1    ng    nref2    VSS  fold_stack
+XNREF3     nref2    ng    nref3    VSS  fold_stack
+XNREF4     nref3    ng    nref4    VSS  fold_stack
+XNREF5     nref4    ng    nref5    VSS  fold_stack
+XNREF6     nref5    ng    nref6    VSS  fold_stack
+XNREF7     nref6    ng    VSS      VSS  fold_stack
 
-* fold sink P, 2 strings of 8 units
-XSINKP11   foldp    ng    sinkp11  VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38      $ 280 nA, gm/ID 7, 1/f area
-XSINKP12   sinkp11  ng    sinkp12  VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKP11
-XSINKP13   sinkp12  ng    sinkp13  VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKP11
-XSINKP14   sinkp13  ng    sinkp14  VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKP11
-XSINKP15   sinkp14  ng    sinkp15  VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKP11
-XSINKP16   sinkp15  ng    sinkp16  VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKP11
-XSINKP17   sinkp16  ng    sinkp17  VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKP11
-XSINKP18   sinkp17  ng    VSS      VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKP11
-XSINKP21   foldp    ng    sinkp21  VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKP11
-XSINKP22   sinkp21  ng    sinkp22  VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKP11
-XSINKP23   sinkp22  ng    sinkp23  VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKP11
-XSINKP24   sinkp23  ng    sinkp24  VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKP11
-XSINKP25   sinkp24  ng    sinkp25  VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKP11
-XSINKP26   sinkp25  ng    sinkp26  VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKP11
-XSINKP27   sinkp26  ng    sinkp27  VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKP11
-XSINKP28   sinkp27  ng    VSS      VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKP11
+* fold sink P
+XSINKP11   foldp    ng    sinkp1   VSS  fold_stack      $ 280 nA, two strings of 8 units
+XSINKP12   sinkp1   ng    VSS      VSS  fold_stack
+XSINKP21   foldp    ng    sinkp2   VSS  fold_stack      $ second string
+XSINKP22   sinkp2   ng    VSS      VSS  fold_stack
 
-* fold sink N, 2 strings of 8 units
-XSINKN11   foldn    ng    sinkn11  VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38      $ 280 nA, gm/ID 7, 1/f area
-XSINKN12   sinkn11  ng    sinkn12  VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKN11
-XSINKN13   sinkn12  ng    sinkn13  VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKN11
-XSINKN14   sinkn13  ng    sinkn14  VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKN11
-XSINKN15   sinkn14  ng    sinkn15  VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKN11
-XSINKN16   sinkn15  ng    sinkn16  VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKN11
-XSINKN17   sinkn16  ng    sinkn17  VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKN11
-XSINKN18   sinkn17  ng    VSS      VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKN11
-XSINKN21   foldn    ng    sinkn21  VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKN11
-XSINKN22   sinkn21  ng    sinkn22  VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKN11
-XSINKN23   sinkn22  ng    sinkn23  VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKN11
-XSINKN24   sinkn23  ng    sinkn24  VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKN11
-XSINKN25   sinkn24  ng    sinkn25  VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKN11
-XSINKN26   sinkn25  ng    sinkn26  VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKN11
-XSINKN27   sinkn26  ng    sinkn27  VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKN11
-XSINKN28   sinkn27  ng    VSS      VSS  sky130_fd_pr__nfet_01v8     w=2.4   l=20  nf=1  ad=0.696   as=0.696   pd=5.38    ps=5.38   $ unit, as XSINKN11
+* fold sink N
+XSINKN11   foldn    ng    sinkn1   VSS  fold_stack      $ 280 nA, two strings of 8 units
+XSINKN12   sinkn1   ng    VSS      VSS  fold_stack
+XSINKN21   foldn    ng    sinkn2   VSS  fold_stack      $ second string
+XSINKN22   sinkn2   ng    VSS      VSS  fold_stack
 
 * fold cascodes
 XCASP      OUTP     ng    foldp    VSS  sky130_fd_pr__nfet_01v8     w=72    l=3   nf=18 ad=10.44   as=11.6    pd=77.22   ps=85.8      $ weak inversion cascode
