@@ -13,28 +13,33 @@ class WaveError(Exception):
     """A table that is missing, empty or not what the bench wrote."""
 
 
-def read_table(path, names):
-    """Return {name: array} for the scale and each named vector.
-
-    Complex vectors come as two columns under one name and are returned
-    complex. Every name must be present, and every value finite.
-    """
+def _rows(path):
+    """Header words and the array of finite numbers below them."""
     path = Path(path)
     if not path.is_file():
         raise WaveError(f"{path}: no such table")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if len(lines) < 2:
         raise WaveError(f"{path}: no data rows")
-
     header = lines[0]
     try:
         rows = np.array([[float(word) for word in line] for line in lines[1:]])
     except ValueError as error:
         raise WaveError(f"{path}: unreadable number ({error})") from None
     if rows.ndim != 2 or rows.shape[1] != len(header):
-        raise WaveError(f"{path}: rows do not match the header {header}")
+        raise WaveError(f"{path}: rows do not match the header of {len(header)} names")
     if not np.all(np.isfinite(rows)):
         raise WaveError(f"{path}: a value is not finite")
+    return header, rows
+
+
+def read_table(path, names):
+    """Return {name: array} for the scale and each named vector.
+
+    Complex vectors come as two columns under one name and are returned
+    complex. Every name must be present, and every value finite.
+    """
+    header, rows = _rows(path)
 
     table = {"scale": rows[:, 0], "scale_name": header[0]}
     for name in names:
@@ -61,22 +66,7 @@ def read_columns(path):
     The scale is the first column; a second copy of it under the same name, as
     wrdata writes for `all`, is dropped. Any other repeated name is an error.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise WaveError(f"{path}: no such table")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise WaveError(f"{path}: no data rows")
-    header = lines[0]
-    try:
-        rows = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError as error:
-        raise WaveError(f"{path}: unreadable number ({error})") from None
-    if rows.ndim != 2 or rows.shape[1] != len(header):
-        raise WaveError(f"{path}: rows do not match the header")
-    if not np.all(np.isfinite(rows)):
-        raise WaveError(f"{path}: a value is not finite")
-
+    header, rows = _rows(path)
     columns = {}
     for index, name in enumerate(header[1:], start=1):
         if name == header[0] and np.array_equal(rows[:, index], rows[:, 0]):
