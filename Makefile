@@ -13,7 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES     := dcgain resonance noise startup loop
 
-.PHONY: run check test signoff pending plots sim venv clean
+.PHONY: run check test signoff pending plots sim clock-sweep venv clean
 
 # main job: the amplifier at the typical corner; a missed row makes the
 # status non-zero after every bench has run
@@ -34,6 +34,11 @@ CORNER ?= typ
 AT     ?=
 sim: venv
 	signoff sim signoff/pomrix.toml $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
+
+# clocked gain against the clock, to find where the clocked gain peaks
+# against the static resonance
+clock-sweep: venv
+	signoff sim signoff/pomrix.toml dcgain --corner $(CORNER) --at fclk=7840,8000,8160
 
 # datasheet figures, committed in doc/
 SIM_RUNS := build/signoff/pomrix.sim
