@@ -16,12 +16,13 @@ vsig    inp  midp  pwl(0 0  {tzero} 0  {tzero+10u} 0.1m  {tzero+tstep} 0.1m)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(inp) v(midp) v(outp) v(outn) v(clk) i(vdd)
+save v(inp) v(midp) v(outp) v(outn) v(clk) i(vdd) v(xdut.dmp) v(xdut.dmn)
 tran 1u 11m 0 2u
 let vin  = v(inp) - v(midp)
 let vout = v(outp) - v(outn)
 let clk  = v(clk)
 let idd  = i(vdd)
-wrdata offset.dat vin vout clk idd
+let vdm  = v(xdut.dmp) - v(xdut.dmn)
+wrdata offset.dat vin vout clk idd vdm
 .endc
 .end

@@ -83,12 +83,36 @@ def dcgain(folder):
 
 def offset(folder):
     finals, _, _ = step_finals(folder, "offset.dat")
-    zero = final_at(finals, 0.0)
+    zero, _, _, _, edges = plateau_at(finals, 0.0)
     gain = (final_at(finals, 1e-4) - zero) / 1e-4
     if gain <= 0:
         raise WaveError(f"gain at 0.1 mV is {gain:g}, not positive")
-    report("vos_uv", 1e6 * zero / gain)
+
+    # The demodulated signal ahead of the low-pass is averaged over the same
+    # settled periods and referred through the output's gain, so the two
+    # parts add up to vos_uv exactly.
+    table = read_table(folder / "offset.dat", ["vdm"])
+    _, means = period_means(table["scale"], table["vdm"], edges)
+    front = float(np.mean(means)) / gain
+    total = zero / gain
+    report("vos_uv", 1e6 * total)
+    report("vos_front_uv", 1e6 * front)
+    report("vos_lowpass_uv", 1e6 * (total - front))
     report("gain_db", 20 * math.log10(gain))
+
+
+# ------------------------------------------------------------------------------
+# Low-pass followers alone (follower_offset)
+# ------------------------------------------------------------------------------
+
+def follower_offset(folder):
+    table = read_table(folder / "follower_offset.dat", ["vosp", "vosn"])
+    if len(table["vosp"]) != 1:
+        raise WaveError(f"follower_offset.dat holds {len(table['vosp'])} operating points, not one")
+    positive, negative = float(table["vosp"][0]), float(table["vosn"][0])
+    report("vos_p_mv", 1e3 * positive)
+    report("vos_n_mv", 1e3 * negative)
+    report("vos_diff_mv", 1e3 * (positive - negative))
 
 
 # ------------------------------------------------------------------------------
@@ -172,7 +196,7 @@ def startup(folder):
 
 
 BENCHES = {"dcgain": dcgain, "offset": offset, "resonance": resonance, "loop": loop,
-           "noise": noise, "startup": startup}
+           "noise": noise, "startup": startup, "follower_offset": follower_offset}
 
 
 def main(argv):

@@ -40,7 +40,7 @@ def steps_table(path, gains, levels, offset=0.0, tau=3.2e-3):
     ripple = 0.002 * np.sin(4 * math.pi * time / PERIOD)
     clock = np.where((time % PERIOD) < PERIOD / 2, 1.8, 0.0)
     write_table(path, time, {"vin": stimulus, "vout": output + ripple, "clk": clock,
-                               "idd": np.full_like(time, -0.8e-6)})
+                               "idd": np.full_like(time, -0.8e-6), "vdm": output})
 
 
 def figures(capsys):

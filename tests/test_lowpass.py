@@ -1,0 +1,106 @@
+#------------------------------------------------------------------------------
+# test_lowpass.py  offset split and low-pass follower figures
+#------------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pomrix import bench
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 125e-6
+STEP = 6e-3
+
+
+def write_table(path, scale, columns):
+    names = ["time"] + list(columns)
+    rows = np.column_stack([scale] + [columns[name] for name in columns])
+    with open(path, "w") as table:
+        table.write(" ".join(names) + "\n")
+        for row in rows:
+            table.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def figures(capsys):
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        found[name] = float(value)
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Offset split
+# ------------------------------------------------------------------------------
+
+def offset_table(path, gain, front, lowpass, tau=3.2e-3, with_demodulated=True):
+    """Zero input, then 0.1 mV; the demodulated signal carries the front part."""
+    time = np.arange(0, 2 * STEP, 2e-6)
+    level = np.where(time < STEP, 0.0, 1e-4)
+    demodulated = front + gain * level + 0.05 * np.sin(2 * math.pi * time / PERIOD)
+    target = front + lowpass + gain * level
+    output = np.where(time < STEP, target, target + (front + lowpass - target) * np.exp(-(time - STEP) / tau))
+    clock = np.where((time % PERIOD) < PERIOD / 2, 1.8, 0.0)
+    columns = {"vin": level, "vout": output + 0.002 * np.sin(4 * math.pi * time / PERIOD), "clk": clock,
+               "idd": np.full_like(time, -0.8e-6)}
+    if with_demodulated:
+        columns["vdm"] = demodulated
+    write_table(path, time, columns)
+
+
+@pytest.mark.parametrize("front, lowpass", [(1.1e-3, -3.3e-3), (-3.3e-3, 1.1e-3)])
+def test_offset_split_known_answer(tmp_path, capsys, front, lowpass):
+    offset_table(tmp_path / "offset.dat", 110.0, front, lowpass)
+    assert bench.main(["bench", "offset", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["vos_front_uv"] == pytest.approx(1e6 * front / 110.0, abs=0.05)
+    assert found["vos_lowpass_uv"] == pytest.approx(1e6 * lowpass / 110.0, abs=0.05)
+    assert found["vos_uv"] == pytest.approx(1e6 * (front + lowpass) / 110.0, abs=0.05)
+
+
+def test_offset_without_demodulated_signal_fails(tmp_path, capsys):
+    offset_table(tmp_path / "offset.dat", 110.0, 1e-3, 1e-3, with_demodulated=False)
+    assert bench.main(["bench", "offset", str(tmp_path)]) == 1
+    assert "vos_front_uv" not in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+# Follower offset
+# ------------------------------------------------------------------------------
+
+def test_follower_offset_known_answer(tmp_path, capsys):
+    write_table(tmp_path / "follower_offset.dat", np.array([1.8]), {"vosp": np.array([1.5e-3]),
+                                                                     "vosn": np.array([-0.5e-3])})
+    assert bench.main(["bench", "follower_offset", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["vos_p_mv"] == pytest.approx(1.5)
+    assert found["vos_n_mv"] == pytest.approx(-0.5)
+    assert found["vos_diff_mv"] == pytest.approx(2.0)
+
+
+def test_follower_offset_sign_follows_the_positive_side(tmp_path, capsys):
+    write_table(tmp_path / "follower_offset.dat", np.array([1.8]), {"vosp": np.array([-0.5e-3]),
+                                                                     "vosn": np.array([1.5e-3])})
+    assert bench.main(["bench", "follower_offset", str(tmp_path)]) == 0
+    assert figures(capsys)["vos_diff_mv"] == pytest.approx(-2.0)
+
+
+@pytest.mark.parametrize("case", ["header_only.dat", "garbled_dcgain.dat"])
+def test_follower_offset_garbled_fails(tmp_path, capsys, case):
+    (tmp_path / "follower_offset.dat").write_text((CASES / case).read_text())
+    assert bench.main(["bench", "follower_offset", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_follower_offset_two_points_fail(tmp_path, capsys):
+    write_table(tmp_path / "follower_offset.dat", np.array([1.8, 1.8]), {"vosp": np.array([1e-3, 2e-3]),
+                                                                          "vosn": np.array([0.0, 0.0])})
+    assert bench.main(["bench", "follower_offset", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_follower_offset_missing_table_fails(tmp_path):
+    assert bench.main(["bench", "follower_offset", str(tmp_path)]) == 1
