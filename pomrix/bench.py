@@ -115,6 +115,41 @@ def follower_offset(folder):
     report("vos_diff_mv", 1e3 * (positive - negative))
 
 
+
+FOLLOWER_SETTLE_S = 2e-3       # from the operating point, about 0.6 of the low-pass time constant
+AMPLITUDE_RATIO = 10.0         # 65 mV against 6.5 mV per side
+
+
+def follower_linearity(folder):
+    names = ["clk", "zero", "small_plus", "large_plus", "small_minus", "large_minus"]
+    table = read_table(folder / "follower_linearity.dat", names)
+    time = table["scale"]
+    level = 0.5 * (np.max(table["clk"]) + np.min(table["clk"]))
+    edges = rising_edges(time, table["clk"], level)
+    edges = edges[edges >= FOLLOWER_SETTLE_S]
+    if len(edges) < 10:
+        raise WaveError(f"{len(edges)} clock edges after settling; is the clock running?")
+
+    finals = {}
+    for name in names[1:]:
+        middles, means = period_means(time, table[name], edges)
+        finals[name] = settled_value(middles, means)[0]
+
+    errors = {}
+    for sign in ("plus", "minus"):
+        small = finals[f"small_{sign}"] - finals["zero"]
+        large = finals[f"large_{sign}"] - finals["zero"]
+        if small <= 0 or large <= 0:
+            raise WaveError(f"the {sign} case has a DC output of {small:g} and {large:g} V, not positive")
+        errors[sign] = 100 * (large / (AMPLITUDE_RATIO * small) - 1)
+        report(f"error_{sign}_pct", errors[sign], 4)
+    report("error_pct", worst_magnitude(errors.values()), 4)
+
+
+def worst_magnitude(values):
+    """The value farthest from zero, with its sign."""
+    return max(values, key=abs)
+
 # ------------------------------------------------------------------------------
 # Frequency domain (resonance, loop, noise)
 # ------------------------------------------------------------------------------
@@ -196,7 +231,8 @@ def startup(folder):
 
 
 BENCHES = {"dcgain": dcgain, "offset": offset, "resonance": resonance, "loop": loop,
-           "noise": noise, "startup": startup, "follower_offset": follower_offset}
+           "noise": noise, "startup": startup, "follower_offset": follower_offset,
+           "follower_linearity": follower_linearity}
 
 
 def main(argv):

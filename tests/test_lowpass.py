@@ -104,3 +104,54 @@ def test_follower_offset_two_points_fail(tmp_path, capsys):
 
 def test_follower_offset_missing_table_fails(tmp_path):
     assert bench.main(["bench", "follower_offset", str(tmp_path)]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Follower linearity
+# ------------------------------------------------------------------------------
+
+def linearity_table(path, errors, small=6.1e-3, zero=0.2e-3, tau=3.2e-3, drop=None):
+    """First-order settling of each case to its DC output, with chopper ripple."""
+    time = np.arange(0, 12e-3, 2e-6)
+    clock = np.where((time % PERIOD) < PERIOD / 2, 1.8, 0.0)
+    finals = {"zero": zero}
+    for sign, error in zip(("plus", "minus"), errors):
+        finals[f"small_{sign}"] = zero + small
+        finals[f"large_{sign}"] = zero + 10 * small * (1 + error / 100)
+    columns = {"clk": clock}
+    for name, final in finals.items():
+        start = zero - 0.4 * (final - zero)
+        settle = final + (start - final) * np.exp(-time / tau)
+        columns[name] = settle + 0.1 * (final - zero + 1e-3) * np.sin(4 * math.pi * time / PERIOD)
+    if drop:
+        del columns[drop]
+    write_table(path, time, columns)
+
+
+@pytest.mark.parametrize("errors, worst", [((0.3, -0.4), -0.4), ((-0.4, 0.3), -0.4),
+                                           ((0.4, -0.3), 0.4), ((-0.3, 0.4), 0.4)])
+def test_follower_linearity_known_answer(tmp_path, capsys, errors, worst):
+    linearity_table(tmp_path / "follower_linearity.dat", errors)
+    assert bench.main(["bench", "follower_linearity", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["error_plus_pct"] == pytest.approx(errors[0], abs=0.005)
+    assert found["error_minus_pct"] == pytest.approx(errors[1], abs=0.005)
+    assert found["error_pct"] == pytest.approx(worst, abs=0.005)
+
+
+def test_follower_linearity_inverted_output_fails(tmp_path, capsys):
+    linearity_table(tmp_path / "follower_linearity.dat", (0.1, 0.1), small=-6.1e-3)
+    assert bench.main(["bench", "follower_linearity", str(tmp_path)]) == 1
+    assert "error_pct" not in capsys.readouterr().out
+
+
+def test_follower_linearity_missing_case_fails(tmp_path, capsys):
+    linearity_table(tmp_path / "follower_linearity.dat", (0.1, 0.1), drop="large_minus")
+    assert bench.main(["bench", "follower_linearity", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_follower_linearity_garbled_fails(tmp_path, capsys):
+    (tmp_path / "follower_linearity.dat").write_text((CASES / "garbled_dcgain.dat").read_text())
+    assert bench.main(["bench", "follower_linearity", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
