@@ -98,7 +98,7 @@ XNCS      OUT     IBN     ns      VSS  sky130_fd_pr__nfet_01v8_lvt w=4    l=2   
 XSNK      ns      fl      VSS     VSS  sink_stack                                                                               $ one unit, 6:1 division
 
 * integrating capacitor
-XC1       OUT     VSS     sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                                  $ 30x30 unit, 25 give 45 pF for 50 Hz
+XC1       OUT     VSS     sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                                  $ 30x30 unit, 27 give 49 pF for 50 Hz
 XC2       OUT     VSS     sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                                  $ unit, as XC1
 XC3       OUT     VSS     sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                                  $ unit, as XC1
 XC4       OUT     VSS     sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                                  $ unit, as XC1
@@ -123,6 +123,8 @@ XC22      OUT     VSS     sky130_fd_pr__cap_mim_m3_1 w=30 l=30                  
 XC23      OUT     VSS     sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                                  $ unit, as XC1
 XC24      OUT     VSS     sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                                  $ unit, as XC1
 XC25      OUT     VSS     sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                                  $ unit, as XC1
+XC26      OUT     VSS     sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                                  $ unit, as XC1
+XC27      OUT     VSS     sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                                  $ unit, as XC1
 
 * wire estimates
 CWIN      IN      VSS     3f
