@@ -102,8 +102,12 @@ def offset(folder):
 
 
 # ------------------------------------------------------------------------------
-# Low-pass followers alone (follower_offset)
+# Low-pass followers alone (follower_offset, follower_linearity)
 # ------------------------------------------------------------------------------
+
+FOLLOWER_SETTLE_S = 2e-3       # from the operating point, about 0.6 of the low-pass time constant
+AMPLITUDE_RATIO = 10.0         # 65 mV against 6.5 mV per side
+
 
 def follower_offset(folder):
     table = read_table(folder / "follower_offset.dat", ["vosp", "vosn"])
@@ -113,11 +117,6 @@ def follower_offset(folder):
     report("vos_p_mv", 1e3 * positive)
     report("vos_n_mv", 1e3 * negative)
     report("vos_diff_mv", 1e3 * (positive - negative))
-
-
-
-FOLLOWER_SETTLE_S = 2e-3       # from the operating point, about 0.6 of the low-pass time constant
-AMPLITUDE_RATIO = 10.0         # 65 mV against 6.5 mV per side
 
 
 def follower_linearity(folder):
@@ -149,6 +148,7 @@ def follower_linearity(folder):
 def worst_magnitude(values):
     """The value farthest from zero, with its sign."""
     return max(values, key=abs)
+
 
 # ------------------------------------------------------------------------------
 # Frequency domain (resonance, loop, noise)
