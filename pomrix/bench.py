@@ -83,12 +83,71 @@ def dcgain(folder):
 
 def offset(folder):
     finals, _, _ = step_finals(folder, "offset.dat")
-    zero = final_at(finals, 0.0)
+    zero, _, _, _, edges = plateau_at(finals, 0.0)
     gain = (final_at(finals, 1e-4) - zero) / 1e-4
     if gain <= 0:
         raise WaveError(f"gain at 0.1 mV is {gain:g}, not positive")
-    report("vos_uv", 1e6 * zero / gain)
+
+    # The demodulated signal ahead of the low-pass is averaged over the same
+    # settled periods and referred through the output's gain, so the two
+    # parts add up to vos_uv exactly.
+    table = read_table(folder / "offset.dat", ["vdm"])
+    _, means = period_means(table["scale"], table["vdm"], edges)
+    front = float(np.mean(means)) / gain
+    total = zero / gain
+    report("vos_uv", 1e6 * total)
+    report("vos_front_uv", 1e6 * front)
+    report("vos_lowpass_uv", 1e6 * (total - front))
     report("gain_db", 20 * math.log10(gain))
+
+
+# ------------------------------------------------------------------------------
+# Low-pass followers alone (follower_offset, follower_linearity)
+# ------------------------------------------------------------------------------
+
+FOLLOWER_SETTLE_S = 2e-3       # from the operating point, about 0.6 of the low-pass time constant
+AMPLITUDE_RATIO = 10.0         # 65 mV against 6.5 mV per side
+
+
+def follower_offset(folder):
+    table = read_table(folder / "follower_offset.dat", ["vosp", "vosn"])
+    if len(table["vosp"]) != 1:
+        raise WaveError(f"follower_offset.dat holds {len(table['vosp'])} operating points, not one")
+    positive, negative = float(table["vosp"][0]), float(table["vosn"][0])
+    report("vos_p_mv", 1e3 * positive)
+    report("vos_n_mv", 1e3 * negative)
+    report("vos_diff_mv", 1e3 * (positive - negative))
+
+
+def follower_linearity(folder):
+    names = ["clk", "zero", "small_plus", "large_plus", "small_minus", "large_minus"]
+    table = read_table(folder / "follower_linearity.dat", names)
+    time = table["scale"]
+    level = 0.5 * (np.max(table["clk"]) + np.min(table["clk"]))
+    edges = rising_edges(time, table["clk"], level)
+    edges = edges[edges >= FOLLOWER_SETTLE_S]
+    if len(edges) < 10:
+        raise WaveError(f"{len(edges)} clock edges after settling; is the clock running?")
+
+    finals = {}
+    for name in names[1:]:
+        middles, means = period_means(time, table[name], edges)
+        finals[name] = settled_value(middles, means)[0]
+
+    errors = {}
+    for sign in ("plus", "minus"):
+        small = finals[f"small_{sign}"] - finals["zero"]
+        large = finals[f"large_{sign}"] - finals["zero"]
+        if small <= 0 or large <= 0:
+            raise WaveError(f"the {sign} case has a DC output of {small:g} and {large:g} V, not positive")
+        errors[sign] = 100 * (large / (AMPLITUDE_RATIO * small) - 1)
+        report(f"error_{sign}_pct", errors[sign], 4)
+    report("error_pct", worst_magnitude(errors.values()), 4)
+
+
+def worst_magnitude(values):
+    """The value farthest from zero, with its sign."""
+    return max(values, key=abs)
 
 
 # ------------------------------------------------------------------------------
@@ -188,7 +247,8 @@ def startup(folder):
 
 
 BENCHES = {"dcgain": dcgain, "offset": offset, "resonance": resonance, "loop": loop,
-           "noise": noise, "startup": startup}
+           "noise": noise, "startup": startup, "follower_offset": follower_offset,
+           "follower_linearity": follower_linearity}
 
 
 def main(argv):
