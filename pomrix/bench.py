@@ -10,14 +10,16 @@ cannot be measured is not printed, and the command exits with status 1.
 
 import math
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import fold
-from .measure import (bandpass_figures, middlebrook, period_means, phase_margin, plateaus, rising_edges,
-                      settled_value, settling_time)
+from .measure import (bandpass_figures, fundamental, gain_error_pct, middlebrook, period_means, phase_margin,
+                      plateaus, rising_edges, settled_value, settling_time)
 from .wave import WaveError, read_table
 
 CLOCK_HZ = 8000.0
@@ -145,6 +147,114 @@ def noise(folder):
 
 
 # ------------------------------------------------------------------------------
+# Resonator transconductors (ota)
+# ------------------------------------------------------------------------------
+
+OTA_PERIODS = 4               # last whole periods of each 1 ms run
+
+
+def ota_transfers(folder, run):
+    """Phasors of the drive voltages and short currents of one ota run."""
+    table = read_table(folder / f"ota_{run}.dat", ["vbd", "vid", "ibp", "iit"])
+    return {name: fundamental(table["scale"], table[name], CLOCK_HZ, OTA_PERIODS)
+            for name in ("vbd", "vid", "ibp", "iit")}
+
+
+def ota(folder):
+    """G of gm2, gm3 and gm4 at full swing against 1/100 of it, and phases.
+
+    With bp driven and it shorted, the current in the it short is gm2's
+    output and the in-phase part of the current the bp drive sinks is gm4's
+    damping. With it driven and bp shorted, the bp short carries gm3's output,
+    which is inverting, so the current the short takes from bpp is -G3 vid.
+    """
+    omega = 2 * math.pi * CLOCK_HZ
+    transfers = {}
+    for swing in ("full", "small"):
+        bp = ota_transfers(folder, f"bp_{swing}")
+        it = ota_transfers(folder, f"it_{swing}")
+        if abs(bp["vbd"]) == 0 or abs(it["vid"]) == 0:
+            raise WaveError(f"no drive in the {swing} runs")
+        bp_input = -bp["ibp"] / bp["vbd"]
+        transfers[swing] = {"gm2": bp["iit"] / bp["vbd"], "gm3": -it["ibp"] / it["vid"],
+                            "gm4": bp_input.real, "c_bp": bp_input.imag / omega,
+                            "c_it": (-it["iit"] / it["vid"]).imag / omega}
+    small, full = transfers["small"], transfers["full"]
+    for name in ("gm2", "gm3", "gm4"):
+        if complex(small[name]).real <= 0:
+            raise WaveError(f"{name} has the wrong sign ({complex(small[name]).real:g} S)")
+
+    for name in ("gm2", "gm3", "gm4"):
+        report(f"{name}_error_pct", gain_error_pct(full[name], small[name]), 4)
+        report(f"{name}_ns", 1e9 * abs(small[name]), 4)
+    phase2 = math.degrees(np.angle(small["gm2"]))
+    phase3 = math.degrees(np.angle(small["gm3"]))
+    report("gm2_phase_deg", phase2, 3)
+    report("gm3_phase_deg", phase3, 3)
+    report("lag_deg", -(phase2 + phase3), 3)
+    report("c_bp_pf", 1e12 * small["c_bp"], 4)
+    report("c_it_pf", 1e12 * small["c_it"], 4)
+
+
+MIM_CORNERS = ("high", "low")
+
+
+def mim_header(header, corner):
+    """The run's model header with only the MIM corner set to corner."""
+    text, count = re.subn(r"parameters_cap_\w+\.spice", f"parameters_cap_{corner}.spice", header)
+    text, rescap = re.subn(r"(res_\w+?)__cap_\w+?(__lin)?\.spice",
+                           lambda found: f"{found[1]}__cap_{corner}{found[2] or ''}.spice", text)
+    if count != 1 or rescap != 2:
+        raise WaveError("the model header does not name one capacitor corner")
+    return text.replace("res_typical__cap", "res_high__cap" if corner == "high" else "res_low__cap")
+
+
+def node_capacitance(folder):
+    """C_bp, C_it and one MIM unit, in F, from the tables of one share run."""
+    omega = 2 * math.pi * CLOCK_HZ
+    bp = read_table(folder / "share_bp.dat", ["vbd", "ibp", "iref"])
+    it = read_table(folder / "share_it.dat", ["vid", "iit"])
+    c_bp = (-bp["ibp"][0] / bp["vbd"][0]).imag / omega
+    c_it = (-it["iit"][0] / it["vid"][0]).imag / omega
+    c_ref = -bp["iref"][0].imag / omega
+    if min(c_bp, c_it, c_ref) <= 0:
+        raise WaveError("a node capacitance is not positive")
+    return c_bp, c_it, c_ref
+
+
+def mim_shares(runs):
+    """Share of C_bp and C_it that follows the MIM density, from two corners."""
+    (bp_high, it_high, ref_high), (bp_low, it_low, ref_low) = runs
+    spread = math.log(ref_high / ref_low)
+    if spread <= 0:
+        raise WaveError("the MIM corners do not differ")
+    return math.log(bp_high / bp_low) / spread, math.log(it_high / it_low) / spread
+
+
+def share(folder):
+    """Command bench: node capacitance at the MIM corners around this run."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    body = Path("benches/share.sp").read_text()
+    runs = []
+    for corner in MIM_CORNERS:
+        run = folder / f"share_{corner}"
+        run.mkdir(exist_ok=True)
+        title, rest = body.split("\n", 1)
+        (run / "share.sp").write_text(f"{title}\n{mim_header(header, corner)}\n.include {netlist}\n{rest}")
+        done = subprocess.run(["ngspice", "-b", "share.sp"], cwd=run, capture_output=True, text=True)
+        (run / "share.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0 or re.search(r"(?im)^error", done.stdout + done.stderr):
+            raise WaveError(f"ngspice failed in {run}")
+        runs.append(node_capacitance(run))
+    bp_share, it_share = mim_shares(runs)
+    report("bp_mim_share_pct", 100 * bp_share, 4)
+    report("it_mim_share_pct", 100 * it_share, 4)
+    report("bp_oxide_share_pct", 100 * (1 - bp_share), 4)
+    report("it_oxide_share_pct", 100 * (1 - it_share), 4)
+
+
+# ------------------------------------------------------------------------------
 # Power-up (startup)
 # ------------------------------------------------------------------------------
 
@@ -172,7 +282,7 @@ def startup(folder):
 
 
 BENCHES = {"dcgain": dcgain, "offset": offset, "resonance": resonance, "loop": loop,
-           "noise": noise, "startup": startup}
+           "noise": noise, "startup": startup, "ota": ota, "share": share}
 
 
 def main(argv):
@@ -182,7 +292,7 @@ def main(argv):
     folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
     try:
         BENCHES[argv[1]](folder)
-    except (WaveError, ValueError) as error:
+    except (WaveError, ValueError, KeyError, OSError) as error:
         print(f"pomrix.bench {argv[1]}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -186,3 +186,32 @@ def settling_time(time, value, start, band, final_from):
     if last + 1 >= len(time) or time[last + 1] >= final_from:
         raise WaveError("the waveform has not settled before the final window")
     return max(float(time[last + 1]) - start, 0.0), final
+
+
+# ------------------------------------------------------------------------------
+# Sine drive
+# ------------------------------------------------------------------------------
+
+def fundamental(time, value, frequency, periods):
+    """Complex amplitude of the fundamental over the last whole periods.
+
+    The result A gives value ~ Re(A exp(j 2 pi f t)); the window ends at the
+    last sample and spans exactly `periods` periods.
+    """
+    span = periods / frequency
+    stop = float(time[-1])
+    start = stop - span
+    if periods < 1 or start < time[0]:
+        raise WaveError(f"the waveform is shorter than {periods} periods at {frequency:g} Hz")
+    samples = 200 * periods
+    grid = start + span * (np.arange(samples) + 0.5) / samples
+    levels = np.interp(grid, time, value)
+    phasor = 2 * np.mean(levels * np.exp(-2j * math.pi * frequency * grid))
+    return complex(phasor)
+
+
+def gain_error_pct(full, small):
+    """Change of a transfer's magnitude at full swing against small signal, in %."""
+    if abs(small) == 0:
+        raise WaveError("the small-signal transfer is zero")
+    return 100 * (abs(full) / abs(small) - 1)

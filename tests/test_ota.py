@@ -1,0 +1,140 @@
+#------------------------------------------------------------------------------
+# test_ota.py  transconductor figures from synthetic sine runs
+#------------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pomrix import bench
+from pomrix.measure import fundamental, gain_error_pct
+from pomrix.wave import WaveError
+
+CASES = Path(__file__).parent / "cases"
+FREQUENCY = 8000.0
+OMEGA = 2 * math.pi * FREQUENCY
+TIME = np.arange(0, 1e-3 + 1e-9, 0.5e-6)
+
+
+def write_table(path, columns):
+    names = ["time"] + list(columns)
+    rows = np.column_stack([TIME] + [columns[name] for name in columns])
+    with open(path, "w") as table:
+        table.write(" ".join(names) + "\n")
+        for row in rows:
+            table.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def sine(amplitude, phase_deg=0.0):
+    return amplitude * np.sin(OMEGA * TIME + math.radians(phase_deg))
+
+
+def ota_tables(folder, g2=40e-9, g3=150e-9, g4=25e-9, c_bp=1.8e-12, c_it=1.4e-12,
+               compression=(-0.005, -0.007, -0.002), lag_deg=(0.3, 0.2)):
+    """Runs of an ideal resonator whose G compresses by the given fractions."""
+    for swing, scale in (("full", 1.0), ("small", 0.01)):
+        squeeze = [1 + c if swing == "full" else 1.0 for c in compression]
+        vd = sine(0.176 * scale)
+        # it shorted: its short carries gm2, the bp drive sinks gm4 and C_bp
+        iit = sine(0.176 * scale * g2 * squeeze[0], -lag_deg[0])
+        ibp = -(g4 * squeeze[2] * vd + c_bp * 0.176 * scale * OMEGA * np.cos(OMEGA * TIME))
+        write_table(folder / f"ota_bp_{swing}.dat", {"vbd": vd, "vid": 0 * vd, "ibp": ibp, "iit": iit})
+        # bp shorted: the bp short takes -G3 vid from bpp
+        vi = sine(0.088 * scale)
+        ibp = -sine(0.088 * scale * g3 * squeeze[1], -lag_deg[1])
+        iit = -c_it * 0.088 * scale * OMEGA * np.cos(OMEGA * TIME)
+        write_table(folder / f"ota_it_{swing}.dat", {"vbd": 0 * vi, "vid": vi, "ibp": ibp, "iit": iit})
+
+
+def figures(capsys):
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        found[name] = float(value)
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Fundamental
+# ------------------------------------------------------------------------------
+
+def test_fundamental_known_phasor():
+    value = 0.3 + 0.05 * np.cos(OMEGA * TIME + 0.4) + 0.01 * np.cos(3 * OMEGA * TIME)
+    phasor = fundamental(TIME, value, FREQUENCY, 4)
+    assert abs(phasor) == pytest.approx(0.05, rel=1e-4)
+    assert np.angle(phasor) == pytest.approx(0.4, abs=1e-3)
+
+
+def test_fundamental_sign_of_sine():
+    phasor = fundamental(TIME, np.sin(OMEGA * TIME), FREQUENCY, 4)
+    assert np.angle(phasor) == pytest.approx(-math.pi / 2, abs=1e-3)
+
+
+def test_fundamental_too_short_fails():
+    with pytest.raises(WaveError):
+        fundamental(TIME[:300], np.sin(OMEGA * TIME[:300]), FREQUENCY, 4)
+
+
+def test_gain_error_both_orders():
+    assert gain_error_pct(0.98, 1.0) == pytest.approx(-2.0, rel=1e-9)
+    assert gain_error_pct(1.0, 0.98) == pytest.approx(100 / 0.98 - 100, rel=1e-9)
+
+
+def test_gain_error_of_zero_fails():
+    with pytest.raises(WaveError):
+        gain_error_pct(1.0, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Bench figures
+# ------------------------------------------------------------------------------
+
+def test_ota_known_answer(tmp_path, capsys):
+    ota_tables(tmp_path)
+    assert bench.main(["bench", "ota", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["gm2_error_pct"] == pytest.approx(-0.5, abs=0.01)
+    assert found["gm3_error_pct"] == pytest.approx(-0.7, abs=0.01)
+    assert found["gm4_error_pct"] == pytest.approx(-0.2, abs=0.01)
+    assert found["gm2_ns"] == pytest.approx(40.0, rel=1e-3)
+    assert found["gm3_ns"] == pytest.approx(150.0, rel=1e-3)
+    assert found["gm4_ns"] == pytest.approx(25.0, rel=1e-3)
+    assert found["gm2_phase_deg"] == pytest.approx(-0.3, abs=0.005)
+    assert found["gm3_phase_deg"] == pytest.approx(-0.2, abs=0.005)
+    assert found["lag_deg"] == pytest.approx(0.5, abs=0.01)
+    assert found["c_bp_pf"] == pytest.approx(1.8, rel=1e-3)
+    assert found["c_it_pf"] == pytest.approx(1.4, rel=1e-3)
+
+
+def test_ota_expansion_reads_positive(tmp_path, capsys):
+    ota_tables(tmp_path, compression=(0.004, -0.009, 0.003))
+    assert bench.main(["bench", "ota", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["gm2_error_pct"] == pytest.approx(0.4, abs=0.01)
+    assert found["gm3_error_pct"] == pytest.approx(-0.9, abs=0.01)
+    assert found["gm4_error_pct"] == pytest.approx(0.3, abs=0.01)
+
+
+@pytest.mark.parametrize("swapped", ["g2", "g3", "g4"])
+def test_ota_swapped_sign_fails(tmp_path, capsys, swapped):
+    values = {"g2": 40e-9, "g3": 150e-9, "g4": 25e-9}
+    values[swapped] = -values[swapped]
+    ota_tables(tmp_path, **values)
+    assert bench.main(["bench", "ota", str(tmp_path)]) == 1
+    assert "error_pct" not in capsys.readouterr().out
+
+
+def test_ota_missing_run_fails(tmp_path, capsys):
+    ota_tables(tmp_path)
+    (tmp_path / "ota_it_small.dat").unlink()
+    assert bench.main(["bench", "ota", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_ota_garbled_run_fails(tmp_path, capsys):
+    ota_tables(tmp_path)
+    (tmp_path / "ota_bp_full.dat").write_text((CASES / "garbled_ota.dat").read_text())
+    assert bench.main(["bench", "ota", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
