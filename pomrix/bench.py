@@ -226,7 +226,7 @@ def mim_shares(runs):
     """Share of C_bp and C_it that follows the MIM density, from two corners."""
     (bp_high, it_high, ref_high), (bp_low, it_low, ref_low) = runs
     spread = math.log(ref_high / ref_low)
-    if spread <= 0:
+    if abs(spread) < 1e-3:
         raise WaveError("the MIM corners do not differ")
     return math.log(bp_high / bp_low) / spread, math.log(it_high / it_low) / spread
 

@@ -138,3 +138,47 @@ def test_ota_garbled_run_fails(tmp_path, capsys):
     (tmp_path / "ota_bp_full.dat").write_text((CASES / "garbled_ota.dat").read_text())
     assert bench.main(["bench", "ota", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
+
+
+# ------------------------------------------------------------------------------
+# MIM share
+# ------------------------------------------------------------------------------
+
+HEADER = """.include /pdk/continuous/parameters_cap_nom.spice
+.include /pdk/rescap/res_typical__cap_typical.spice
+.include /pdk/rescap/res_typical__cap_typical__lin.spice
+"""
+
+
+def test_mim_header_sets_only_the_cap_corner():
+    high = bench.mim_header(HEADER, "high")
+    assert "parameters_cap_high.spice" in high
+    assert "res_high__cap_high.spice" in high and "res_high__cap_high__lin.spice" in high
+    slow = HEADER.replace("cap_nom", "cap_high").replace("typical__cap_typical", "high__cap_high")
+    low = bench.mim_header(slow, "low")
+    assert "parameters_cap_low.spice" in low and "res_high__cap_low__lin.spice" in low
+
+
+def test_mim_header_without_cap_corner_fails():
+    with pytest.raises(WaveError):
+        bench.mim_header(".include /pdk/models_fet.spice\n", "high")
+
+
+def test_mim_shares_known_answer():
+    # bp all MIM, it a quarter MIM, for a 26% spread of the unit
+    spread = 1.26
+    runs = [(2e-12 * spread, (1.5e-12 + 0.5e-12 * spread), 0.2e-12 * spread), (2e-12, 2e-12, 0.2e-12)]
+    bp, it = bench.mim_shares(runs)
+    assert bp == pytest.approx(1.0, rel=1e-9)
+    assert it == pytest.approx(math.log((1.5 + 0.5 * spread) / 2) / math.log(spread), rel=1e-9)
+    assert 0.2 < it < 0.3
+
+
+def test_mim_shares_with_corners_swapped_reads_the_same():
+    runs = [(2.2e-12, 1.9e-12, 0.22e-12), (1.8e-12, 1.7e-12, 0.18e-12)]
+    assert bench.mim_shares(runs) == pytest.approx(bench.mim_shares(runs[::-1]), rel=1e-9)
+
+
+def test_mim_shares_without_spread_fails():
+    with pytest.raises(WaveError):
+        bench.mim_shares([(2e-12, 2e-12, 0.2e-12), (2e-12, 2e-12, 0.2e-12)])
