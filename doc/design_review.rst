@@ -122,6 +122,67 @@ signoff/pomrix.toml``); a run that does not exist yet is said so.
        0.95 V gives no figure) passes; ``startup`` settles in 1.01 ms at
        most, every corner, in the reference state.
 
+The changed resonator was reviewed in a second round (R11 to R19). The rows
+below are those that the resonator covers. Their results come from
+``signoff sim`` of the schematic, not from a sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - R11
+     - Resonator OTA range at the bp swing of a 1 mV input.
+     - serious
+     - A MIM attenuator ahead of each OTA (k of 0.15, 0.56 and 0.35 for gm2,
+       gm3 and gm4 at typical), then a Krummenacher pair at IC 6 with
+       K = 1/6, all nfet_01v8_lvt units of W 0.42 and L 20 µm.
+     - ``ota`` own rows ota_gm2, ota_gm3, ota_gm4 at every corner: -0.52,
+       -0.72, -0.23% at typical, -0.65, -0.80, -0.29% at slow, -0.39, -0.62,
+       -0.20% at fast, met. ``dcgain`` gain_1mv_error_pct: -0.12% at
+       typical, -2.72% at slow, +1.68% at fast, met.
+   * - R12
+     - f0 spread from the MIM corner and from the drift of G.
+     - serious
+     - Attenuation ratios that rise with the MIM, with an oxide share set so
+       that f0 at tt is the same at cap high and cap low; one lvt unit bin
+       (ute -1.18) for every pair, tail and mirror unit; a replica tail
+       master that puts the master's drain at the pairs' source voltage.
+     - Private ``resonance`` runs at tt with cap high and cap low: +1.56%
+       and +1.45%. ``share``: 76% of C_bp and 54% of C_it follow the MIM at
+       typical. Tails within 0.3% across tt, ss and ff. ``resonance``:
+       +1.77% typical, -4.66% slow, +7.19% fast; ``resonance_crossings``
+       from -6.76% (slow, 70 C) to +8.77% (fast, 0 C), met, above the 5%
+       target because gm at fixed current moves -6% at ss and +5.5% at ff
+       in the kit's lvt model.
+   * - R16
+     - Transit lag of long devices raises Q and the gain.
+     - moderate
+     - Input stacks of three L = 20 µm units; the attenuator's own lead
+       offsets most of their lag.
+     - ``ota`` lag_deg (gm2 and gm3 summed): 0.48 at typical, 0.49 at slow,
+       0.46 at fast.
+   * - R17
+     - The bp common-mode loop at the raised common mode.
+     - moderate
+     - Triode strings on a diode floor, sense current copied from a tail
+       unit, one load unit a side trimmed by each loop.
+     - ``loop`` at every corner and at 0 and 70 C: cm1 at least 86.8
+       degrees, cm2 at least 77.3 degrees. Common modes within 15 mV of
+       their references at every corner (operating point of the
+       amplifier).
+   * - R19
+     - The attenuators' DC feeds over temperature.
+     - moderate
+     - Subthreshold nfet feeds whose gate comes from a replica on a PTAT
+       current, so their conductance follows I/UT.
+     - Feed block run: 236 GOhm at 27 C, within 7% from 0 to 70 C. ``ota``
+       at fast (ff, 70 C) meets its rows.
+
 3. Results of the covering runs
 -------------------------------
 

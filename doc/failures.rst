@@ -68,6 +68,50 @@ grounded MIM was added at bp.
 **Weak integrator-node loop.** A common-mode loop for ``it`` at half current
 left ``it`` 174 mV off its reference. Both loops are now identical.
 
+**Common-mode loops at the raised common mode.** With the bp and it common
+modes raised to about 1.06 V for the attenuated pairs, the triode strings ran
+at 0.5 V of overdrive and 8 mV across them, and the loops settled 132 mV (bp)
+and 85 mV (it) below their references. Longer strings and a larger load
+mirror ratio raised the gain but put the bp loop at -42 degrees of margin
+with the crossover at 34 kHz. The strings now stand on a diode floor near
+0.3 V, the sense current is a copy of a tail unit, and each loop trims one
+load unit a side while the others are biased from a tail copy: 87 to 90
+degrees at every corner, both common modes within 15 mV of their reference.
+
+**gm1 fold current at bp.** With the load of each bp side matched to its
+tails, the folds of gm1 still drew 3.0 nA (slow) to 6.1 nA (fast) from each
+bp node, which put bp 26 mV under its reference. A fifth of a load unit
+(five units in series) on each side returns most of it; the residue is
+within 15 mV at every corner.
+
+**Resonator G across the FET corners.** With the tails equal within 0.3%
+across tt, ss and ff (replica master), f0 still moved -6.5% at ss and +6.2%
+at ff. One lvt stack at a fixed 40 nA gives 6% less gm at ss and 5.5% more at
+ff, a single unit 3.8% and 3.3%; the kit's corner shifts only the threshold
+(about 24 mV for W = 0.42 µm), and gm at fixed current follows it. It is not
+trimmed, and it sets the resonance spread: -6.8% at slow and 70 C, +8.8% at
+fast and 0 C.
+
+**Attenuator DC feed strength.** The feeds were sized for 50 GOhm from the
+W/L ratio of a wide replica, but the narrow feed units sit in another bin and
+measured 236 GOhm at 27 C (4.2 pA per mV, within 7% from 0 to 70 C). The
+capacitor current at 8 kHz stays 5000 times larger. The simulator's gmin on
+the feed's junction holds each gate about 40 mV below its node at DC, a
+common-mode shift only.
+
+**Lag compensation that led.** A MIM capacitor across the pair sources was
+sized on a pair driven from an ideal source to cancel its 0.56 degree transit
+lag. Behind the attenuator the pair's gate loading already leads by about as
+much, and the two together led 0.7 degrees. The capacitors are gone; the
+summed lag is 0.48 degrees at typical.
+
+**Compression of the attenuation itself.** With gm2 at k = 0.36 the full
+swing compressed its G by 1.07%, of which 0.32% came from k: the input
+stack's gate capacitance into its moving source is nonlinear. Lower
+attenuation ratios with larger Ca and Cb, gm2 at twice the current and a
+lighter degeneration (K = 1/6) bring gm2 to -0.65% and gm3 to -0.80% at the
+slow corner, where the MIM is high and k largest.
+
 4. Low-pass
 -----------
 
@@ -116,3 +160,7 @@ and the gain with it. The row stays pending. A fix needs the OTA range raised
 about five times: about 250 nA of resonator current in pairs with a larger
 effective degeneration, or an attenuating input, both of which change the
 resonator's current and are left to the next design step.
+
+The resonator now puts a MIM attenuator ahead of each transconductor
+(section 3). ``signoff sim`` of dcgain on the schematic gives -0.12% at
+typical, -2.72% at slow and +1.68% at fast.
