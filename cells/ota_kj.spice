@@ -3,11 +3,13 @@
 *------------------------------------------------------------------------------
 
 * Current into OUTP rises with V(INP)-V(INN). Loads on VBL are biased from a
-* copy of the tail current; those on CMI are trimmed by the common-mode loop,
-* which therefore drives one load unit a side. Every nfet of the pairs, their
-* degeneration, the tails and the tail master is one unit device of the
-* nfet_01v8_lvt bin at W 0.42 to 1 um and L 8 to 20.2 um, whose mobility
-* exponent (ute -1.18) holds the inversion level flat on the PTAT bias.
+* copy of the tail current; those on CMI are trimmed by a common-mode loop,
+* so each loop drives only a few load units a side.
+
+* Every nfet of the pairs, their degeneration, the tails and the tail master
+* is one unit device of the nfet_01v8_lvt bin at W 0.42 to 1 um and L 8 to
+* 20.2 um, whose mobility exponent (ute -1.18) holds the inversion level flat
+* on the PTAT bias.
 
 *------------------------------------------------------------------------------
 * Unit devices

@@ -61,9 +61,9 @@ xr25  vr2   vr2   VCM2  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=
 * Transconductors
 *------------------------------------------------------------------------------
 
-* gm2, bp to it, two slices
+* gm2, bp to it, two slices; the it loop trims the loads of the first only
 xgm21 VDD VSS g2p g2n ITP ITN IBN CMI2 vbl ota_slice
-xgm22 VDD VSS g2p g2n ITP ITN IBN CMI2 vbl ota_slice
+xgm22 VDD VSS g2p g2n ITP ITN IBN vbl  vbl ota_slice
 
 * gm3, it to bp, inverting, three slices
 xgm31 VDD VSS g3p g3n BPN BPP IBN vbl vbl ota_slice
