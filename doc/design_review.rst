@@ -138,13 +138,14 @@ below are those that the resonator covers. Their results come from
    * - R11
      - Resonator OTA range at the bp swing of a 1 mV input.
      - serious
-     - A MIM attenuator ahead of each OTA (k of 0.15, 0.56 and 0.35 for gm2,
-       gm3 and gm4 at typical), then a Krummenacher pair at IC 6 with
-       K = 1/6, all nfet_01v8_lvt units of W 0.42 and L 20 µm.
-     - ``ota`` own rows ota_gm2, ota_gm3, ota_gm4 at every corner: -0.52,
-       -0.72, -0.23% at typical, -0.65, -0.80, -0.29% at slow, -0.39, -0.62,
-       -0.20% at fast, met. ``dcgain`` gain_1mv_error_pct: -0.12% at
-       typical, -2.72% at slow, +1.68% at fast, met.
+     - A MIM attenuator ahead of each OTA (k of 0.12, 0.37 and 0.28 for gm2,
+       gm3 and gm4 at typical), then Krummenacher slices at IC 6 with
+       K = 1/6, all nfet_01v8_lvt units of W 0.42 and L 20 µm; gm2 is two
+       slices and gm3 three.
+     - ``ota`` own rows ota_gm2, ota_gm3, ota_gm4: -0.41, -0.37, +0.15% at
+       typical, -0.51, -0.42, +0.20% at slow, -0.29, -0.32, +0.07% at fast,
+       met (-0.78, -0.43, +0.47% at fast and 0 C). ``dcgain``
+       gain_1mv_error_pct: +0.39% at typical, -1.43% at slow, met.
    * - R12
      - f0 spread from the MIM corner and from the drift of G.
      - serious
@@ -152,29 +153,30 @@ below are those that the resonator covers. Their results come from
        that f0 at tt is the same at cap high and cap low; one lvt unit bin
        (ute -1.18) for every pair, tail and mirror unit; a replica tail
        master that puts the master's drain at the pairs' source voltage.
-     - Private ``resonance`` runs at tt with cap high and cap low: +1.56%
-       and +1.45%. ``share``: 76% of C_bp and 54% of C_it follow the MIM at
-       typical. Tails within 0.3% across tt, ss and ff. ``resonance``:
-       +1.77% typical, -4.66% slow, +7.19% fast; ``resonance_crossings``
-       from -6.76% (slow, 70 C) to +8.77% (fast, 0 C), met, above the 5%
-       target because gm at fixed current moves -6% at ss and +5.5% at ff
-       in the kit's lvt model.
+     - ``resonance`` at tt with cap high and cap low (private corners):
+       +1.77% and +1.55%. ``share`` at typical: 78% of C_bp and 74% of C_it
+       follow the MIM. Tails within 0.3% across tt, ss and ff.
+       ``resonance``: +1.86% typical, -4.50% slow, +7.33% fast;
+       ``resonance_crossings`` from -6.57% (slow, 70 C) to +8.93% (fast,
+       0 C), met, but above the 5% target, because gm at fixed current
+       moves -6% at ss and +5.5% at ff in the kit's lvt model.
    * - R16
      - Transit lag of long devices raises Q and the gain.
      - moderate
      - Input stacks of three L = 20 µm units; the attenuator's own lead
-       offsets most of their lag.
-     - ``ota`` lag_deg (gm2 and gm3 summed): 0.48 at typical, 0.49 at slow,
-       0.46 at fast.
+       offsets part of their lag, and G4 is set from the measured Q.
+     - ``ota`` lag_deg (gm2 and gm3 summed): 0.62 at typical, 0.64 at slow,
+       0.60 at fast, over the 0.5 degree budget; Q 3.44 to 3.51 in
+       ``resonance`` at every corner.
    * - R17
      - The bp common-mode loop at the raised common mode.
      - moderate
      - Triode strings on a diode floor, sense current copied from a tail
        unit, one load unit a side trimmed by each loop.
-     - ``loop`` at every corner and at 0 and 70 C: cm1 at least 86.8
-       degrees, cm2 at least 77.3 degrees. Common modes within 15 mV of
-       their references at every corner (operating point of the
-       amplifier).
+     - ``loop`` at every corner and at both crossings: cm1 at least 88.6
+       degrees, cm2 at least 74.9 degrees. Common modes within 17 mV of
+       their references at every corner and crossing (operating point of
+       the amplifier).
    * - R19
      - The attenuators' DC feeds over temperature.
      - moderate

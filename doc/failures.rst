@@ -75,21 +75,22 @@ and 85 mV (it) below their references. Longer strings and a larger load
 mirror ratio raised the gain but put the bp loop at -42 degrees of margin
 with the crossover at 34 kHz. The strings now stand on a diode floor near
 0.3 V, the sense current is a copy of a tail unit, and each loop trims one
-load unit a side while the others are biased from a tail copy: 87 to 90
-degrees at every corner, both common modes within 15 mV of their reference.
+load unit a side while the others are biased from a tail copy: at least 75
+degrees at every corner and crossing, both common modes within 17 mV of
+their reference.
 
 **gm1 fold current at bp.** With the load of each bp side matched to its
 tails, the folds of gm1 still drew 3.0 nA (slow) to 6.1 nA (fast) from each
 bp node, which put bp 26 mV under its reference. A fifth of a load unit
 (five units in series) on each side returns most of it; the residue is
-within 15 mV at every corner.
+within 17 mV at every corner.
 
 **Resonator G across the FET corners.** With the tails equal within 0.3%
 across tt, ss and ff (replica master), f0 still moved -6.5% at ss and +6.2%
 at ff. One lvt stack at a fixed 40 nA gives 6% less gm at ss and 5.5% more at
 ff, a single unit 3.8% and 3.3%; the kit's corner shifts only the threshold
 (about 24 mV for W = 0.42 µm), and gm at fixed current follows it. It is not
-trimmed, and it sets the resonance spread: -6.8% at slow and 70 C, +8.8% at
+trimmed, and it sets the resonance spread: -6.6% at slow and 70 C, +8.9% at
 fast and 0 C.
 
 **Attenuator DC feed strength.** The feeds were sized for 50 GOhm from the
@@ -108,9 +109,17 @@ summed lag is 0.48 degrees at typical.
 **Compression of the attenuation itself.** With gm2 at k = 0.36 the full
 swing compressed its G by 1.07%, of which 0.32% came from k: the input
 stack's gate capacitance into its moving source is nonlinear. Lower
-attenuation ratios with larger Ca and Cb, gm2 at twice the current and a
-lighter degeneration (K = 1/6) bring gm2 to -0.65% and gm3 to -0.80% at the
-slow corner, where the MIM is high and k largest.
+attenuation ratios with larger Cb, gm2 in two slices and gm3 in three, and a
+lighter degeneration (K = 1/6) bring gm2 to -0.51% and gm3 to -0.42% at the
+slow corner, where the MIM is high and k largest. gm4 then expands by 0.2%:
+the models show a null of its cubic term near 28 mV a side, which was
+measured, not designed for.
+
+**Gain low at typical.** With C_bp at 1.92 pF the Q of 3.5 needed G4 at
+26 nS, and the gain was 38.9 dB at typical against 38 to 42. Taking one
+floating MIM pair and one grounded unit a side off bp, with G2 and G4 lowered
+20% by more oxide under their attenuators, gives C_bp 1.46 pF and G4
+21.5 nS, near the design values, and 40.7 dB.
 
 4. Low-pass
 -----------
@@ -162,5 +171,5 @@ effective degeneration, or an attenuating input, both of which change the
 resonator's current and are left to the next design step.
 
 The resonator now puts a MIM attenuator ahead of each transconductor
-(section 3). ``signoff sim`` of dcgain on the schematic gives -0.12% at
-typical, -2.72% at slow and +1.68% at fast.
+(section 3). ``signoff sim`` of dcgain on the schematic gives +0.39% at
+typical and -1.43% at slow.
