@@ -111,9 +111,12 @@ swing compressed its G by 1.07%, of which 0.32% came from k: the input
 stack's gate capacitance into its moving source is nonlinear. Lower
 attenuation ratios with larger Cb, gm2 in two slices and gm3 in three, and a
 lighter degeneration (K = 1/6) bring gm2 to -0.51% and gm3 to -0.42% at the
-slow corner, where the MIM is high and k largest. gm4 then expands by 0.2%:
-the models show a null of its cubic term near 28 mV a side, which was
-measured, not designed for.
+slow corner, where the MIM is high and k largest. The pairs alone, driven at
+their gates, show no null of the cubic term at K = 1/6 and IC 6 (-0.29% at
+20 mV, -0.67% at 30 mV and -1.2% at 40 mV a side at typical). gm4 in place
+reads +0.15% at typical, although its pair alone compresses 0.43% at its
+24 mV a side, so what else draws in-phase current from bp expands by about
+0.6%; this is measured, not designed for.
 
 **Gain low at typical.** With C_bp at 1.92 pF the Q of 3.5 needed G4 at
 26 nS, and the gain was 38.9 dB at typical against 38 to 42. Taking one
