@@ -97,7 +97,7 @@ fast and 0 C.
 W/L ratio of a wide replica, but the narrow feed units sit in another bin and
 measured 236 GOhm at 27 C (4.2 pA per mV, within 7% from 0 to 70 C). The
 capacitor current at 8 kHz stays 5000 times larger. The simulator's gmin on
-the feed's junction holds each gate about 40 mV below its node at DC, a
+the feed's junction holds each gate about 50 mV below its node at DC, a
 common-mode shift only.
 
 **Lag compensation that led.** A MIM capacitor across the pair sources was
