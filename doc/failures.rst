@@ -100,6 +100,16 @@ capacitor current at 8 kHz stays 5000 times larger. The simulator's gmin on
 the feed's junction holds each gate about 50 mV below its node at DC, a
 common-mode shift only.
 
+**DC feed current at full swing.** In place, gm2's feed carries 0.63% (ff,
+70 C) to 1.13% (ff, 0 C) of the current of its 0.41 pF Ca at the full swing,
+against 0.5%. Driven alone with its gate held at the node's DC it carries
+0.29 to 0.51%. In place the gmin of 1 pS across the feed's junction at the
+gate draws about 1 pA, so the gate sits 50 mV under its node and the feed
+runs forward-biased, with about 38 pS near that point whatever its own
+strength. A feed with its body on its own node (and a replica with its body
+on VCM) measured 0.05 to 0.07%, but put bp at 1.52 V, and it needs isolated
+p-wells; it is not taken.
+
 **Lag compensation that led.** A MIM capacitor across the pair sources was
 sized on a pair driven from an ideal source to cancel its 0.56 degree transit
 lag. Behind the attenuator the pair's gate loading already leads by about as
