@@ -63,6 +63,7 @@ BP = {"xdut.bpp", "xdut.bpn"}
 IT = {"xdut.xres.itp", "xdut.xres.itn"}
 DEMODULATED = {"xdut.dmp", "xdut.dmn"}
 OUTPUTS = {"outp", "outn"}
+FEED_GATES = {"xdut.xres.vr1", "xdut.xres.vr2"}     # attenuator DC feeds, near VDS = 0
 
 
 def groups(devices):
@@ -81,11 +82,11 @@ def groups(devices):
                                     and _net(d, "drain") in {"xdut.xgm1.foldp", "xdut.xgm1.foldn"}
                                     and not d.pfet]),
         "resonator_tails": ("saturated", [d for d in devices if d.path.startswith("xdut.xres.")
-                                          and _net(d, "gate") == "xdut.xres.vbn"
+                                          and _net(d, "gate") == "xdut.ibn_res"
                                           and _net(d, "drain") != _net(d, "gate")]),
         "resonator_outputs": ("saturated", [d for d in devices if d.path.startswith("xdut.xres.")
                                             and _touches(d, BP | IT)
-                                            and _net(d, "gate") not in BP | IT]),
+                                            and _net(d, "gate") not in BP | IT | FEED_GATES]),
         "cmfb_strings": ("triode", [d for d in devices if d.path.startswith("xdut.xres.")
                                     and _net(d, "gate") in BP | IT
                                     and not _touches(d, BP | IT)
