@@ -31,22 +31,22 @@ set wr_singlescale
 set wr_vecnames
 
 alter vcm1 ac = 1
-ac dec 40 1 100meg
+ac dec 40 1m 100meg
 let tv = -v(cmo1) / v(cmi1)
 alter vcm1 ac = 0
 alter icm1 ac = 1
-ac dec 40 1 100meg
+ac dec 40 1m 100meg
 let ti = (1 + i(vcm1)) / (-i(vcm1))
 alter icm1 ac = 0
 let tv = ac1.tv
 wrdata loop_cm1.dat tv ti
 
 alter vcm2 ac = 1
-ac dec 40 1 100meg
+ac dec 40 1m 100meg
 let tv = -v(cmo2) / v(cmi2)
 alter vcm2 ac = 0
 alter icm2 ac = 1
-ac dec 40 1 100meg
+ac dec 40 1m 100meg
 let ti = (1 + i(vcm2)) / (-i(vcm2))
 alter icm2 ac = 0
 let tv = ac3.tv

@@ -65,8 +65,9 @@ xr25  vr2   vr2   VCM2  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=
 xgm21 VDD VSS g2p g2n ITP ITN IBN CMI2 vbl ota_slice
 xgm22 VDD VSS g2p g2n ITP ITN IBN vbl  vbl ota_slice
 
-* gm3, it to bp, inverting, three slices
-xgm31 VDD VSS g3p g3n BPN BPP IBN vbl vbl ota_slice
+* gm3, it to bp, inverting, three slices; the bp loop trims the loads of the
+* first as well as gm4's, so it holds the common mode under mismatch
+xgm31 VDD VSS g3p g3n BPN BPP IBN CMI1 vbl ota_slice
 xgm32 VDD VSS g3p g3n BPN BPP IBN vbl vbl ota_slice
 xgm33 VDD VSS g3p g3n BPN BPP IBN vbl vbl ota_slice
 
