@@ -6,6 +6,7 @@ SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 PYTHON_BASE ?= /usr/bin/python3
+PYTHON_EXE  ?= /opt/eda/bin/python
 VENV        := build/venv
 PYTHON      := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -13,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES     := dcgain resonance noise startup loop
 
-.PHONY: run check test signoff pending plots sim venv clean
+.PHONY: run check test signoff pending plots sim layout venv clean
 
 # main job: the amplifier at the typical corner; a missed row makes the
 # status non-zero after every bench has run
@@ -26,7 +27,7 @@ run: venv
 	for bench in $(BENCHES); do tail -n +3 build/signoff/pomrix.sim.$$bench/spec/table.md; done; \
 	exit $$status
 
-check: test signoff pending
+check: test layout signoff pending
 
 # one bench at one corner while designing, with the venv on the PATH
 BENCH  ?= resonance
@@ -47,6 +48,13 @@ plots: venv
 	$(PYTHON) -m pomrix.plots resonance doc/resonance.png \
 	  typ=build/plots/resonance_typ.dat slow=build/plots/resonance_slow.dat fast=build/plots/resonance_fast.dat
 	$(PYTHON) -m pomrix.plots dcgain doc/dcgain.png $(SIM_RUNS).dcgain/spec/dcgain/typ/dcgain.dat
+
+# drawn resonator core; klayout.db comes with the EDA tools' Python
+layout: build/gds/resonator.gds
+
+build/gds/resonator.gds: layout/resonator.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/resonator.py $@
 
 test: venv
 	$(PYTHON) -m pytest -q tests
