@@ -44,7 +44,7 @@ CAPM   = (89, 44)
 # ------------------------------------------------------------------------------
 
 GRID         = 0.005
-ENDCAP       = 0.15    # poly past diffusion
+ENDCAP       = 0.13    # poly past diffusion
 CONTACT_END  = 0.145   # contact centre to diffusion end
 PITCH_MIN    = 0.50    # between terminal centres in a row, so metal1 stubs clear
 SERIES_GAP   = 0.30    # bare diffusion between series gates
@@ -54,7 +54,7 @@ TAP_GAP      = 0.45    # tap top to device diffusion
 PAD_GAP      = 0.30    # tallest diffusion to poly contact
 TRACK_PITCH  = 0.50
 TRACK_WIDTH  = 0.32
-SPINE_PITCH  = 1.00
+SPINE_PITCH  = 0.70
 SPINE_WIDTH  = 0.40
 CAP_GAP      = 2.00    # capm to capm, keeps bottom plates 1.2 apart
 CAP_CHANNEL  = 1.80    # capm top to first track, clears unrelated metal3 by 1.34
@@ -117,10 +117,10 @@ def cmfb(name, inp, inn, vcm, cmo):
     devices |= {
         f"{name}.xd":  nfet(2, 8, d, d, sense),
         f"{name}.xo":  nfet(2, 8, cmo, d, ref),
-        f"{name}.xtp": nfet(0.42, 16, sense, inp, "VSS", series=4),
-        f"{name}.xtn": nfet(0.42, 16, sense, inn, "VSS", series=4),
-        f"{name}.xr1": nfet(0.42, 16, ref, vcm, "VSS", series=4),
-        f"{name}.xr2": nfet(0.42, 16, ref, vcm, "VSS", series=4),
+        f"{name}.xtp": nfet(0.42, 16, "VSS", inp, sense, series=4),
+        f"{name}.xtn": nfet(0.42, 16, "VSS", inn, sense, series=4),
+        f"{name}.xr1": nfet(0.42, 16, "VSS", vcm, ref, series=4),
+        f"{name}.xr2": nfet(0.42, 16, "VSS", vcm, ref, series=4),
         f"{name}.xa":  pfet(0.42, 16, q, cmo, "VDD"),
         f"{name}.xb":  pfet(0.42, 4, cmo, cmo, q),
     }
@@ -176,13 +176,20 @@ def dummy(kind, w, l):
 # Floorplan
 # ------------------------------------------------------------------------------
 # Rows from the bottom up: (kind, devices left to right, tracks bottom to top).
-# "dummy" takes the size of its neighbour. The input and degeneration devices
-# of gm2 and gm3 stand in ABBA order of the two halves (x1 x3 against x2 x4),
-# so both halves share one centroid.
+# An empty track or spine is left free, so that no two of bp and it lie side
+# by side. "dummy" takes the size of its neighbour.
+#
+# The input and degeneration devices of gm2 and gm3 stand in ABBA order of the
+# two halves (x1 x3 against x2 x4), so both halves share one centroid. Each
+# OTA's cascodes come first, which keeps its output tracks short.
 
 def matched(ota):
-    return ["dummy", f"{ota}.x1", f"{ota}.x4", f"{ota}.x2", f"{ota}.x3", "dummy",
-            f"{ota}.x5", f"{ota}.x6", f"{ota}.x7", f"{ota}.x8"]
+    return [f"{ota}.x7", f"{ota}.x8", "dummy", f"{ota}.x1", f"{ota}.x4", f"{ota}.x2", f"{ota}.x3", "dummy",
+            f"{ota}.x5", f"{ota}.x6"]
+
+
+def inner(ota):
+    return [f"{ota}.{net}" for net in ("a1", "a2", "s1", "s2", "mid")]
 
 
 def loads(ota):
@@ -193,40 +200,35 @@ def abba(first, second):
     return [f"{first}.1", f"{second}.1", f"{second}.2", f"{first}.2"]
 
 
-def internal(ota):
-    return [f"{ota}.{net}" for net in ("a1", "a2", "s1", "s2", "mid")]
-
-
 def interleaved(positive, negative):
     order = []
-    for group in (0, 1):
-        a, b = 2 * group + 1, 2 * group + 2
+    for a, b in ((1, 2), (3, 4)):
         order += [f"xg{positive}{a}", f"xg{negative}{a}", f"xg{negative}{b}", f"xg{positive}{b}"]
     return order
 
 
 ROWS = [
-    ("mim",  abba("xcb1", "xcb2"), ["BPP", "BPN"]),
-    ("mim",  abba("xcg1", "xcg2"), ["BPP", "BPN", "VSS"]),
-    ("mim",  abba("xci1", "xci2"), ["ITP", "ITN"]),
-    ("nfet", interleaved("bp", "bn") + interleaved("ip", "in"), ["BPP", "BPN", "ITP", "ITN"]),
-    ("nfet", matched("xgm2"), ["BPP", "BPN", *internal("xgm2"), "vbn", "IBN", "ITP", "ITN"]),
-    ("nfet", matched("xgm3"), ["ITP", "ITN", *internal("xgm3"), "vbn", "IBN", "BPP", "BPN"]),
-    ("nfet", matched("xgm4"), ["BPP", "BPN", *internal("xgm4"), "vbn", "IBN"]),
+    ("mim",  ["xcg1.1", "xcg2.1"] + abba("xcb1", "xcb2"), ["VSS", "", "BPP", "", "BPN"]),
+    ("mim",  ["xcg2.2", "xcg1.2"] + abba("xci1", "xci2"), ["VSS", "", "BPP", "", "BPN", "", "ITP", "", "ITN"]),
+    ("nfet", interleaved("bp", "bn") + interleaved("ip", "in"),
+             ["BPP", "", "BPN", "", "ITP", "", "ITN"]),
+    ("nfet", matched("xgm4"), ["BPP", "", "BPN", "IBN", *inner("xgm4"), "vbn"]),
+    ("nfet", matched("xgm2"), ["ITN", "", "ITP", "IBN", *inner("xgm2"), "BPP", "vbn", "BPN"]),
+    ("nfet", matched("xgm3"), ["BPN", "", "BPP", "IBN", *inner("xgm3"), "ITP", "vbn", "ITN"]),
+    ("pfet", loads("xgm3") + loads("xgm4") + loads("xgm2"),
+             ["BPP", "CMI1", "BPN", "xgm3.q1", "xgm3.q2", "xgm4.q1", "xgm4.q2", "xgm2.q1", "xgm2.q2",
+              "ITP", "CMI2", "ITN"]),
+    ("nfet", ["xcm1.xtp"], ["xcm1.sense", "", "BPP"]),
+    ("nfet", ["xcm1.xtn"], ["xcm1.sense", "", "BPN"]),
+    ("nfet", ["xcm2.xtp"], ["xcm2.sense", "", "ITP"]),
+    ("nfet", ["xcm2.xtn"], ["xcm2.sense", "", "ITN"]),
+    ("nfet", ["xcm1.xr1"], ["xcm1.ref", "VCM1"]),
+    ("nfet", ["xcm1.xr2"], ["xcm1.ref", "VCM1"]),
+    ("nfet", ["xcm2.xr1"], ["xcm2.ref", "VCM2"]),
+    ("nfet", ["xcm2.xr2"], ["xcm2.ref", "VCM2"]),
     ("nfet", ["xb5", "xb6", "xcm1.xd", "xcm1.xo", "xcm2.xd", "xcm2.xo"],
              ["vbn", "IBN", "xcm1.d", "xcm1.sense", "xcm1.ref", "CMO1",
               "xcm2.d", "xcm2.sense", "xcm2.ref", "CMO2"]),
-    ("nfet", ["xcm1.xtp"], ["xcm1.sense", "BPP"]),
-    ("nfet", ["xcm1.xtn"], ["xcm1.sense", "BPN"]),
-    ("nfet", ["xcm1.xr1"], ["xcm1.ref", "VCM1"]),
-    ("nfet", ["xcm1.xr2"], ["xcm1.ref", "VCM1"]),
-    ("nfet", ["xcm2.xtp"], ["xcm2.sense", "ITP"]),
-    ("nfet", ["xcm2.xtn"], ["xcm2.sense", "ITN"]),
-    ("nfet", ["xcm2.xr1"], ["xcm2.ref", "VCM2"]),
-    ("nfet", ["xcm2.xr2"], ["xcm2.ref", "VCM2"]),
-    ("pfet", loads("xgm2") + loads("xgm3") + loads("xgm4"),
-             ["CMI2", "xgm2.q1", "xgm2.q2", "ITP", "ITN", "CMI1", "xgm3.q1", "xgm3.q2",
-              "xgm4.q1", "xgm4.q2", "BPP", "BPN"]),
     ("pfet", [f"xb{i}" for i in range(1, 5)] + [f"xcm1.xs{i}" for i in range(1, 5)],
              ["IBP", "xcm1.d"]),
     ("pfet", [f"xcm1.xc{i}" for i in range(1, 4)] + [f"xcm2.xc{i}" for i in range(1, 4)],
@@ -237,8 +239,8 @@ ROWS = [
 
 # vertical metal3, left to right; every port has one
 SPINES = ["VSS", "VDD", "IBP", "IBN", "vbn", "VCM1", "VCM2", "CMO1", "CMI1", "CMO2", "CMI2",
-          "xcm1.sense", "xcm1.ref", "xcm1.d", "xcm2.sense", "xcm2.ref", "xcm2.d",
-          "ITP", "ITN", "BPP", "BPN"]
+          "xcm1.d", "xcm1.ref", "xcm1.sense", "xcm2.d", "xcm2.ref", "xcm2.sense",
+          "ITP", "", "ITN", "", "BPP", "", "BPN"]
 
 PORTS = ["VDD", "VSS", "BPP", "BPN", "IBP", "IBN", "VCM1", "VCM2", "CMO1", "CMI1", "CMO2", "CMI2"]
 
@@ -257,6 +259,7 @@ class Drawing:
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
         self.layers = {}
+        self.rows = []
 
     def box(self, layer, x0, y0, x1, y1):
         if layer not in self.layers:
@@ -315,6 +318,7 @@ def mos_width(device):
 def draw_mos(draw, device, x0, yd, y_pad):
     """One device with its diffusion bottom at yd; returns [(x, net, y_top)] of its terminals."""
     drain, gate, source = device.nets
+    assert device.l >= 0.33, "the gate neck is wider than the gate"
     extra = max(0.14, PITCH_MIN - device.l / 2)
     x1 = x0 + mos_width(device)
     draw.box(DIFF, x0, yd, x1, yd + device.w)
@@ -327,9 +331,8 @@ def draw_mos(draw, device, x0, yd, y_pad):
     left = x0 + CONTACT_END + extra
     for _ in range(device.series):
         centre = left + device.l / 2
-        draw.box(POLY, left, yd - ENDCAP, left + device.l, y_pad + 0.25)
-        half = max(device.l, 0.33) / 2
-        draw.box(POLY, centre - half, y_pad - 0.08, centre + half, y_pad + 0.25)
+        draw.box(POLY, left, yd - ENDCAP, left + device.l, yd + device.w + ENDCAP)
+        draw.box(POLY, centre - 0.165, yd + device.w, centre + 0.165, y_pad + 0.25)
         draw.box(LICON, centre - 0.085, y_pad, centre + 0.085, y_pad + 0.17)
         draw.box(LI, centre - 0.165, y_pad - 0.08, centre + 0.165, y_pad + 0.25)
         draw.box(MCON, centre - 0.085, y_pad, centre + 0.085, y_pad + 0.17)
@@ -364,9 +367,9 @@ def draw_mim(draw, device, x0, y0):
 
 def build(name="resonator"):
     draw = Drawing(name)
-    spine_x = {net: 0.5 + i * SPINE_PITCH for i, net in enumerate(SPINES)}
-    row_x0 = spine_x[SPINES[-1]] + ROW_LEFT
-    spine_hits = {net: [] for net in SPINES}
+    spine_x = {net: 0.5 + i * SPINE_PITCH for i, net in enumerate(SPINES) if net}
+    row_x0 = 0.5 + (len(SPINES) - 1) * SPINE_PITCH + ROW_LEFT
+    spine_hits = {net: [] for net in spine_x}
     y0 = 0.0
 
     for kind, names, tracks in ROWS:
@@ -409,8 +412,8 @@ def build(name="resonator"):
             draw.via2(spine_x[supply], rail_y)
 
         # tracks and stubs
-        track_y = {net: track_y0 + i * TRACK_PITCH for i, net in enumerate(tracks)}
-        reach = {net: [] for net in tracks}
+        track_y = {net: track_y0 + i * TRACK_PITCH for i, net in enumerate(tracks) if net}
+        reach = {net: [] for net in track_y}
         for stub in stubs:
             if kind == "mim":
                 tx, net, layer, start = stub
@@ -438,7 +441,9 @@ def build(name="resonator"):
                 spine_hits[net].append(ty)
             assert len(xs) > 1, f"net {net} has one end in its row"
             draw.box(MET2, min(xs) - 0.16, ty - TRACK_WIDTH / 2, max(xs) + 0.16, ty + TRACK_WIDTH / 2)
-        y0 = track_y0 + len(tracks) * TRACK_PITCH + 0.2
+        top = track_y0 + len(tracks) * TRACK_PITCH + 0.2
+        draw.rows.append((kind, names[0], row_x1 - row_x0, top - y0))
+        y0 = top
 
     # spines and port labels
     for net, hits in spine_hits.items():
