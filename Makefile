@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES     := dcgain resonance noise startup loop
 
-.PHONY: run check test signoff pending plots sim layout venv clean
+.PHONY: run check test signoff pending plots sim layout layout-plot venv clean
 
 # main job: the amplifier at the typical corner; a missed row makes the
 # status non-zero after every bench has run
@@ -49,12 +49,15 @@ plots: venv
 	  typ=build/plots/resonance_typ.dat slow=build/plots/resonance_slow.dat fast=build/plots/resonance_fast.dat
 	$(PYTHON) -m pomrix.plots dcgain doc/dcgain.png $(SIM_RUNS).dcgain/spec/dcgain/typ/dcgain.dat
 
-# drawn resonator core; klayout.db comes with the EDA tools' Python
-layout: build/gds/resonator.gds
-
-build/gds/resonator.gds: layout/resonator.py
+# drawn resonator core, always redrawn from the schematic; klayout.db comes
+# with the EDA tools' Python
+layout:
 	@mkdir -p build/gds
-	$(PYTHON_EXE) layout/resonator.py $@
+	$(PYTHON_EXE) layout/resonator.py build/gds/resonator.gds
+
+# picture of the drawn core, committed in doc/
+layout-plot: layout
+	klayout -zz -r layout/plot.py -rd gds=build/gds/resonator.gds -rd png=doc/resonator_layout.png
 
 test: venv
 	$(PYTHON) -m pytest -q tests

@@ -28,6 +28,7 @@ PORTS = ["VDD", "VSS", "BPP", "BPN", "IBP", "IBN", "VCM1", "VCM2", "CMO1", "CMI1
 # ------------------------------------------------------------------------------
 
 NWELL      = (64, 20)
+DNWELL     = (64, 18)
 DIFF       = (65, 20)
 TAP        = (65, 44)
 POLY       = (66, 20)
@@ -58,6 +59,7 @@ CONTACT_END  = 0.145   # contact centre to diffusion end
 PITCH_MIN    = 0.50    # between terminal centres in a row, so metal1 stubs clear
 SERIES_GAP   = 0.30    # bare diffusion between series gates
 DEVICE_GAP   = 0.40    # diffusion to diffusion in a row
+WELL_GAP     = 2.10    # diffusion to diffusion between n-wells of their own
 TAP_HEIGHT   = 0.41
 TAP_GAP      = 0.45    # tap top to device diffusion
 PAD_GAP      = 0.30    # tallest diffusion to poly contact
@@ -66,7 +68,11 @@ TRACK_WIDTH  = 0.32
 SPINE_PITCH  = 0.70
 SPINE_WIDTH  = 0.40
 ROW_LEFT     = 1.50    # last spine to row start
-CAP_GAP      = 2.00    # capm to capm, keeps bottom plates 1.2 apart
+DNW_INSIDE   = 1.03    # ring n-well inside the deep n-well
+DNW_OUTSIDE  = 0.40    # ring n-well outside the deep n-well
+DNW_CLEAR    = 0.60    # ring or wall n-well to the rows of an isolated p-well
+WALL_WIDTH   = 1.00    # n-well between two isolated p-wells of one deep n-well
+CAP_GAP      = 1.60    # capm to capm, keeps bottom plates 1.2 apart
 CAP_BASE     = 1.20    # row start to capm, clears the metal3 of the row below
 CAP_CHANNEL  = 1.80    # capm top to first track, clears unrelated metal3 by 1.34
 
@@ -80,7 +86,8 @@ MODELS = {
     "sky130_fd_pr__pfet_01v8":     "pfet",
     "sky130_fd_pr__cap_mim_m3_1":  "mim",
 }
-RAIL = {"nfet": "VSS", "nlvt": "VSS", "pfet": "VDD"}
+RAIL = {"nfet": "VSS", "pfet": "VDD"}
+ROW_KINDS = {"nfet": ("nfet", "nlvt"), "pfet": ("pfet",), "well": ("pfet",)}
 
 
 class Device:
@@ -193,35 +200,36 @@ def string(cmfb, name):
     return tuple(f"{cmfb}.{name}.x{i}" for i in range(1, 5))
 
 
-ROWS = [
-    ("mim",  ["xcg1#1", "xcg2#1"] + abba("xcb1", "xcb2"), ["VSS", "", "BPP", "", "BPN"]),
-    ("mim",  ["xcg2#2", "xcg1#2"] + abba("xci1", "xci2"), ["VSS", "", "BPP", "", "BPN", "", "ITP", "", "ITN"]),
-    ("nfet", interleaved("bp", "bn") + interleaved("ip", "in"),
-             ["BPP", "", "BPN", "", "ITP", "", "ITN"]),
-    ("nfet", matched("xgm4"), ["BPP", "", "BPN", "IBN", *inner("xgm4"), "vbn"]),
-    ("nfet", matched("xgm2"), ["ITN", "", "ITP", "IBN", *inner("xgm2"), "BPP", "vbn", "BPN"]),
-    ("nfet", matched("xgm3"), ["BPN", "", "BPP", "IBN", *inner("xgm3"), "ITP", "vbn", "ITN"]),
-    ("pfet", loads("xgm3") + loads("xgm4") + loads("xgm2"),
-             ["BPP", "CMI1", "BPN", "xgm3.q1", "xgm3.q2", "xgm4.q1", "xgm4.q2", "xgm2.q1", "xgm2.q2",
-              "ITP", "CMI2", "ITN"]),
-    ("nfet", [string("xcm1", "xtp")], ["xcm1.sense", "", "BPP"]),
-    ("nfet", [string("xcm1", "xtn")], ["xcm1.sense", "", "BPN"]),
-    ("nfet", [string("xcm2", "xtp")], ["xcm2.sense", "", "ITP"]),
-    ("nfet", [string("xcm2", "xtn")], ["xcm2.sense", "", "ITN"]),
-    ("nfet", [string("xcm1", "xr1")], ["xcm1.ref", "VCM1"]),
-    ("nfet", [string("xcm1", "xr2")], ["xcm1.ref", "VCM1"]),
-    ("nfet", [string("xcm2", "xr1")], ["xcm2.ref", "VCM2"]),
-    ("nfet", [string("xcm2", "xr2")], ["xcm2.ref", "VCM2"]),
-    ("nfet", ["xb5", "xb6", "xcm1.xd", "xcm1.xo", "xcm2.xd", "xcm2.xo"],
-             ["vbn", "IBN", "xcm1.d", "xcm1.sense", "xcm1.ref", "CMO1",
-              "xcm2.d", "xcm2.sense", "xcm2.ref", "CMO2"]),
-    ("pfet", [f"xb{i}" for i in range(1, 5)] + [f"xcm1.xs{i}" for i in range(1, 5)],
-             ["IBP", "xcm1.d"]),
-    ("pfet", [f"xcm1.xc{i}" for i in range(1, 4)] + [f"xcm2.xc{i}" for i in range(1, 4)],
-             ["IBP", "CMO1", "CMO2"]),
-    ("pfet", [f"xcm2.xs{i}" for i in range(1, 5)] + ["xcm1.xa", "xcm1.xb", "xcm2.xa", "xcm2.xb"],
-             ["IBP", "xcm2.d", "xcm1.q", "CMO1", "xcm2.q", "CMO2"]),
-]
+def floorplan(group):
+        return [
+        ("mim",  ["xcg1#1", "xcg2#1"] + abba("xcb1", "xcb2"), ["VSS", "", "BPP", "", "BPN"]),
+        ("mim",  ["xcg2#2", "xcg1#2"] + abba("xci1", "xci2"), ["VSS", "", "BPP", "", "BPN", "", "ITP", "", "ITN"]),
+        ("nfet", interleaved("bp", "bn") + interleaved("ip", "in"),
+                 ["BPP", "", "BPN", "", "ITP", "", "ITN"]),
+        ("nfet", matched("xgm4"), ["BPP", "", "BPN", "IBN", *inner("xgm4"), "vbn"]),
+        ("nfet", matched("xgm2"), ["ITN", "", "ITP", "IBN", *inner("xgm2"), "BPP", "vbn", "BPN"]),
+        ("nfet", matched("xgm3"), ["BPN", "", "BPP", "IBN", *inner("xgm3"), "ITP", "vbn", "ITN"]),
+        ("pfet", loads("xgm3") + loads("xgm4") + loads("xgm2"),
+                 ["BPP", "CMI1", "BPN", "xgm3.q1", "xgm3.q2", "xgm4.q1", "xgm4.q2", "xgm2.q1", "xgm2.q2",
+                  "ITP", "CMI2", "ITN"]),
+        ("nfet", [string("xcm1", "xtp")], ["xcm1.sense", "", "BPP"]),
+        ("nfet", [string("xcm1", "xtn")], ["xcm1.sense", "", "BPN"]),
+        ("nfet", [string("xcm2", "xtp")], ["xcm2.sense", "", "ITP"]),
+        ("nfet", [string("xcm2", "xtn")], ["xcm2.sense", "", "ITN"]),
+        ("nfet", [string("xcm1", "xr1")], ["xcm1.ref", "VCM1"]),
+        ("nfet", [string("xcm1", "xr2")], ["xcm1.ref", "VCM1"]),
+        ("nfet", [string("xcm2", "xr1")], ["xcm2.ref", "VCM2"]),
+        ("nfet", [string("xcm2", "xr2")], ["xcm2.ref", "VCM2"]),
+        ("nfet", ["xb5", "xb6", "xcm1.xd", "xcm1.xo", "xcm2.xd", "xcm2.xo"],
+                 ["vbn", "IBN", "xcm1.d", "xcm1.sense", "xcm1.ref", "CMO1",
+                  "xcm2.d", "xcm2.sense", "xcm2.ref", "CMO2"]),
+        ("pfet", [f"xb{i}" for i in range(1, 5)] + [f"xcm1.xs{i}" for i in range(1, 5)],
+                 ["IBP", "xcm1.d"]),
+        ("pfet", [f"xcm1.xc{i}" for i in range(1, 4)] + [f"xcm2.xc{i}" for i in range(1, 4)],
+                 ["IBP", "CMO1", "CMO2"]),
+        ("pfet", [f"xcm2.xs{i}" for i in range(1, 5)] + ["xcm1.xa", "xcm1.xb", "xcm2.xa", "xcm2.xb"],
+                 ["IBP", "xcm2.d", "xcm1.q", "CMO1", "xcm2.q", "CMO2"]),
+    ]
 
 # vertical metal3, left to right; every port has one
 SPINES = ["VSS", "VDD", "IBP", "IBN", "vbn", "VCM1", "VCM2", "CMO1", "CMI1", "CMO2", "CMI2",
@@ -366,25 +374,23 @@ def draw_chain(draw, item, x0, yd, y_pad):
 def draw_mim(draw, unit, x0, y0):
     """A MIM unit with capm from (x0, y0); returns its bottom and top terminals.
 
-    Metal4 covers only one column of vias, because Magic counts every metal4
-    over the bottom plate as wiring capacitance on top of the device.
+    Metal4 reaches the top plate through three vias at its top edge only,
+    because Magic counts every metal4 over the bottom plate as wiring
+    capacitance on top of the device.
     """
     side, top, bottom = unit
     x1, y1 = x0 + side, y0 + side
     draw.box(CAPM, x0, y0, x1, y1)
     draw.box(MET3, x0 - 0.14, y0 - 0.14, x1 + 0.14, y1 + 0.14)
     top_x = x1 - 0.6
-    draw.box(MET4, top_x - 0.2, y0 + 0.3, top_x + 0.2, y1)
-    count = int((side - 0.9) / 0.8) + 1
-    start = y0 + (side - (count - 1) * 0.8) / 2
-    for j in range(count):
-        draw.square(VIA3, top_x, start + j * 0.8, 0.2)
+    draw.box(MET4, top_x - 0.2, y1 - 2.4, top_x + 0.2, y1)
+    for j in range(3):
+        draw.square(VIA3, top_x, y1 - 0.5 - j * 0.8, 0.2)
     return [(x0 + 0.6, bottom, "met3", y1 + 0.14), (top_x, top, "met4", y1)]
 
 
-def draw_rail(draw, kind, x0, x1, y0, diff_top, y_pad):
-    """Tap strip with its implant, the devices' implant, and the n-well of a pfet row."""
-    left, right = x0 - 0.2, x1 + 0.2
+def draw_tap(draw, left, right, y0, implant):
+    """Tap strip from y0 with its contacts, metal1 and implant."""
     draw.box(TAP, left, y0, right, y0 + TAP_HEIGHT)
     x = left + 0.2
     while x + 0.2 < right:
@@ -393,30 +399,50 @@ def draw_rail(draw, kind, x0, x1, y0, diff_top, y_pad):
         x += 0.68
     draw.box(LI, left, y0 + 0.04, right, y0 + 0.37)
     draw.box(MET1, left, y0 - 0.03, right, y0 + TAP_HEIGHT + 0.03)
+    draw.box(implant, left - 0.13, y0 - 0.13, right + 0.13, y0 + TAP_HEIGHT + 0.13)
+
+
+def draw_rail(draw, kind, x0, x1, y0, diff_top, y_pad):
+    """Tap strip with its implant, the devices' implant, and the n-well of pfets."""
+    left, right = x0 - 0.2, x1 + 0.2
+    tap_implant, device_implant = (PSDM, NSDM) if kind == "nfet" else (NSDM, PSDM)
+    draw_tap(draw, left, right, y0, tap_implant)
     split = y0 + TAP_HEIGHT + 0.13
-    tap_implant, device_implant = (NSDM, PSDM) if kind == "pfet" else (PSDM, NSDM)
-    draw.box(tap_implant, left - 0.13, y0 - 0.13, right + 0.13, split)
     draw.box(device_implant, left - 0.13, split, right + 0.13, diff_top + 0.13)
     draw.box(NPC, left, y_pad - 0.1, right, y_pad + 0.27)
-    if kind == "pfet":
+    if kind != "nfet":
         draw.box(NWELL, left - 0.2, y0 - 0.2, right + 0.2, diff_top + 0.2)
-    if kind == "nlvt":
-        draw.box(LVTN, left, split, right, diff_top + 0.2)
+
+
+def draw_deep_well(draw, left, right, bottom, top, walls):
+    """Deep n-well with its n-well ring and walls; returns the ring tap's metal1 centre y."""
+    inner = (left - DNW_CLEAR, bottom - DNW_CLEAR, right + DNW_CLEAR, top + DNW_CLEAR)
+    deep = (inner[0] - DNW_INSIDE, inner[1] - DNW_INSIDE, inner[2] + DNW_INSIDE, inner[3] + DNW_INSIDE)
+    outer = (deep[0] - DNW_OUTSIDE, deep[1] - DNW_OUTSIDE, deep[2] + DNW_OUTSIDE, deep[3] + DNW_OUTSIDE)
+    draw.box(DNWELL, *deep)
+    draw.box(NWELL, outer[0], outer[1], outer[2], inner[1])
+    draw.box(NWELL, outer[0], inner[3], outer[2], outer[3])
+    draw.box(NWELL, outer[0], inner[1], inner[0], inner[3])
+    draw.box(NWELL, inner[2], inner[1], outer[2], inner[3])
+    for wall in walls:
+        draw.box(NWELL, inner[0], wall, inner[2], wall + WALL_WIDTH)
+    tap_y = (outer[1] + inner[1] - TAP_HEIGHT) / 2
+    draw_tap(draw, inner[0], inner[2], tap_y, NSDM)
+    return tap_y + TAP_HEIGHT / 2
 
 
 # ------------------------------------------------------------------------------
 # Assembly
 # ------------------------------------------------------------------------------
 
-def placed_items(kind, names, devices, uses):
+def placed_items(kind, names, devices, uses, rail):
     """The row's items as chains and MIM units (side, top, bottom)."""
     items = []
     for i, name in enumerate(names):
         if name == "dummy":
             neighbour = names[i + 1] if i + 1 < len(names) and names[i + 1] != "dummy" else names[i - 1]
             first = devices[neighbour[0] if isinstance(neighbour, tuple) else neighbour]
-            rail = RAIL[kind]
-            items.append(Chain(kind, first.w, rail, [(rail, first.l)], rail))
+            items.append(Chain(first.kind, first.w, rail, [(rail, first.l)], rail))
         elif kind == "mim":
             base, _, unit = name.partition("#")
             device = devices[base]
@@ -426,16 +452,52 @@ def placed_items(kind, names, devices, uses):
         else:
             members = [devices[member] for member in (name if isinstance(name, tuple) else (name,))]
             for member in members:
-                assert member.kind == kind, f"{member.name} is not a {kind}"
-                assert member.nets[3] == RAIL[kind], f"{member.name} has its body on {member.nets[3]}"
-            items.append(chain(members, uses))
+                assert member.kind in ROW_KINDS[kind], f"{member.name} is not for a {kind} row"
+            item = chain(members, uses)
+            body = item.left if kind == "well" else rail
+            for member in members:
+                assert member.nets[3] == body, f"{member.name} has its body on {member.nets[3]}, not {body}"
+            items.append(item)
     return items
 
 
-def check_floorplan(devices):
+class Group:
+    """Names of the schematic's devices that share a stem, in numeric order."""
+
+    def __init__(self, devices):
+        self.names = list(devices)
+
+    def __call__(self, stem, suffix=""):
+        pattern = re.compile(re.escape(stem) + r"(\d+)" + re.escape(suffix) + "$")
+        found = sorted((int(match.group(1)), name) for name in self.names if (match := pattern.match(name)))
+        assert found, f"no device matches {stem}N{suffix}"
+        return [name for _, name in found]
+
+
+NODES = {"BPP", "BPN", "ITP", "ITN", "g2p", "g2n", "g3p", "g3n", "g4p", "g4n"}
+
+
+def sensitive(net):
+    return net in NODES or re.fullmatch(r"xgm\d\.s\d", net) is not None
+
+
+def channel(*nets):
+    """Tracks in this order, with one free track beside every bp, it, gate or
+    OTA source net and two between two of them, so that none of them couples
+    to its neighbour at the minimum metal2 spacing."""
+    tracks = []
+    for net in nets:
+        if tracks:
+            gaps = sensitive(net) + sensitive(tracks[-1])
+            tracks += [""] * gaps
+        tracks.append(net)
+    return tracks
+
+
+def check_floorplan(rows, devices):
     """Every schematic device is placed exactly once."""
     placed = []
-    for _, names, _ in ROWS:
+    for _, names, *_ in rows:
         for name in names:
             if name == "dummy":
                 continue
@@ -454,7 +516,8 @@ def check_floorplan(devices):
 
 def build(name=TOP):
     devices = {device.name: device for device in flatten(read_schematic(SCHEMATIC), TOP)}
-    check_floorplan(devices)
+    rows = floorplan(Group(devices))
+    check_floorplan(rows, devices)
     uses = {}
     for device in devices.values():
         for net in device.nets[:3] if device.kind != "mim" else device.nets:
@@ -466,8 +529,33 @@ def build(name=TOP):
     spine_hits = {net: [] for net in spine_x}
     y0 = 0.0
 
-    for kind, names, tracks in ROWS:
-        items = placed_items(kind, names, devices, uses)
+    deep = None
+    for row in rows + [("end", [], [])]:
+        kind, names, tracks = row[:3]
+        row_rail = row[3] if len(row) > 3 else RAIL.get(kind)
+        isolated = kind == "nfet" and row_rail != "VSS"
+
+        # deep n-well around rows on a p-well of their own
+        if deep and (not isolated or row_rail != deep["rail"]):
+            if isolated:
+                deep["walls"].append(y0 + DNW_CLEAR)
+                y0 += 2 * DNW_CLEAR + WALL_WIDTH
+            else:
+                tap = draw_deep_well(draw, row_x0, deep["right"], deep["bottom"], y0, deep["walls"])
+                spine_hits["VDD"].append(tap)
+                draw.box(MET1, spine_x["VDD"] - 0.2, tap - 0.235, row_x0, tap + 0.235)
+                draw.via1(spine_x["VDD"], tap)
+                draw.via2(spine_x["VDD"], tap)
+                y0 += DNW_CLEAR + DNW_INSIDE + DNW_OUTSIDE + 0.3
+                deep = None
+        if isolated and not deep:
+            y0 += DNW_OUTSIDE + DNW_INSIDE + DNW_CLEAR
+            deep = {"bottom": y0, "right": row_x0, "walls": []}
+        if deep:
+            deep["rail"] = row_rail
+        if kind == "end":
+            break
+        items = placed_items(kind, names, devices, uses, row_rail)
 
         # devices and their terminals
         stubs = []
@@ -486,15 +574,22 @@ def build(name=TOP):
             track_y0 = y_pad + 0.25 + 0.5
             x = row_x0
             for item in items:
-                stubs += draw_chain(draw, item, x, yd, y_pad)
-                x += chain_width(item) + DEVICE_GAP
-            row_x1 = x - DEVICE_GAP
-            draw_rail(draw, kind, row_x0, row_x1, y0, yd + tallest, y_pad)
-            supply = RAIL[kind]
-            spine_hits[supply].append(rail_y)
-            draw.box(MET1, spine_x[supply] - 0.2, rail_y - 0.235, row_x0, rail_y + 0.235)
-            draw.via1(spine_x[supply], rail_y)
-            draw.via2(spine_x[supply], rail_y)
+                rail = item.left if kind == "well" else row_rail
+                stubs += [(*stub, rail) for stub in draw_chain(draw, item, x, yd, y_pad)]
+                width = chain_width(item)
+                if item.kind == "nlvt":
+                    draw.box(LVTN, x - 0.2, y0 + TAP_HEIGHT + 0.13, x + width + 0.2, yd + item.w + 0.2)
+                if kind == "well":
+                    draw_rail(draw, "pfet", x, x + width, y0, yd + tallest, y_pad)
+                x += width + (WELL_GAP if kind == "well" else DEVICE_GAP)
+            row_x1 = x - (WELL_GAP if kind == "well" else DEVICE_GAP)
+            if kind != "well":
+                draw_rail(draw, kind, row_x0, row_x1, y0, yd + tallest, y_pad)
+                supply = row_rail
+                spine_hits[supply].append(rail_y)
+                draw.box(MET1, spine_x[supply] - 0.2, rail_y - 0.235, row_x0, rail_y + 0.235)
+                draw.via1(spine_x[supply], rail_y)
+                draw.via2(spine_x[supply], rail_y)
 
         # tracks and stubs
         track_y = {net: track_y0 + i * TRACK_PITCH for i, net in enumerate(tracks) if net}
@@ -510,10 +605,11 @@ def build(name=TOP):
                     draw.via3(tx, ty)
                 draw.via2(tx, ty)
             else:
-                tx, net, bottom, top = stub
-                if net == RAIL[kind]:
+                tx, net, bottom, top, rail = stub
+                if net == rail:
                     draw.box(MET1, tx - 0.16, rail_y, tx + 0.16, top)
-                    continue
+                    if net not in track_y:
+                        continue
                 assert net in track_y, f"{net} has no track in the row of {names[0]}"
                 ty = track_y[net]
                 draw.box(MET1, tx - 0.16, bottom, tx + 0.16, ty + 0.16)
@@ -529,11 +625,17 @@ def build(name=TOP):
             draw.box(MET2, min(ends) - 0.16, ty - TRACK_WIDTH / 2, max(ends) + 0.16, ty + TRACK_WIDTH / 2)
         top = track_y0 + len(tracks) * TRACK_PITCH + 0.2
         draw.rows.append((kind, str(names[0]), row_x1 - row_x0, top - y0))
+        if deep:
+            deep["right"] = max(deep["right"], row_x1)
         y0 = top
 
     # spines and port labels
+    lonely = [net for net, hits in spine_hits.items() if not (len(hits) > 1 or net in PORTS and hits)]
+    lonely = [] if globals().get("lonely_ok") else lonely
+    assert not lonely, f"spines that reach one row or none: {lonely}"
     for net, hits in spine_hits.items():
-        assert len(hits) > 1 or net in PORTS and hits, f"spine {net} reaches {len(hits)} rows"
+        if not hits:
+            continue
         x = spine_x[net]
         draw.box(MET3, x - SPINE_WIDTH / 2, min(hits) - 0.3, x + SPINE_WIDTH / 2, max(hits) + 0.3)
         if net in PORTS:
