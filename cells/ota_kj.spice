@@ -1,32 +1,140 @@
 *------------------------------------------------------------------------------
-* ota_kj.spice  Krummenacher fully differential transconductor
+* ota_kj.spice  attenuated Krummenacher transconductors of the resonator
 *------------------------------------------------------------------------------
 
-* Current into OUTP rises with V(INP)-V(INN). Loads are self-cascoded PMOS
-* pairs driven by the common-mode loop through CMI.
-.subckt ota_kj VDD VSS INP INN OUTP OUTN VBN VNC CMI
-+ win=0.42 lin=4 wdeg=0.42 ldeg=4 wtail=2.94 ltop=5.33 lbot=1.33
+* Current into OUTP rises with V(INP)-V(INN). Loads on VBL are biased from a
+* copy of the tail current; those on CMI are trimmed by the common-mode loop,
+* which therefore drives one load unit a side. Every nfet of the pairs, their
+* degeneration, the tails and the tail master is one unit device of the
+* nfet_01v8_lvt bin at W 0.42 to 1 um and L 8 to 20.2 um, whose mobility
+* exponent (ute -1.18) holds the inversion level flat on the PTAT bias.
+
+*------------------------------------------------------------------------------
+* Unit devices
+*------------------------------------------------------------------------------
+
+.subckt res_unit D G S B
+x1    D     G     S     B    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=20  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ unit of every pair, tail and mirror
+.ends res_unit
+
+* input device, IC 6 at 40 nA
+.subckt input_stack D G S B
+x1    D     G     n1    B    res_unit
+x2    n1    G     n2    B    res_unit
+x3    n2    G     S     B    res_unit
+.ends input_stack
+
+* self-cascoded PMOS load, 20 nA
+.subckt load_unit D G VDD
+x1    q     G     VDD   VDD  sky130_fd_pr__pfet_01v8      w=0.42  l=16  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ triode top device
+x2    D     G     q     VDD  sky130_fd_pr__pfet_01v8      w=0.42  l=4   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ saturated, L ratio 4
+.ends load_unit
+
+* five load units in series, about a fifth of the unit current
+.subckt load_trim D G VDD
+x1    n1    G     VDD   load_unit
+x2    n2    G     n1    load_unit
+x3    n3    G     n2    load_unit
+x4    n4    G     n3    load_unit
+x5    D     G     n4    load_unit
+.ends load_trim
+
+* Subthreshold feed of an attenuated gate from its own node. Near VDS = 0 its
+* conductance is I/UT of the replica current scaled by W/L, so it stays flat
+* on the PTAT bias instead of moving by decades as a leakage element would.
+.subckt dc_feed NODE GATE VR VSS
+x1    NODE  VR    n1    VSS  res_unit
+x2    n1    VR    n2    VSS  res_unit
+x3    n2    VR    n3    VSS  res_unit
+x4    n3    VR    GATE  VSS  res_unit
+.ends dc_feed
+
+*------------------------------------------------------------------------------
+* Tail master
+*------------------------------------------------------------------------------
+
+* The replica input stack puts the master's drain at the pairs' source
+* voltage, so the tails copy IIN at the same VDS at every corner.
+.subckt tail_master VSS IIN VCM
+x1    IIN   VCM   y1    VSS  input_stack
+x2    y1    VCM   y     VSS  input_stack
+x3    y     IIN   VSS   VSS  res_unit
+.ends tail_master
+
+* copy of the master branch, so its drain voltage matches the master's
+.subckt tail_copy VSS OUT VBN VCM
+x1    OUT   VCM   y1    VSS  input_stack
+x2    y1    VCM   y     VSS  input_stack
+x3    y     VBN   VSS   VSS  res_unit
+.ends tail_copy
+
+*------------------------------------------------------------------------------
+* Transconductors
+*------------------------------------------------------------------------------
+
+* The attenuator ahead of each pair leads by about as much as the input
+* stacks lag at 8 kHz, so no lag compensation is needed.
+
+* gm2 and gm3: two stacks per side, 80 nA, K = 1/6
+.subckt ota_wide VDD VSS INP INN OUTP OUTN VBN CMI VBL
 
 * input pair
-x1    a1    INP  s1   VSS  sky130_fd_pr__nfet_01v8  w={win}    l={lin}  ad={0.29*win}    as={0.29*win}    pd={2*(win+0.29)}    ps={2*(win+0.29)}    $ moderate inversion
-x2    a2    INN  s2   VSS  sky130_fd_pr__nfet_01v8  w={win}    l={lin}  ad={0.29*win}    as={0.29*win}    pd={2*(win+0.29)}    ps={2*(win+0.29)}    $ moderate inversion
+x1    OUTN  INP   s1    VSS  input_stack
+x2    OUTN  INP   s1    VSS  input_stack
+x3    OUTP  INN   s2    VSS  input_stack
+x4    OUTP  INN   s2    VSS  input_stack
 
 * triode degeneration
-x3    s1    INP  mid  VSS  sky130_fd_pr__nfet_01v8  w={wdeg}   l={ldeg} ad={0.29*wdeg}   as={0.29*wdeg}   pd={2*(wdeg+0.29)}   ps={2*(wdeg+0.29)}   $ sets K
-x4    s2    INN  mid  VSS  sky130_fd_pr__nfet_01v8  w={wdeg}   l={ldeg} ad={0.29*wdeg}   as={0.29*wdeg}   pd={2*(wdeg+0.29)}   ps={2*(wdeg+0.29)}   $ sets K
+x5    s1    INP   mid   VSS  res_unit
+x6    s1    INP   mid   VSS  res_unit
+x25   s1    INP   mid   VSS  res_unit
+x26   s1    INP   mid   VSS  res_unit
+x7    s2    INN   mid   VSS  res_unit
+x8    s2    INN   mid   VSS  res_unit
+x27   s2    INN   mid   VSS  res_unit
+x28   s2    INN   mid   VSS  res_unit
 
-* tail sinks
-x5    s1    VBN  VSS  VSS  sky130_fd_pr__nfet_01v8  w={wtail}  l=8      ad={0.29*wtail}  as={0.29*wtail}  pd={2*(wtail+0.29)}  ps={2*(wtail+0.29)}  $ mirrors IBN
-x6    s2    VBN  VSS  VSS  sky130_fd_pr__nfet_01v8  w={wtail}  l=8      ad={0.29*wtail}  as={0.29*wtail}  pd={2*(wtail+0.29)}  ps={2*(wtail+0.29)}  $ mirrors IBN
+* tails
+x9    s1    VBN   VSS   VSS  res_unit
+x10   s1    VBN   VSS   VSS  res_unit
+x11   s1    VBN   VSS   VSS  res_unit
+x12   s1    VBN   VSS   VSS  res_unit
+x13   s2    VBN   VSS   VSS  res_unit
+x14   s2    VBN   VSS   VSS  res_unit
+x15   s2    VBN   VSS   VSS  res_unit
+x16   s2    VBN   VSS   VSS  res_unit
 
-* input cascodes
-x7    OUTN  VNC  a1   VSS  sky130_fd_pr__nfet_01v8  w=4        l=0.5    ad=1.16          as=1.16          pd=8.58              ps=8.58              $ wide, low VGS for input headroom
-x8    OUTP  VNC  a2   VSS  sky130_fd_pr__nfet_01v8  w=4        l=0.5    ad=1.16          as=1.16          pd=8.58              ps=8.58              $ wide, low VGS for input headroom
+* loads
+x17   OUTN  CMI   VDD   load_unit
+x18   OUTN  VBL   VDD   load_unit
+x19   OUTN  VBL   VDD   load_unit
+x20   OUTN  VBL   VDD   load_unit
+x21   OUTP  CMI   VDD   load_unit
+x22   OUTP  VBL   VDD   load_unit
+x23   OUTP  VBL   VDD   load_unit
+x24   OUTP  VBL   VDD   load_unit
 
-* self-cascoded loads
-x9    q1    CMI  VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42     l={ltop} ad=0.122         as=0.122         pd=1.42              ps=1.42              $ triode top device
-x10   OUTN  CMI  q1   VDD  sky130_fd_pr__pfet_01v8  w=0.42     l={lbot} ad=0.122         as=0.122         pd=1.42              ps=1.42              $ saturated, L ratio 4
-x11   q2    CMI  VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42     l={ltop} ad=0.122         as=0.122         pd=1.42              ps=1.42              $ triode top device
-x12   OUTP  CMI  q2   VDD  sky130_fd_pr__pfet_01v8  w=0.42     l={lbot} ad=0.122         as=0.122         pd=1.42              ps=1.42              $ saturated, L ratio 4
+.ends ota_wide
 
-.ends ota_kj
+* gm4: two stacks in series per side, 20 nA, K = 1/6
+.subckt ota_narrow VDD VSS INP INN OUTP OUTN VBN CMI
+
+* input pair
+x1    OUTN  INP   a1    VSS  input_stack
+x2    a1    INP   s1    VSS  input_stack
+x3    OUTP  INN   a2    VSS  input_stack
+x4    a2    INN   s2    VSS  input_stack
+
+* triode degeneration
+x5    s1    INP   mid   VSS  res_unit
+x7    s2    INN   mid   VSS  res_unit
+
+* tails
+x9    s1    VBN   VSS   VSS  res_unit
+x10   s2    VBN   VSS   VSS  res_unit
+
+* loads
+x11   OUTN  CMI   VDD   load_unit
+x12   OUTP  CMI   VDD   load_unit
+
+.ends ota_narrow

@@ -1,71 +1,210 @@
 *------------------------------------------------------------------------------
-* resonator.spice  gm-C bandpass core with common-mode loops
+* resonator.spice  attenuated gm-C bandpass core with common-mode loops
 *------------------------------------------------------------------------------
 
 * The common-mode loops close outside the cell: each CMO pin drives the CMI pin
 * of its loop in the top cell, so the loop bench can open them on this cell.
 .subckt resonator VDD VSS BPP BPN IBP IBN VCM1 VCM2 CMO1 CMI1 CMO2 CMI2
 
-* bias
-xb1   IBP   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1         l=8   ad=0.29           as=0.29           pd=2.58               ps=2.58               $ unit diode, 2.5 nA
-xb2   IBP   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1         l=8   ad=0.29           as=0.29           pd=2.58               ps=2.58               $ unit diode, 2.5 nA
-xb3   IBP   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1         l=8   ad=0.29           as=0.29           pd=2.58               ps=2.58               $ unit diode, 2.5 nA
-xb4   IBP   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1         l=8   ad=0.29           as=0.29           pd=2.58               ps=2.58               $ unit diode, 2.5 nA
-xb5   vbn   vbn   VSS   VSS  sky130_fd_pr__nfet_01v8  w=4.2       l=8   ad=1.218          as=1.218          pd=8.98               ps=8.98               $ NMOS mirror master, 10 nA
-xb6   IBN   IBN   vbn   VSS  sky130_fd_pr__nfet_01v8  w=0.42      l=8   ad=0.122          as=0.122          pd=1.42               ps=1.42               $ lifts IBN to cascode gate
+*------------------------------------------------------------------------------
+* Bias
+*------------------------------------------------------------------------------
+
+* tail gate, 20 nA a unit
+xtm   VSS   IBN   VCM1  tail_master
+
+* The sense current of both common-mode loops is a copy of one tail unit, so
+* the loads that the loops set match the tails they feed.
+xtc   VSS   vbp   IBN   VCM1  tail_copy
+xp1   vbp   vbp   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit diode, 2.5 nA
+xp2   vbp   vbp   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xp3   vbp   vbp   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xp4   vbp   vbp   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xp5   vbp   vbp   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xp6   vbp   vbp   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xp7   vbp   vbp   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xp8   vbp   vbp   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* fixed load gate, one load unit at the tail current
+xlc   VSS   vbl   IBN   VCM1  tail_copy
+xld   vbl   vbl   VDD   load_unit
+
+* The folds of gm1 sink 3 to 6 nA from each bp node. These sources return
+* most of it, so the bp loop trims only the rest.
+xtrp  BPP   vbl   VDD   load_trim
+xtrn  BPN   vbl   VDD   load_trim
+
+* PMOS reference on IBP, 2.5 nA a unit
+xb1   IBP   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit diode, 2.5 nA
+xb2   IBP   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xb3   IBP   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xb4   IBP   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* Gates of the attenuators' DC feeds. The wide replica at 2.5 nA sets each
+* feed near 0.5 pA per UT at VDS = 0, about 50 GOhm.
+xf1   vr1   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xr11  vr1   vr1   VCM1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ replica, W/L 25 against 0.0053
+xr12  vr1   vr1   VCM1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xr13  vr1   vr1   VCM1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xr14  vr1   vr1   VCM1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xr15  vr1   vr1   VCM1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xf2   vr2   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xr21  vr2   vr2   VCM2  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ replica, W/L 25 against 0.0053
+xr22  vr2   vr2   VCM2  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xr23  vr2   vr2   VCM2  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xr24  vr2   vr2   VCM2  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xr25  vr2   vr2   VCM2  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58
+
+*------------------------------------------------------------------------------
+* Transconductors
+*------------------------------------------------------------------------------
 
 * gm2, bp to it
-xgm2  VDD VSS BPP BPN ITP ITN vbn IBN CMI2 ota_kj
-+ win=0.42 lin=4 wdeg=0.42 ldeg=4 wtail=2.6 ltop=7.6 lbot=1.9
+xgm2  VDD VSS g2p g2n ITP ITN IBN CMI2 vbl ota_wide
 
 * gm3, it to bp, inverting
-xgm3  VDD VSS ITP ITN BPN BPP vbn IBN CMI1 ota_kj
-+ win=0.42 lin=4 wdeg=0.42 ldeg=4 wtail=12.6 ltop=1.43 lbot=0.36
+xgm3  VDD VSS g3p g3n BPN BPP IBN vbl vbl ota_wide
 
 * gm4, bp damping
-xgm4  VDD VSS BPP BPN BPN BPP vbn IBN CMI1 ota_kj
-+ win=0.42 lin=8 wdeg=0.42 ldeg=8 wtail=1.68 ltop=8.6 lbot=2.15
+xgm4  VDD VSS g4p g4n BPN BPP IBN CMI1 ota_narrow
 
 * common-mode loops
-xcm1  VDD VSS BPP BPN VCM1 IBP CMO1 cmfb
-xcm2  VDD VSS ITP ITN VCM2 IBP CMO2 cmfb
+xcm1  VDD VSS BPP BPN VCM1 vbp CMO1 cmfb
+xcm2  VDD VSS ITP ITN VCM2 vbp CMO2 cmfb
 
-* bp integrator
-* Each pair is placed in opposite orientation so both nodes see the same
-* bottom-plate parasitic.
-xcb1  BPP BPN sky130_fd_pr__cap_mim_m3_1 w=14.45 l=14.45   $ floating share of bp, half of 0.84 pF
-xcb2  BPN BPP sky130_fd_pr__cap_mim_m3_1 w=14.45 l=14.45   $ reversed so both nodes see one bottom plate
+*------------------------------------------------------------------------------
+* Attenuators
+*------------------------------------------------------------------------------
 
-* grounded share at bp, slows the bp common-mode loop
-xcg1  BPP VSS sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4   $ grounded share of bp, 0.54 pF
-xcg2  BPN VSS sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4   $ matches xcg1
+* Each gate sees its node through MIM units above gate-oxide units, and gets
+* its DC from the same node through a feed.
 
-* it integrator
-xci1  ITP ITN sky130_fd_pr__cap_mim_m3_1 w=16.85 l=16.85   $ floating share of it, half of 1.14 pF
-xci2  ITN ITP sky130_fd_pr__cap_mim_m3_1 w=16.85 l=16.85   $ reversed so both nodes see one bottom plate
+* gm2, 2 MIM over 10 oxide units a side
+xag2p1  BPP  g2p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xag2p2  BPP  g2p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xog2p1  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog2p2  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog2p3  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog2p4  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog2p5  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog2p6  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog2p7  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog2p8  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog2p9  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog2p10  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xdg2p   BPP  g2p  vr1  VSS  dc_feed
+xag2n1  BPN  g2n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xag2n2  BPN  g2n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xog2n1  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog2n2  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog2n3  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog2n4  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog2n5  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog2n6  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog2n7  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog2n8  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog2n9  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog2n10  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xdg2n   BPN  g2n  vr1  VSS  dc_feed
 
-* oxide share of the integrating capacitance
-xgbp1 VSS   BPP   VSS   VSS  sky130_fd_pr__nfet_01v8  w=4         l=4   ad=1.16           as=1.16           pd=8.58               ps=8.58               $ gate capacitor, inverted by node bias
-xgbp2 VSS   BPP   VSS   VSS  sky130_fd_pr__nfet_01v8  w=4         l=4   ad=1.16           as=1.16           pd=8.58               ps=8.58               $ gate capacitor, inverted by node bias
-xgbp3 VSS   BPP   VSS   VSS  sky130_fd_pr__nfet_01v8  w=4         l=4   ad=1.16           as=1.16           pd=8.58               ps=8.58               $ gate capacitor, inverted by node bias
-xgbp4 VSS   BPP   VSS   VSS  sky130_fd_pr__nfet_01v8  w=4         l=4   ad=1.16           as=1.16           pd=8.58               ps=8.58               $ gate capacitor, inverted by node bias
-xgbn1 VSS   BPN   VSS   VSS  sky130_fd_pr__nfet_01v8  w=4         l=4   ad=1.16           as=1.16           pd=8.58               ps=8.58               $ gate capacitor, inverted by node bias
-xgbn2 VSS   BPN   VSS   VSS  sky130_fd_pr__nfet_01v8  w=4         l=4   ad=1.16           as=1.16           pd=8.58               ps=8.58               $ gate capacitor, inverted by node bias
-xgbn3 VSS   BPN   VSS   VSS  sky130_fd_pr__nfet_01v8  w=4         l=4   ad=1.16           as=1.16           pd=8.58               ps=8.58               $ gate capacitor, inverted by node bias
-xgbn4 VSS   BPN   VSS   VSS  sky130_fd_pr__nfet_01v8  w=4         l=4   ad=1.16           as=1.16           pd=8.58               ps=8.58               $ gate capacitor, inverted by node bias
-xgip1 VSS   ITP   VSS   VSS  sky130_fd_pr__nfet_01v8  w=4         l=4   ad=1.16           as=1.16           pd=8.58               ps=8.58               $ gate capacitor, inverted by node bias
-xgip2 VSS   ITP   VSS   VSS  sky130_fd_pr__nfet_01v8  w=4         l=4   ad=1.16           as=1.16           pd=8.58               ps=8.58               $ gate capacitor, inverted by node bias
-xgip3 VSS   ITP   VSS   VSS  sky130_fd_pr__nfet_01v8  w=4         l=4   ad=1.16           as=1.16           pd=8.58               ps=8.58               $ gate capacitor, inverted by node bias
-xgip4 VSS   ITP   VSS   VSS  sky130_fd_pr__nfet_01v8  w=4         l=4   ad=1.16           as=1.16           pd=8.58               ps=8.58               $ gate capacitor, inverted by node bias
-xgin1 VSS   ITN   VSS   VSS  sky130_fd_pr__nfet_01v8  w=4         l=4   ad=1.16           as=1.16           pd=8.58               ps=8.58               $ gate capacitor, inverted by node bias
-xgin2 VSS   ITN   VSS   VSS  sky130_fd_pr__nfet_01v8  w=4         l=4   ad=1.16           as=1.16           pd=8.58               ps=8.58               $ gate capacitor, inverted by node bias
-xgin3 VSS   ITN   VSS   VSS  sky130_fd_pr__nfet_01v8  w=4         l=4   ad=1.16           as=1.16           pd=8.58               ps=8.58               $ gate capacitor, inverted by node bias
-xgin4 VSS   ITN   VSS   VSS  sky130_fd_pr__nfet_01v8  w=4         l=4   ad=1.16           as=1.16           pd=8.58               ps=8.58               $ gate capacitor, inverted by node bias
+* gm4, 5 MIM over 9 oxide units a side
+xag4p1  BPP  g4p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xag4p2  BPP  g4p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xag4p3  BPP  g4p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xag4p4  BPP  g4p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xag4p5  BPP  g4p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xog4p1  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog4p2  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog4p3  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog4p4  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog4p5  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog4p6  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog4p7  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog4p8  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog4p9  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xdg4p   BPP  g4p  vr1  VSS  dc_feed
+xag4n1  BPN  g4n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xag4n2  BPN  g4n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xag4n3  BPN  g4n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xag4n4  BPN  g4n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xag4n5  BPN  g4n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xog4n1  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog4n2  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog4n3  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog4n4  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog4n5  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog4n6  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog4n7  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog4n8  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog4n9  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xdg4n   BPN  g4n  vr1  VSS  dc_feed
+
+* gm3, 6 MIM over 3 oxide units a side
+xag3p1  ITP  g3p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xag3p2  ITP  g3p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xag3p3  ITP  g3p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xag3p4  ITP  g3p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xag3p5  ITP  g3p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xag3p6  ITP  g3p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xog3p1  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog3p2  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog3p3  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xdg3p   ITP  g3p  vr2  VSS  dc_feed
+xag3n1  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xag3n2  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xag3n3  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xag3n4  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xag3n5  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xag3n6  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xog3n1  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog3n2  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xog3n3  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xdg3n   ITN  g3n  vr2  VSS  dc_feed
+
+*------------------------------------------------------------------------------
+* Integrating capacitance
+*------------------------------------------------------------------------------
+
+* Each floating pair is placed in opposite orientation so both nodes see the
+* same bottom plate. The oxide units are nfet gates held in inversion by the
+* node common mode.
+
+* bp
+xcb1  BPP  BPN  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xcb2  BPN  BPP  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xcb3  BPP  BPN  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xcb4  BPN  BPP  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xmbp1  BPP  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xmbp2  BPP  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xgbp1  VSS  BPP  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmbn1  BPN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xmbn2  BPN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xgbn1  VSS  BPN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+
+* it
+xci1  ITP  ITN  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xci2  ITN  ITP  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xmip1  ITP  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xmip2  ITP  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xgip1  VSS  ITP  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xgip2  VSS  ITP  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xgip3  VSS  ITP  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmin1  ITN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xmin2  ITN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xgin1  VSS  ITN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xgin2  VSS  ITN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xgin3  VSS  ITN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
 
 * wire estimates
-cwbp  BPP VSS 5f
-cwbn  BPN VSS 5f
-cwip  ITP VSS 5f
-cwin  ITN VSS 5f
+cwbpp  BPP  VSS  5f
+cwbpn  BPN  VSS  5f
+cwitp  ITP  VSS  5f
+cwitn  ITN  VSS  5f
+cwg2p  g2p  VSS  2f
+cwg2n  g2n  VSS  2f
+cwg3p  g3p  VSS  2f
+cwg3n  g3n  VSS  2f
+cwg4p  g4p  VSS  2f
+cwg4n  g4n  VSS  2f
 
 .ends resonator
