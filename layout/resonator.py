@@ -72,6 +72,7 @@ DNW_INSIDE   = 1.03    # ring n-well inside the deep n-well
 DNW_OUTSIDE  = 0.40    # ring n-well outside the deep n-well
 DNW_CLEAR    = 0.60    # ring or wall n-well to the rows of an isolated p-well
 WALL_WIDTH   = 1.00    # n-well between two isolated p-wells of one deep n-well
+DNW_TO_NWELL = 4.50    # extra room between a deep n-well and a pfet row
 CAP_GAP      = 1.60    # capm to capm, keeps bottom plates 1.2 apart
 CAP_BASE     = 1.20    # row start to capm, clears the metal3 of the row below
 CAP_CHANNEL  = 1.80    # capm top to first track, clears unrelated metal3 by 1.34
@@ -159,82 +160,136 @@ def flatten(subcircuits, name, prefix="", nets=None, scope=None):
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# Rows from the bottom up: (kind, items left to right, tracks bottom to top).
-# An item is a device, a MIM unit NAME#K of a capacitor split as in SPLIT, a
-# tuple of devices in series on one diffusion, or "dummy", which takes the
-# size of its neighbour with every terminal on the rail. An empty track or
-# spine is left free, so that no two of bp and it lie side by side.
+# Rows from the bottom up: (kind, items left to right, tracks bottom to top),
+# and for nfets on a p-well of their own, the net of that well. An item is a
+# device, a MIM unit NAME#K of a capacitor split as in SPLIT, a tuple of
+# devices in series on one diffusion, or "dummy", which takes the size of its
+# neighbour with every terminal on the rail. Rows of kind "well" give each
+# item an n-well of its own, tied to its first net.
 #
-# The input and degeneration devices of gm2 and gm3 stand in ABBA order of the
-# two halves (x1 x3 against x2 x4), so both halves share one centroid. Each
-# OTA's cascodes come first, which keeps its output tracks short.
+# Matching. The input stacks of gm2 and gm3 stand as a cross-coupled quad in
+# two rows, and their degeneration units in ABBA order beside them, with a
+# dummy at each row end. MIM units, oxide units, tails and loads of each pair
+# alternate in ABBA order.
 
-SPLIT = {name: 2 for name in ("xcb1", "xcb2", "xcg1", "xcg2", "xci1", "xci2")}
-
-
-def matched(ota):
-    return [f"{ota}.x7", f"{ota}.x8", "dummy", f"{ota}.x1", f"{ota}.x4", f"{ota}.x2", f"{ota}.x3", "dummy",
-            f"{ota}.x5", f"{ota}.x6"]
-
-
-def inner(ota):
-    return [f"{ota}.{net}" for net in ("a1", "a2", "s1", "s2", "mid")]
-
-
-def loads(ota):
-    return [f"{ota}.x9", f"{ota}.x10", f"{ota}.x12", f"{ota}.x11"]
+SPLIT = {}
 
 
 def abba(first, second):
-    return [f"{first}#1", f"{second}#1", f"{second}#2", f"{first}#2"]
-
-
-def interleaved(positive, negative):
+    """Units of two halves in ABBA order, with AB for an odd last pair."""
+    assert len(first) == len(second), "the halves differ in size"
     order = []
-    for a, b in ((1, 2), (3, 4)):
-        order += [f"xg{positive}{a}", f"xg{negative}{a}", f"xg{negative}{b}", f"xg{positive}{b}"]
+    for i in range(0, len(first) - 1, 2):
+        order += [first[i], second[i], second[i + 1], first[i + 1]]
+    if len(first) % 2:
+        order += [first[-1], second[-1]]
     return order
 
 
+def stack(name, units=3):
+    return tuple(f"{name}.x{k}.x1" for k in range(1, units + 1))
+
+
+def unit(ota, *numbers):
+    return [f"{ota}.x{number}.x1" for number in numbers]
+
+
+def load(name):
+    return (f"{name}.x1", f"{name}.x2")
+
+
 def string(cmfb, name):
-    return tuple(f"{cmfb}.{name}.x{i}" for i in range(1, 5))
+    return tuple(f"{cmfb}.{name}.x{k}" for k in range(1, 9))
+
+
+def feed(name):
+    return tuple(f"{name}.x{k}.x1" for k in range(1, 5))
+
+
+def tail_chain(name):
+    return stack(f"{name}.x1") + stack(f"{name}.x2") + (f"{name}.x3.x1",)
+
+
+def quad(ota, drain_p, drain_n, gate_p, gate_n):
+    """The two rows of a wide OTA's inputs: stacks x1 x2 on the positive side
+    and x3 x4 on the negative one, degeneration x5 x6 x25 x26 against x7 x8
+    x27 x28."""
+    nets = (drain_p, drain_n, gate_p, f"{ota}.mid", gate_n, f"{ota}.s1", f"{ota}.s2")
+    return [
+        ("nfet", ["dummy", stack(f"{ota}.x1"), stack(f"{ota}.x3"), *unit(ota, 5, 7, 8, 6), "dummy"],
+         channel(*nets)),
+        ("nfet", ["dummy", stack(f"{ota}.x4"), stack(f"{ota}.x2"), *unit(ota, 27, 25, 26, 28), "dummy"],
+         channel(*nets)),
+    ]
 
 
 def floorplan(group):
-        return [
-        ("mim",  ["xcg1#1", "xcg2#1"] + abba("xcb1", "xcb2"), ["VSS", "", "BPP", "", "BPN"]),
-        ("mim",  ["xcg2#2", "xcg1#2"] + abba("xci1", "xci2"), ["VSS", "", "BPP", "", "BPN", "", "ITP", "", "ITN"]),
-        ("nfet", interleaved("bp", "bn") + interleaved("ip", "in"),
-                 ["BPP", "", "BPN", "", "ITP", "", "ITN"]),
-        ("nfet", matched("xgm4"), ["BPP", "", "BPN", "IBN", *inner("xgm4"), "vbn"]),
-        ("nfet", matched("xgm2"), ["ITN", "", "ITP", "IBN", *inner("xgm2"), "BPP", "vbn", "BPN"]),
-        ("nfet", matched("xgm3"), ["BPN", "", "BPP", "IBN", *inner("xgm3"), "ITP", "vbn", "ITN"]),
-        ("pfet", loads("xgm3") + loads("xgm4") + loads("xgm2"),
-                 ["BPP", "CMI1", "BPN", "xgm3.q1", "xgm3.q2", "xgm4.q1", "xgm4.q2", "xgm2.q1", "xgm2.q2",
-                  "ITP", "CMI2", "ITN"]),
-        ("nfet", [string("xcm1", "xtp")], ["xcm1.sense", "", "BPP"]),
-        ("nfet", [string("xcm1", "xtn")], ["xcm1.sense", "", "BPN"]),
-        ("nfet", [string("xcm2", "xtp")], ["xcm2.sense", "", "ITP"]),
-        ("nfet", [string("xcm2", "xtn")], ["xcm2.sense", "", "ITN"]),
-        ("nfet", [string("xcm1", "xr1")], ["xcm1.ref", "VCM1"]),
-        ("nfet", [string("xcm1", "xr2")], ["xcm1.ref", "VCM1"]),
-        ("nfet", [string("xcm2", "xr1")], ["xcm2.ref", "VCM2"]),
-        ("nfet", [string("xcm2", "xr2")], ["xcm2.ref", "VCM2"]),
-        ("nfet", ["xb5", "xb6", "xcm1.xd", "xcm1.xo", "xcm2.xd", "xcm2.xo"],
-                 ["vbn", "IBN", "xcm1.d", "xcm1.sense", "xcm1.ref", "CMO1",
-                  "xcm2.d", "xcm2.sense", "xcm2.ref", "CMO2"]),
-        ("pfet", [f"xb{i}" for i in range(1, 5)] + [f"xcm1.xs{i}" for i in range(1, 5)],
-                 ["IBP", "xcm1.d"]),
-        ("pfet", [f"xcm1.xc{i}" for i in range(1, 4)] + [f"xcm2.xc{i}" for i in range(1, 4)],
-                 ["IBP", "CMO1", "CMO2"]),
-        ("pfet", [f"xcm2.xs{i}" for i in range(1, 5)] + ["xcm1.xa", "xcm1.xb", "xcm2.xa", "xcm2.xb"],
-                 ["IBP", "xcm2.d", "xcm1.q", "CMO1", "xcm2.q", "CMO2"]),
+    c = channel
+    gm4p = stack("xgm4.x1") + stack("xgm4.x2")
+    gm4n = stack("xgm4.x3") + stack("xgm4.x4")
+    return [
+        # integrating and attenuating capacitors
+        ("mim",  group("xci") + abba(group("xmbp"), group("xmbn"))
+                 + ["xcb1", "xcb2", "xcb4", "xcb3"] + abba(group("xag4p"), group("xag4n")),
+                 c("ITP", "ITN", "VSS", "BPP", "BPN", "g4p", "g4n")),
+        ("mim",  abba(group("xag2p"), group("xag2n")) + abba(group("xmip"), group("xmin"))
+                 + abba(group("xag3p"), group("xag3n")),
+                 c("BPP", "BPN", "g2p", "g2n", "VSS", "ITP", "ITN", "g3p", "g3n")),
+        ("nfet", group("xgbp") + group("xgbn") + abba(group("xog2p"), group("xog2n"))
+                 + abba(group("xog3p"), group("xog3n")),
+                 c("BPP", "BPN", "g2p", "g2n", "g3p", "g3n")),
+        ("nfet", abba(group("xgip"), group("xgin")) + abba(group("xog4p"), group("xog4n"))
+                 + group("xr1") + group("xr2") + ["xcm1.xf1", "xcm1.xf2", "xcm2.xf1", "xcm2.xf2"],
+                 c("ITP", "ITN", "g4p", "g4n", "vr1", "VCM1", "vr2", "VCM2", "xcm1.sb", "xcm2.sb")),
+
+        # transconductors
+        *quad("xgm2", "ITN", "ITP", "g2p", "g2n"),
+        *quad("xgm3", "BPP", "BPN", "g3p", "g3n"),
+        ("nfet", [gm4p, *unit("xgm4", 5, 9)], c("BPP", "xgm4.mid", "g4p", "IBN", "xgm4.s1")),
+        ("nfet", [gm4n, *unit("xgm4", 7, 10)], c("BPN", "xgm4.mid", "g4n", "IBN", "xgm4.s2")),
+        ("nfet", unit("xgm2", 9, 13, 14, 10, 11, 15, 16, 12) + ["xcm1.xd", "xcm1.xo", "xcm2.xd", "xcm2.xo"],
+                 c("xgm2.s1", "IBN", "xgm2.s2", "xcm1.d", "xcm1.sense", "xcm1.ref", "CMO1",
+                   "xcm2.d", "xcm2.sense", "xcm2.ref", "CMO2")),
+        ("nfet", unit("xgm3", 9, 13, 14, 10, 11, 15, 16, 12), c("xgm3.s1", "IBN", "xgm3.s2")),
+
+        # common-mode sense and reference strings, on p-wells of their own
+        ("nfet", [string("xcm1", "xtp")], c("xcm1.sense", "BPP"), "xcm1.sb"),
+        ("nfet", [string("xcm1", "xtn")], c("xcm1.sense", "BPN"), "xcm1.sb"),
+        ("nfet", [string("xcm1", "xr1")], c("xcm1.ref", "VCM1"), "xcm1.sb"),
+        ("nfet", [string("xcm1", "xr2")], c("xcm1.ref", "VCM1"), "xcm1.sb"),
+        ("nfet", [string("xcm2", "xtp")], c("xcm2.sense", "ITP"), "xcm2.sb"),
+        ("nfet", [string("xcm2", "xtn")], c("xcm2.sense", "ITN"), "xcm2.sb"),
+        ("nfet", [string("xcm2", "xr1")], c("xcm2.ref", "VCM2"), "xcm2.sb"),
+        ("nfet", [string("xcm2", "xr2")], c("xcm2.ref", "VCM2"), "xcm2.sb"),
+
+        # DC feeds and tail gates
+        ("nfet", [feed("xdg2p"), tail_chain("xtm")], c("BPP", "vr1", "g2p", "IBN", "VCM1")),
+        ("nfet", [feed("xdg2n"), tail_chain("xtc")], c("BPN", "vr1", "g2n", "IBN", "VCM1", "vbp")),
+        ("nfet", [feed("xdg4p"), tail_chain("xlc")], c("BPP", "vr1", "g4p", "IBN", "VCM1", "vbl")),
+        ("nfet", [feed("xdg4n"), feed("xdg3p"), feed("xdg3n")],
+                 c("BPN", "vr1", "g4n", "ITP", "vr2", "g3p", "ITN", "g3n")),
+
+        # loads, trims and PMOS references
+        ("pfet", [load(f"xgm3.x{k}") for k in (17, 21, 22, 18, 19, 23, 24, 20)]
+                 + [load("xgm4.x11"), load("xgm4.x12"), load("xld")],
+                 c("BPP", "vbl", "BPN", "CMI1")),
+        ("pfet", [load(f"xgm2.x{k}") for k in (17, 21, 22, 18, 19, 23, 24, 20)]
+                 + [load("xcm1.xa"), load("xcm2.xa"), load("xtrp.x1"), load("xtrn.x1")],
+                 c("ITN", "CMI2", "ITP", "vbl", "CMO1", "CMO2", "xtrp.n1", "xtrn.n1")),
+        ("well", [load(f"xtr{side}.x{k}") for k in range(5, 1, -1) for side in "pn"],
+                 c("BPP", "xtrp.n4", "BPN", "xtrn.n4", "xtrp.n3", "xtrn.n3", "xtrp.n2", "xtrn.n2",
+                   "xtrp.n1", "xtrn.n1", "vbl")),
+        ("pfet", group("xb") + group("xp") + group("xf"), c("IBP", "vbp", "vr1", "vr2")),
+        ("pfet", group("xcm1.xs") + group("xcm2.xs"), c("vbp", "xcm1.d", "xcm2.d")),
     ]
 
+
 # vertical metal3, left to right; every port has one
-SPINES = ["VSS", "VDD", "IBP", "IBN", "vbn", "VCM1", "VCM2", "CMO1", "CMI1", "CMO2", "CMI2",
-          "xcm1.d", "xcm1.ref", "xcm1.sense", "xcm2.d", "xcm2.ref", "xcm2.sense",
-          "ITP", "", "ITN", "", "BPP", "", "BPN"]
+SPINES = ["VSS", "VDD", "IBP", "IBN", "VCM1", "VCM2", "CMO1", "CMI1", "CMO2", "CMI2", "vbp", "vbl", "vr1", "vr2",
+          "xcm1.d", "xcm1.ref", "xcm1.sense", "xcm1.sb", "xcm2.d", "xcm2.ref", "xcm2.sense", "xcm2.sb",
+          "xtrp.n1", "xtrn.n1", "xgm4.mid", "xgm2.mid", "xgm2.s1", "", "xgm2.s2", "xgm3.mid", "xgm3.s1", "",
+          "xgm3.s2", "", "g2p", "", "g2n", "", "g4p", "", "g4n", "", "g3p", "", "g3n", "", "ITP", "", "ITN", "",
+          "BPP", "", "BPN"]
 
 # ------------------------------------------------------------------------------
 # Drawing
@@ -529,7 +584,7 @@ def build(name=TOP):
     spine_hits = {net: [] for net in spine_x}
     y0 = 0.0
 
-    deep = None
+    deep, previous = None, None
     for row in rows + [("end", [], [])]:
         kind, names, tracks = row[:3]
         row_rail = row[3] if len(row) > 3 else RAIL.get(kind)
@@ -547,8 +602,10 @@ def build(name=TOP):
                 draw.via1(spine_x["VDD"], tap)
                 draw.via2(spine_x["VDD"], tap)
                 y0 += DNW_CLEAR + DNW_INSIDE + DNW_OUTSIDE + 0.3
+                y0 += DNW_TO_NWELL * (kind in ("pfet", "well"))
                 deep = None
         if isolated and not deep:
+            y0 += DNW_TO_NWELL * (previous in ("pfet", "well"))
             y0 += DNW_OUTSIDE + DNW_INSIDE + DNW_CLEAR
             deep = {"bottom": y0, "right": row_x0, "walls": []}
         if deep:
@@ -625,6 +682,7 @@ def build(name=TOP):
             draw.box(MET2, min(ends) - 0.16, ty - TRACK_WIDTH / 2, max(ends) + 0.16, ty + TRACK_WIDTH / 2)
         top = track_y0 + len(tracks) * TRACK_PITCH + 0.2
         draw.rows.append((kind, str(names[0]), row_x1 - row_x0, top - y0))
+        previous = kind
         if deep:
             deep["right"] = max(deep["right"], row_x1)
         y0 = top
