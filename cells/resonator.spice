@@ -17,13 +17,13 @@ xtm   VSS   IBN   VCM1  tail_master
 * the loads that the loops set match the tails they feed.
 xtc   VSS   vbp   IBN   VCM1  tail_copy
 xp1   vbp   vbp   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit diode, 2.5 nA
-xp2   vbp   vbp   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xp3   vbp   vbp   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xp4   vbp   vbp   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xp5   vbp   vbp   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xp6   vbp   vbp   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xp7   vbp   vbp   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xp8   vbp   vbp   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xp2   vbp   vbp   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit diode, 2.5 nA
+xp3   vbp   vbp   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit diode, 2.5 nA
+xp4   vbp   vbp   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit diode, 2.5 nA
+xp5   vbp   vbp   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit diode, 2.5 nA
+xp6   vbp   vbp   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit diode, 2.5 nA
+xp7   vbp   vbp   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit diode, 2.5 nA
+xp8   vbp   vbp   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit diode, 2.5 nA
 
 * fixed load gate, one load unit at the tail current
 xlc   VSS   vbl   IBN   VCM1  tail_copy
@@ -36,24 +36,26 @@ xtrn  BPN   vbl   VDD   load_trim
 
 * PMOS reference on IBP, 2.5 nA a unit
 xb1   IBP   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit diode, 2.5 nA
-xb2   IBP   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xb3   IBP   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xb4   IBP   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xb2   IBP   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit diode, 2.5 nA
+xb3   IBP   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit diode, 2.5 nA
+xb4   IBP   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit diode, 2.5 nA
 
 * Gates of the attenuators' DC feeds. The wide replica at 2.5 nA sets each
-* feed near 0.5 pA per UT at VDS = 0, about 50 GOhm.
-xf1   vr1   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xr11  vr1   vr1   VCM1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ replica, W/L 25 against 0.0053
-xr12  vr1   vr1   VCM1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xr13  vr1   vr1   VCM1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xr14  vr1   vr1   VCM1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xr15  vr1   vr1   VCM1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xf2   vr2   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xr21  vr2   vr2   VCM2  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ replica, W/L 25 against 0.0053
-xr22  vr2   vr2   VCM2  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xr23  vr2   vr2   VCM2  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xr24  vr2   vr2   VCM2  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xr25  vr2   vr2   VCM2  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58
+* feed near 0.1 pA per UT at VDS = 0, about 240 GOhm, within 7% from 0 to
+* 70 C. The narrow feed units sit in another bin than the replica, so the
+* W/L ratio sets the level only roughly.
+xf1   vr1   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit source, 2.5 nA
+xr11  vr1   vr1   VCM1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
+xr12  vr1   vr1   VCM1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
+xr13  vr1   vr1   VCM1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
+xr14  vr1   vr1   VCM1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
+xr15  vr1   vr1   VCM1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
+xf2   vr2   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit source, 2.5 nA
+xr21  vr2   vr2   VCM2  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
+xr22  vr2   vr2   VCM2  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
+xr23  vr2   vr2   VCM2  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
+xr24  vr2   vr2   VCM2  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
+xr25  vr2   vr2   VCM2  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
 
 *------------------------------------------------------------------------------
 * Transconductors
@@ -80,85 +82,85 @@ xcm2  VDD VSS ITP ITN VCM2 vbp CMO2 cmfb
 * its DC from the same node through a feed.
 
 * gm2, 2 MIM over 10 oxide units a side
-xag2p1  BPP  g2p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xag2p2  BPP  g2p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xog2p1  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog2p2  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog2p3  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog2p4  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog2p5  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog2p6  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog2p7  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog2p8  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog2p9  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog2p10  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xag2p1  BPP  g2p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
+xag2p2  BPP  g2p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
+xog2p1  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2p2  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2p3  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2p4  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2p5  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2p6  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2p7  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2p8  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2p9  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2p10  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xdg2p   BPP  g2p  vr1  VSS  dc_feed
-xag2n1  BPN  g2n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xag2n2  BPN  g2n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xog2n1  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog2n2  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog2n3  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog2n4  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog2n5  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog2n6  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog2n7  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog2n8  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog2n9  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog2n10  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xag2n1  BPN  g2n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
+xag2n2  BPN  g2n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
+xog2n1  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2n2  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2n3  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2n4  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2n5  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2n6  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2n7  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2n8  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2n9  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2n10  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xdg2n   BPN  g2n  vr1  VSS  dc_feed
 
 * gm4, 5 MIM over 9 oxide units a side
-xag4p1  BPP  g4p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xag4p2  BPP  g4p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xag4p3  BPP  g4p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xag4p4  BPP  g4p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xag4p5  BPP  g4p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xog4p1  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog4p2  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog4p3  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog4p4  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog4p5  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog4p6  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog4p7  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog4p8  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog4p9  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xag4p1  BPP  g4p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
+xag4p2  BPP  g4p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
+xag4p3  BPP  g4p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
+xag4p4  BPP  g4p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
+xag4p5  BPP  g4p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
+xog4p1  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog4p2  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog4p3  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog4p4  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog4p5  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog4p6  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog4p7  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog4p8  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog4p9  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xdg4p   BPP  g4p  vr1  VSS  dc_feed
-xag4n1  BPN  g4n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xag4n2  BPN  g4n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xag4n3  BPN  g4n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xag4n4  BPN  g4n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xag4n5  BPN  g4n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xog4n1  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog4n2  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog4n3  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog4n4  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog4n5  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog4n6  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog4n7  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog4n8  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog4n9  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xag4n1  BPN  g4n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
+xag4n2  BPN  g4n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
+xag4n3  BPN  g4n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
+xag4n4  BPN  g4n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
+xag4n5  BPN  g4n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
+xog4n1  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog4n2  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog4n3  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog4n4  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog4n5  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog4n6  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog4n7  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog4n8  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog4n9  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xdg4n   BPN  g4n  vr1  VSS  dc_feed
 
 * gm3, 6 MIM over 3 oxide units a side
-xag3p1  ITP  g3p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xag3p2  ITP  g3p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xag3p3  ITP  g3p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xag3p4  ITP  g3p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xag3p5  ITP  g3p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xag3p6  ITP  g3p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xog3p1  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog3p2  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog3p3  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xag3p1  ITP  g3p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
+xag3p2  ITP  g3p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
+xag3p3  ITP  g3p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
+xag3p4  ITP  g3p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
+xag3p5  ITP  g3p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
+xag3p6  ITP  g3p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
+xog3p1  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog3p2  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog3p3  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xdg3p   ITP  g3p  vr2  VSS  dc_feed
-xag3n1  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xag3n2  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xag3n3  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xag3n4  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xag3n5  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xag3n6  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xog3n1  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog3n2  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xog3n3  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xag3n1  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
+xag3n2  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
+xag3n3  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
+xag3n4  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
+xag3n5  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
+xag3n6  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
+xog3n1  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog3n2  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog3n3  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xdg3n   ITN  g3n  vr2  VSS  dc_feed
 
 *------------------------------------------------------------------------------
@@ -170,30 +172,30 @@ xdg3n   ITN  g3n  vr2  VSS  dc_feed
 * node common mode.
 
 * bp
-xcb1  BPP  BPN  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xcb2  BPN  BPP  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xcb3  BPP  BPN  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xcb4  BPN  BPP  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xmbp1  BPP  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xmbp2  BPP  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xgbp1  VSS  BPP  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xmbn1  BPN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xmbn2  BPN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xgbn1  VSS  BPN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xcb1  BPP  BPN  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, floating
+xcb2  BPN  BPP  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, reversed
+xcb3  BPP  BPN  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, floating
+xcb4  BPN  BPP  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, reversed
+xmbp1  BPP  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
+xmbp2  BPP  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
+xgbp1  VSS  BPP  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, sets the MIM share
+xmbn1  BPN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
+xmbn2  BPN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
+xgbn1  VSS  BPN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, sets the MIM share
 
 * it
-xci1  ITP  ITN  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xci2  ITN  ITP  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xmip1  ITP  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xmip2  ITP  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xgip1  VSS  ITP  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xgip2  VSS  ITP  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xgip3  VSS  ITP  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xmin1  ITN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xmin2  ITN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xgin1  VSS  ITN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xgin2  VSS  ITN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xgin3  VSS  ITN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xci1  ITP  ITN  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, floating
+xci2  ITN  ITP  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, reversed
+xmip1  ITP  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
+xmip2  ITP  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
+xgip1  VSS  ITP  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, sets the MIM share
+xgip2  VSS  ITP  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, sets the MIM share
+xgip3  VSS  ITP  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, sets the MIM share
+xmin1  ITN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
+xmin2  ITN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
+xgin1  VSS  ITN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, sets the MIM share
+xgin2  VSS  ITN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, sets the MIM share
+xgin3  VSS  ITN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, sets the MIM share
 
 * wire estimates
 cwbpp  BPP  VSS  5f
