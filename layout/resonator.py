@@ -214,7 +214,7 @@ def quad(ota, drain_p, drain_n, gate_p, gate_n):
     """The two rows of a wide OTA's inputs: stacks x1 x2 on the positive side
     and x3 x4 on the negative one, degeneration x5 x6 x25 x26 against x7 x8
     x27 x28."""
-    nets = (drain_p, drain_n, gate_p, f"{ota}.mid", gate_n, f"{ota}.s1", f"{ota}.s2")
+    nets = (f"{ota}.s1", gate_p, drain_p, f"{ota}.mid", drain_n, gate_n, f"{ota}.s2")
     return [
         ("nfet", ["dummy", stack(f"{ota}.x1"), stack(f"{ota}.x3"), *unit(ota, 5, 7, 8, 6), "dummy"],
          channel(*nets)),
@@ -247,6 +247,14 @@ def floorplan(group):
         *quad("xgm3", "BPP", "BPN", "g3p", "g3n"),
         ("nfet", [gm4p, *unit("xgm4", 5, 9)], c("BPP", "xgm4.mid", "g4p", "IBN", "xgm4.s1")),
         ("nfet", [gm4n, *unit("xgm4", 7, 10)], c("BPN", "xgm4.mid", "g4n", "IBN", "xgm4.s2")),
+        # DC feeds and tail gates, each feed level with its partner
+        ("nfet", [feed("xdg2p"), tail_chain("xtm")], c("BPP", "vr1", "g2p", "IBN", "VCM1")),
+        ("nfet", [feed("xdg2n"), tail_chain("xtc")], c("BPN", "vr1", "g2n", "IBN", "VCM1", "vbp")),
+        ("nfet", [feed("xdg4p"), feed("xdg3p")], c("BPP", "vr1", "g4p", "ITP", "vr2", "g3p")),
+        ("nfet", [feed("xdg4n"), feed("xdg3n")], c("BPN", "vr1", "g4n", "ITN", "vr2", "g3n")),
+        ("nfet", [tail_chain("xlc")], c("vbl", "IBN", "VCM1")),
+
+        # tails
         ("nfet", unit("xgm2", 9, 13, 14, 10, 11, 15, 16, 12) + ["xcm1.xd", "xcm1.xo", "xcm2.xd", "xcm2.xo"],
                  c("xgm2.s1", "IBN", "xgm2.s2", "xcm1.d", "xcm1.sense", "xcm1.ref", "CMO1",
                    "xcm2.d", "xcm2.sense", "xcm2.ref", "CMO2")),
@@ -261,13 +269,6 @@ def floorplan(group):
         ("nfet", [string("xcm2", "xtn")], c("xcm2.sense", "ITN"), "xcm2.sb"),
         ("nfet", [string("xcm2", "xr1")], c("xcm2.ref", "VCM2"), "xcm2.sb"),
         ("nfet", [string("xcm2", "xr2")], c("xcm2.ref", "VCM2"), "xcm2.sb"),
-
-        # DC feeds and tail gates
-        ("nfet", [feed("xdg2p"), tail_chain("xtm")], c("BPP", "vr1", "g2p", "IBN", "VCM1")),
-        ("nfet", [feed("xdg2n"), tail_chain("xtc")], c("BPN", "vr1", "g2n", "IBN", "VCM1", "vbp")),
-        ("nfet", [feed("xdg4p"), tail_chain("xlc")], c("BPP", "vr1", "g4p", "IBN", "VCM1", "vbl")),
-        ("nfet", [feed("xdg4n"), feed("xdg3p"), feed("xdg3n")],
-                 c("BPN", "vr1", "g4n", "ITP", "vr2", "g3p", "ITN", "g3n")),
 
         # loads, trims and PMOS references
         ("pfet", [load(f"xgm3.x{k}") for k in (17, 21, 22, 18, 19, 23, 24, 20)]
@@ -307,6 +308,7 @@ class Drawing:
         self.cell = self.layout.create_cell(name)
         self.layers = {}
         self.rows = []
+        self.spines = {}
 
     def index(self, layer):
         if layer not in self.layers:
@@ -689,13 +691,13 @@ def build(name=TOP):
 
     # spines and port labels
     lonely = [net for net, hits in spine_hits.items() if not (len(hits) > 1 or net in PORTS and hits)]
-    lonely = [] if globals().get("lonely_ok") else lonely
     assert not lonely, f"spines that reach one row or none: {lonely}"
     for net, hits in spine_hits.items():
         if not hits:
             continue
         x = spine_x[net]
         draw.box(MET3, x - SPINE_WIDTH / 2, min(hits) - 0.3, x + SPINE_WIDTH / 2, max(hits) + 0.3)
+        draw.spines[net] = (x, min(hits), max(hits))
         if net in PORTS:
             draw.label(MET3_LABEL, net, x, min(hits))
     missing = set(PORTS) - set(spine_hits)
