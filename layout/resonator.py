@@ -541,14 +541,14 @@ def sensitive(net):
 def channel(*nets):
     """Tracks in this order, with one free track beside every bp, it, gate or
     OTA source net and two between two of them, so that none of them couples
-    to its neighbour at the minimum metal2 spacing."""
+    to its neighbour, or to the rail of the next row, at the minimum spacing."""
     tracks = []
     for net in nets:
         if tracks:
             gaps = sensitive(net) + sensitive(tracks[-1])
             tracks += [""] * gaps
         tracks.append(net)
-    return tracks
+    return tracks + [""] * sensitive(tracks[-1])
 
 
 def check_floorplan(rows, devices):
