@@ -3,12 +3,10 @@
 #------------------------------------------------------------------------------
 """Usage: $PYTHON_EXE layout/resonator.py OUT.gds
 
-Devices stand in rows, each row on its own substrate or n-well tap rail with a
-channel of horizontal metal2 tracks above it. Every terminal rises on metal1
-to the track of its net, or drops to the rail for a supply. Nets that leave a
-row run on vertical metal3 spines at the left edge, where the ports are
-labelled. Sizes and nets are read from the schematic; the floorplan below
-places every device of it.
+Sizes and nets come from the schematic. Devices stand in rows on tap rails;
+each terminal rises on metal1 to a metal2 track of its net above the row, or
+drops to the rail, and nets that leave a row run on metal3 spines at the left
+edge, where the ports are labelled.
 """
 
 import math
@@ -162,17 +160,47 @@ def flatten(subcircuits, name, prefix="", nets=None, scope=None):
 # ------------------------------------------------------------------------------
 # Rows from the bottom up: (kind, items left to right, tracks bottom to top),
 # and for nfets on a p-well of their own, the net of that well. An item is a
-# device, a MIM unit NAME#K of a capacitor split as in SPLIT, a tuple of
-# devices in series on one diffusion, or "dummy", which takes the size of its
-# neighbour with every terminal on the rail. Rows of kind "well" give each
-# item an n-well of its own, tied to its first net.
+# device, a tuple of devices in series on one diffusion, or "dummy", which
+# takes the size of its neighbour with every terminal on the rail. Rows of
+# kind "well" give each item an n-well of its own, tied to its first net.
 #
-# Matching. The input stacks of gm2 and gm3 stand as a cross-coupled quad in
-# two rows, and their degeneration units in ABBA order beside them, with a
-# dummy at each row end. MIM units, oxide units, tails and loads of each pair
-# alternate in ABBA order.
+# The input stacks of gm2 and gm3 stand as a cross-coupled quad in two rows,
+# with their degeneration units in ABBA order beside them and a dummy at each
+# row end. The units of every other pair (attenuator and integrating MIMs,
+# oxide units, tails, loads) alternate in ABBA order, and each DC feed lies
+# level with its partner, so both halves see the same wiring.
 
-SPLIT = {}
+class Group:
+    """Names of the schematic's devices that share a stem, in numeric order."""
+
+    def __init__(self, devices):
+        self.names = list(devices)
+
+    def __call__(self, stem, suffix=""):
+        pattern = re.compile(re.escape(stem) + r"(\d+)" + re.escape(suffix) + "$")
+        found = sorted((int(match.group(1)), name) for name in self.names if (match := pattern.match(name)))
+        assert found, f"no device matches {stem}N{suffix}"
+        return [name for _, name in found]
+
+
+NODES = {"BPP", "BPN", "ITP", "ITN", "g2p", "g2n", "g3p", "g3n", "g4p", "g4n"}
+
+
+def sensitive(net):
+    return net in NODES or re.fullmatch(r"xgm\d\.s\d", net) is not None
+
+
+def channel(*nets):
+    """Tracks in this order, with one free track beside every bp, it, gate or
+    OTA source net and two between two of them, so that none of them couples
+    to its neighbour, or to the rail of the next row, at the minimum spacing."""
+    tracks = []
+    for net in nets:
+        if tracks:
+            gaps = sensitive(net) + sensitive(tracks[-1])
+            tracks += [""] * gaps
+        tracks.append(net)
+    return tracks + [""] * sensitive(tracks[-1])
 
 
 def abba(first, second):
@@ -501,11 +529,9 @@ def placed_items(kind, names, devices, uses, rail):
             first = devices[neighbour[0] if isinstance(neighbour, tuple) else neighbour]
             items.append(Chain(first.kind, first.w, rail, [(rail, first.l)], rail))
         elif kind == "mim":
-            base, _, unit = name.partition("#")
-            device = devices[base]
-            assert device.kind == "mim" and bool(unit) == (base in SPLIT), f"{name} is not a MIM unit"
-            side = snap(math.sqrt(device.w * device.l / SPLIT.get(base, 1)))
-            items.append((side, *device.nets))
+            device = devices[name]
+            assert device.kind == "mim", f"{name} is not a MIM"
+            items.append((snap(math.sqrt(device.w * device.l)), *device.nets))
         else:
             members = [devices[member] for member in (name if isinstance(name, tuple) else (name,))]
             for member in members:
@@ -518,56 +544,13 @@ def placed_items(kind, names, devices, uses, rail):
     return items
 
 
-class Group:
-    """Names of the schematic's devices that share a stem, in numeric order."""
-
-    def __init__(self, devices):
-        self.names = list(devices)
-
-    def __call__(self, stem, suffix=""):
-        pattern = re.compile(re.escape(stem) + r"(\d+)" + re.escape(suffix) + "$")
-        found = sorted((int(match.group(1)), name) for name in self.names if (match := pattern.match(name)))
-        assert found, f"no device matches {stem}N{suffix}"
-        return [name for _, name in found]
-
-
-NODES = {"BPP", "BPN", "ITP", "ITN", "g2p", "g2n", "g3p", "g3n", "g4p", "g4n"}
-
-
-def sensitive(net):
-    return net in NODES or re.fullmatch(r"xgm\d\.s\d", net) is not None
-
-
-def channel(*nets):
-    """Tracks in this order, with one free track beside every bp, it, gate or
-    OTA source net and two between two of them, so that none of them couples
-    to its neighbour, or to the rail of the next row, at the minimum spacing."""
-    tracks = []
-    for net in nets:
-        if tracks:
-            gaps = sensitive(net) + sensitive(tracks[-1])
-            tracks += [""] * gaps
-        tracks.append(net)
-    return tracks + [""] * sensitive(tracks[-1])
-
-
 def check_floorplan(rows, devices):
     """Every schematic device is placed exactly once."""
-    placed = []
-    for _, names, *_ in rows:
-        for name in names:
-            if name == "dummy":
-                continue
-            for member in (name if isinstance(name, tuple) else (name,)):
-                base, _, unit = member.partition("#")
-                placed.append(base if not unit else (base, unit))
-    expected = []
-    for device in devices.values():
-        units = SPLIT.get(device.name)
-        expected += [(device.name, str(k)) for k in range(1, units + 1)] if units else [device.name]
-    missing = sorted(map(str, set(expected) - set(placed)))
-    twice = sorted({str(name) for name in placed if placed.count(name) > 1})
-    unknown = sorted(map(str, set(placed) - set(expected)))
+    placed = [member for _, names, *_ in rows for name in names if name != "dummy"
+              for member in (name if isinstance(name, tuple) else (name,))]
+    missing = sorted(set(devices) - set(placed))
+    twice = sorted({name for name in placed if placed.count(name) > 1})
+    unknown = sorted(set(placed) - set(devices))
     assert not (missing or twice or unknown), f"floorplan: missing {missing}, twice {twice}, unknown {unknown}"
 
 
