@@ -289,14 +289,14 @@ def floorplan(group):
         ("nfet", unit("xgm3", 9, 13, 14, 10, 11, 15, 16, 12), c("xgm3.s1", "IBN", "xgm3.s2")),
 
         # common-mode sense and reference strings, on p-wells of their own
-        ("nfet", [string("xcm1", "xtp")], c("xcm1.sense", "BPP"), "xcm1.sb"),
-        ("nfet", [string("xcm1", "xtn")], c("xcm1.sense", "BPN"), "xcm1.sb"),
-        ("nfet", [string("xcm1", "xr1")], c("xcm1.ref", "VCM1"), "xcm1.sb"),
-        ("nfet", [string("xcm1", "xr2")], c("xcm1.ref", "VCM1"), "xcm1.sb"),
-        ("nfet", [string("xcm2", "xtp")], c("xcm2.sense", "ITP"), "xcm2.sb"),
-        ("nfet", [string("xcm2", "xtn")], c("xcm2.sense", "ITN"), "xcm2.sb"),
-        ("nfet", [string("xcm2", "xr1")], c("xcm2.ref", "VCM2"), "xcm2.sb"),
-        ("nfet", [string("xcm2", "xr2")], c("xcm2.ref", "VCM2"), "xcm2.sb"),
+        ("nfet", [string("xcm1", "xtp"), string("xcm1", "xr1")], c("xcm1.sense", "BPP", "xcm1.ref", "VCM1"),
+                 "xcm1.sb"),
+        ("nfet", [string("xcm1", "xtn"), string("xcm1", "xr2")], c("xcm1.sense", "BPN", "xcm1.ref", "VCM1"),
+                 "xcm1.sb"),
+        ("nfet", [string("xcm2", "xtp"), string("xcm2", "xr1")], c("xcm2.sense", "ITP", "xcm2.ref", "VCM2"),
+                 "xcm2.sb"),
+        ("nfet", [string("xcm2", "xtn"), string("xcm2", "xr2")], c("xcm2.sense", "ITN", "xcm2.ref", "VCM2"),
+                 "xcm2.sb"),
 
         # loads, trims and PMOS references
         ("pfet", [load(f"xgm3.x{k}") for k in (17, 21, 22, 18, 19, 23, 24, 20)]
