@@ -317,8 +317,8 @@ def floorplan(group):
 SPINES = ["VSS", "VDD", "IBP", "IBN", "VCM1", "VCM2", "CMO1", "CMI1", "CMO2", "CMI2", "vbp", "vbl", "vr1", "vr2",
           "xcm1.d", "xcm1.ref", "xcm1.sense", "xcm1.sb", "xcm2.d", "xcm2.ref", "xcm2.sense", "xcm2.sb",
           "xtrp.n1", "xtrn.n1", "xgm4.mid", "xgm2.mid", "xgm2.s1", "", "xgm2.s2", "xgm3.mid", "xgm3.s1", "",
-          "xgm3.s2", "", "g2p", "", "g2n", "", "g4p", "", "g4n", "", "g3p", "", "g3n", "", "ITP", "", "ITN", "",
-          "BPP", "", "BPN"]
+          "xgm3.s2", "", "", "g2p", "", "", "g2n", "", "", "g4p", "", "", "g4n", "", "", "g3p", "", "", "g3n", "", "",
+          "ITP", "", "", "ITN", "", "", "BPP", "", "", "BPN"]
 
 # ------------------------------------------------------------------------------
 # Drawing
