@@ -1,7 +1,8 @@
 * core.sp  resonator centre frequency, differential current into bp
 * The common-mode loops are closed as in the top cell. The input stage is left
 * out, so its output conductance and capacitance do not load bp. The bias cell
-* is not drawn, so it is included here rather than listed as a cell.
+* is included here rather than listed in the configuration, because an undrawn
+* cell in a bench holds its row to the schematic.
 .include ../cells/bias.spice
 xbias   vdd 0 ibias ibp_gm1 ibp_res ibn_res ibn_lpf vcm1 vcm2 bias
 xres    vdd 0 bpp bpn ibp_res ibn_res vcm1 vcm2 cm1 cm1 cm2 cm2 resonator

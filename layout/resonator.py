@@ -335,8 +335,6 @@ class Drawing:
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
         self.layers = {}
-        self.rows = []
-        self.spines = {}
 
     def index(self, layer):
         if layer not in self.layers:
@@ -666,7 +664,6 @@ def build(name=TOP):
             assert len(ends) > 1, f"track {net} has one end in the row of {names[0]}"
             draw.box(MET2, min(ends) - 0.16, ty - TRACK_WIDTH / 2, max(ends) + 0.16, ty + TRACK_WIDTH / 2)
         top = track_y0 + len(tracks) * TRACK_PITCH + 0.2
-        draw.rows.append((kind, str(names[0]), row_x1 - row_x0, top - y0))
         previous = kind
         if deep:
             deep["right"] = max(deep["right"], row_x1)
@@ -676,11 +673,8 @@ def build(name=TOP):
     lonely = [net for net, hits in spine_hits.items() if not (len(hits) > 1 or net in PORTS and hits)]
     assert not lonely, f"spines that reach one row or none: {lonely}"
     for net, hits in spine_hits.items():
-        if not hits:
-            continue
         x = spine_x[net]
         draw.box(MET3, x - SPINE_WIDTH / 2, min(hits) - 0.3, x + SPINE_WIDTH / 2, max(hits) + 0.3)
-        draw.spines[net] = (x, min(hits), max(hits))
         if net in PORTS:
             draw.label(MET3_LABEL, net, x, min(hits))
     missing = set(PORTS) - set(spine_hits)
