@@ -52,7 +52,7 @@ plots: venv
 # drawn resonator core, always redrawn from the schematic; klayout.db comes
 # with the EDA tools' Python
 layout:
-	@mkdir -p build/gds
+	@mkdir -p build/gds && rm -f build/gds/resonator.gds
 	$(PYTHON_EXE) layout/resonator.py build/gds/resonator.gds
 
 # picture of the drawn core, committed in doc/

@@ -66,6 +66,7 @@ TRACK_WIDTH  = 0.32
 SPINE_PITCH  = 0.70
 SPINE_WIDTH  = 0.40
 ROW_LEFT     = 1.50    # last spine to row start
+PARTNER_SHIFT = 5.00   # sideways offset of a row that shares the channel below it
 DNW_INSIDE   = 1.03    # ring n-well inside the deep n-well
 DNW_OUTSIDE  = 0.40    # ring n-well outside the deep n-well
 DNW_CLEAR    = 0.60    # ring or wall n-well to the rows of an isolated p-well
@@ -247,7 +248,7 @@ def quad(ota, drain_p, drain_n, gate_p, gate_n):
         ("nfet", ["dummy", stack(f"{ota}.x1"), stack(f"{ota}.x3"), *unit(ota, 5, 7, 8, 6), "dummy"],
          channel(*nets)),
         ("nfet", ["dummy", stack(f"{ota}.x4"), stack(f"{ota}.x2"), *unit(ota, 27, 25, 26, 28), "dummy"],
-         channel(*nets)),
+         "above"),
     ]
 
 
@@ -316,7 +317,7 @@ def floorplan(group):
 # vertical metal3, left to right; every port has one
 SPINES = ["VSS", "VDD", "IBP", "IBN", "VCM1", "VCM2", "CMO1", "CMI1", "CMO2", "CMI2", "vbp", "vbl", "vr1", "vr2",
           "xcm1.d", "xcm1.ref", "xcm1.sense", "xcm1.sb", "xcm2.d", "xcm2.ref", "xcm2.sense", "xcm2.sb",
-          "xtrp.n1", "xtrn.n1", "xgm4.mid", "xgm2.mid", "xgm2.s1", "", "xgm2.s2", "xgm3.mid", "xgm3.s1", "",
+          "xtrp.n1", "xtrn.n1", "xgm4.mid", "xgm2.s1", "", "xgm2.s2", "xgm3.s1", "",
           "xgm3.s2", "", "", "g2p", "", "", "g2n", "", "", "g4p", "", "", "g4n", "", "", "g3p", "", "", "g3n", "", "",
           "ITP", "", "", "ITN", "", "", "BPP", "", "", "BPN"]
 
@@ -335,6 +336,7 @@ class Drawing:
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
         self.layers = {}
+        self.mirror = None
 
     def index(self, layer):
         if layer not in self.layers:
@@ -342,6 +344,8 @@ class Drawing:
         return self.layers[layer]
 
     def box(self, layer, x0, y0, x1, y1):
+        if self.mirror is not None:
+            y0, y1 = 2 * self.mirror - y0, 2 * self.mirror - y1
         x0, x1 = sorted((snap(x0), snap(x1)))
         y0, y1 = sorted((snap(y0), snap(y1)))
         self.cell.shapes(self.index(layer)).insert(db.DBox(x0, y0, x1, y1))
@@ -349,6 +353,9 @@ class Drawing:
     def square(self, layer, x, y, size):
         x, y = snap(x), snap(y)
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def actual(self, y):
+        return y if self.mirror is None else 2 * self.mirror - y
 
     def label(self, layer, text, x, y):
         self.cell.shapes(self.index(layer)).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
@@ -552,6 +559,53 @@ def check_floorplan(rows, devices):
     assert not (missing or twice or unknown), f"floorplan: missing {missing}, twice {twice}, unknown {unknown}"
 
 
+def row_geometry(y0, items):
+    """Rail centre, diffusion bottom, poly contact and first track of a row from y0."""
+    yd = y0 + TAP_HEIGHT + TAP_GAP
+    y_pad = yd + max(item.w for item in items) + PAD_GAP
+    return y0 + TAP_HEIGHT / 2, yd, y_pad, y_pad + 0.25 + 0.5
+
+
+def draw_devices(draw, kind, items, y0, row_x0, track_y, row_rail, spine_x, spine_hits, stems):
+    """One row of chains with its rails and stubs; returns {net: stub x} and the row's right end.
+
+    Every metal1 stub is added to stems as (x, lowest y, highest y).
+    """
+    rail_y, yd, y_pad, _ = row_geometry(y0, items)
+    tallest = max(item.w for item in items)
+    stubs, x = [], row_x0
+    for item in items:
+        rail = item.left if kind == "well" else row_rail
+        stubs += [(*stub, rail) for stub in draw_chain(draw, item, x, yd, y_pad)]
+        width = chain_width(item)
+        if item.kind == "nlvt":
+            draw.box(LVTN, x - 0.2, y0 + TAP_HEIGHT + 0.13, x + width + 0.2, yd + item.w + 0.2)
+        if kind == "well":
+            draw_rail(draw, "pfet", x, x + width, y0, yd + tallest, y_pad)
+        x += width + (WELL_GAP if kind == "well" else DEVICE_GAP)
+    row_x1 = x - (WELL_GAP if kind == "well" else DEVICE_GAP)
+    if kind != "well":
+        draw_rail(draw, kind, row_x0, row_x1, y0, yd + tallest, y_pad)
+        spine_hits[row_rail].append(draw.actual(rail_y))
+        draw.box(MET1, spine_x[row_rail] - 0.2, rail_y - 0.235, row_x0, rail_y + 0.235)
+        draw.via1(spine_x[row_rail], rail_y)
+        draw.via2(spine_x[row_rail], rail_y)
+
+    reach = {}
+    for tx, net, bottom, top, rail in stubs:
+        if net == rail:
+            draw.box(MET1, tx - 0.16, rail_y, tx + 0.16, top)
+            if net not in track_y:
+                continue
+        assert net in track_y, f"{net} has no track in its row"
+        ty = track_y[net]
+        draw.box(MET1, tx - 0.16, bottom, tx + 0.16, ty + 0.16)
+        draw.via1(tx, ty)
+        reach.setdefault(net, []).append(tx)
+        stems.append((tx, *sorted((draw.actual(bottom), draw.actual(ty + 0.16)))))
+    return reach, row_x1
+
+
 def build(name=TOP):
     devices = {device.name: device for device in flatten(read_schematic(SCHEMATIC), TOP)}
     rows = floorplan(Group(devices))
@@ -568,10 +622,14 @@ def build(name=TOP):
     y0 = 0.0
 
     deep, previous = None, None
-    for row in rows + [("end", [], [])]:
+    rows = rows + [("end", [], [])]
+    for index, row in enumerate(rows):
         kind, names, tracks = row[:3]
+        if tracks == "above":
+            continue
         row_rail = row[3] if len(row) > 3 else RAIL.get(kind)
         isolated = kind == "nfet" and row_rail != "VSS"
+        partner = rows[index + 1] if index + 1 < len(rows) and rows[index + 1][2] == "above" else None
 
         # deep n-well around rows on a p-well of their own
         if deep and (not isolated or row_rail != deep["rail"]):
@@ -593,78 +651,67 @@ def build(name=TOP):
             deep = {"bottom": y0, "right": row_x0, "walls": []}
         if deep:
             deep["rail"] = row_rail
+            assert not partner, "a row on a p-well of its own shares no channel"
         if kind == "end":
             break
         items = placed_items(kind, names, devices, uses, row_rail)
 
-        # devices and their terminals
-        stubs = []
+        # devices and their stubs
+        reach = {}
         if kind == "mim":
             track_y0 = y0 + CAP_BASE + max(item[0] for item in items) + CAP_CHANNEL
+            track_y = {net: track_y0 + i * TRACK_PITCH for i, net in enumerate(tracks) if net}
             x = row_x0 + 1.0
             for item in items:
-                stubs += draw_mim(draw, item, x, y0 + CAP_BASE)
+                for tx, net, layer, start in draw_mim(draw, item, x, y0 + CAP_BASE):
+                    ty = track_y[net]
+                    if layer == "met3":
+                        draw.box(MET3, tx - 0.2, start - 0.2, tx + 0.2, ty + 0.2)
+                    else:
+                        draw.box(MET4, tx - 0.2, start - 0.2, tx + 0.2, ty + 0.2)
+                        draw.via3(tx, ty)
+                    draw.via2(tx, ty)
+                    reach.setdefault(net, []).append(tx)
                 x += item[0] + CAP_GAP
             row_x1 = x
+            top = track_y0 + len(tracks) * TRACK_PITCH + 0.2
         else:
-            rail_y = y0 + TAP_HEIGHT / 2
-            yd = y0 + TAP_HEIGHT + TAP_GAP
-            tallest = max(item.w for item in items)
-            y_pad = yd + tallest + PAD_GAP
-            track_y0 = y_pad + 0.25 + 0.5
-            x = row_x0
-            for item in items:
-                rail = item.left if kind == "well" else row_rail
-                stubs += [(*stub, rail) for stub in draw_chain(draw, item, x, yd, y_pad)]
-                width = chain_width(item)
-                if item.kind == "nlvt":
-                    draw.box(LVTN, x - 0.2, y0 + TAP_HEIGHT + 0.13, x + width + 0.2, yd + item.w + 0.2)
-                if kind == "well":
-                    draw_rail(draw, "pfet", x, x + width, y0, yd + tallest, y_pad)
-                x += width + (WELL_GAP if kind == "well" else DEVICE_GAP)
-            row_x1 = x - (WELL_GAP if kind == "well" else DEVICE_GAP)
-            if kind != "well":
-                draw_rail(draw, kind, row_x0, row_x1, y0, yd + tallest, y_pad)
-                supply = row_rail
-                spine_hits[supply].append(rail_y)
-                draw.box(MET1, spine_x[supply] - 0.2, rail_y - 0.235, row_x0, rail_y + 0.235)
-                draw.via1(spine_x[supply], rail_y)
-                draw.via2(spine_x[supply], rail_y)
+            track_y0 = row_geometry(y0, items)[3]
+            track_y = {net: track_y0 + i * TRACK_PITCH for i, net in enumerate(tracks) if net}
+            stems = []
+            reach, row_x1 = draw_devices(draw, kind, items, y0, row_x0, track_y, row_rail, spine_x, spine_hits,
+                                         stems)
+            top = track_y0 + len(tracks) * TRACK_PITCH + 0.2
 
-        # tracks and stubs
-        track_y = {net: track_y0 + i * TRACK_PITCH for i, net in enumerate(tracks) if net}
-        reach = {net: [] for net in track_y}
-        for stub in stubs:
-            if kind == "mim":
-                tx, net, layer, start = stub
-                ty = track_y[net]
-                if layer == "met3":
-                    draw.box(MET3, tx - 0.2, start - 0.2, tx + 0.2, ty + 0.2)
-                else:
-                    draw.box(MET4, tx - 0.2, start - 0.2, tx + 0.2, ty + 0.2)
-                    draw.via3(tx, ty)
-                draw.via2(tx, ty)
-            else:
-                tx, net, bottom, top, rail = stub
-                if net == rail:
-                    draw.box(MET1, tx - 0.16, rail_y, tx + 0.16, top)
-                    if net not in track_y:
-                        continue
-                assert net in track_y, f"{net} has no track in the row of {names[0]}"
-                ty = track_y[net]
-                draw.box(MET1, tx - 0.16, bottom, tx + 0.16, ty + 0.16)
-                draw.via1(tx, ty)
-            reach[net].append(tx)
+        # A partner row stands upside down above the channel and shares it,
+        # moved sideways so that no two stubs meet at one x.
+        if partner:
+            other = placed_items(partner[0], partner[1], devices, uses, RAIL.get(partner[0]))
+            first_track = row_geometry(0.0, other)[3]
+            draw.mirror = math.ceil((track_y0 + (len(tracks) - 1) * TRACK_PITCH + first_track) / 2 / GRID) * GRID
+            mirrored = {net: 2 * draw.mirror - y for net, y in track_y.items()}
+            below = list(stems)
+            more, right = draw_devices(draw, partner[0], other, 0.0, row_x0 + PARTNER_SHIFT, mirrored,
+                                       RAIL.get(partner[0]), spine_x, spine_hits, stems)
+            clashes = [(a, b) for a in below for b in stems[len(below):]
+                       if abs(a[0] - b[0]) < 0.46 and a[1] < b[2] and b[1] < a[2]]
+            assert not clashes, f"stubs of {names[0]} and its partner meet at x = {clashes[0][0][0]:.2f}"
+            for net, xs in more.items():
+                reach.setdefault(net, []).extend(xs)
+            row_x1 = max(row_x1, right)
+            top = 2 * draw.mirror + 0.7
+            draw.mirror = None
+
+        # tracks
         for net, ty in track_y.items():
-            ends = reach[net]
+            ends = reach.get(net, [])
             if net in spine_x:
                 ends = ends + [spine_x[net]]
                 draw.via2(spine_x[net], ty)
                 spine_hits[net].append(ty)
             assert len(ends) > 1, f"track {net} has one end in the row of {names[0]}"
             draw.box(MET2, min(ends) - 0.16, ty - TRACK_WIDTH / 2, max(ends) + 0.16, ty + TRACK_WIDTH / 2)
-        top = track_y0 + len(tracks) * TRACK_PITCH + 0.2
-        previous = kind
+        previous = partner[0] if partner else kind
         if deep:
             deep["right"] = max(deep["right"], row_x1)
         y0 = top
