@@ -67,6 +67,7 @@ SPINE_PITCH  = 0.70
 SPINE_WIDTH  = 0.40
 ROW_LEFT     = 1.50    # last spine to row start
 PARTNER_SHIFT = 5.00   # sideways offset of a row that shares the channel below it
+NWELL_SPACE  = 1.30    # between n-wells that face each other across rails
 DNW_INSIDE   = 1.03    # ring n-well inside the deep n-well
 DNW_OUTSIDE  = 0.40    # ring n-well outside the deep n-well
 DNW_CLEAR    = 0.60    # ring or wall n-well to the rows of an isolated p-well
@@ -266,28 +267,31 @@ def floorplan(group):
                  c("BPP", "BPN", "g2p", "g2n", "VSS", "ITP", "ITN", "g3p", "g3n")),
         ("nfet", group("xgbp") + group("xgbn") + abba(group("xog2p"), group("xog2n"))
                  + abba(group("xog3p"), group("xog3n")),
-                 c("BPP", "BPN", "g2p", "g2n", "g3p", "g3n")),
+                 c("BPP", "BPN", "g2p", "g2n", "g3p", "g3n", "vr1", "VCM1", "vr2", "VCM2", "xcm1.sb",
+                   "xcm2.sb", "ITP", "ITN", "g4p", "g4n")),
         ("nfet", abba(group("xgip"), group("xgin")) + abba(group("xog4p"), group("xog4n"))
                  + group("xr1") + group("xr2") + ["xcm1.xf1", "xcm1.xf2", "xcm2.xf1", "xcm2.xf2"],
-                 c("ITP", "ITN", "g4p", "g4n", "vr1", "VCM1", "vr2", "VCM2", "xcm1.sb", "xcm2.sb")),
+                 "above"),
 
         # transconductors
         *quad("xgm2", "ITN", "ITP", "g2p", "g2n"),
         *quad("xgm3", "BPP", "BPN", "g3p", "g3n"),
-        ("nfet", [gm4p, *unit("xgm4", 5, 9)], c("BPP", "xgm4.mid", "g4p", "IBN", "xgm4.s1")),
-        ("nfet", [gm4n, *unit("xgm4", 7, 10)], c("BPN", "xgm4.mid", "g4n", "IBN", "xgm4.s2")),
+        ("nfet", [gm4p, *unit("xgm4", 5, 9)],
+                 c("xgm4.s1", "g4p", "BPP", "xgm4.mid", "IBN", "BPN", "g4n", "xgm4.s2")),
+        ("nfet", [gm4n, *unit("xgm4", 7, 10)], "above"),
         # DC feeds and tail gates, each feed level with its partner
-        ("nfet", [feed("xdg2p"), tail_chain("xtm")], c("BPP", "vr1", "g2p", "IBN", "VCM1")),
-        ("nfet", [feed("xdg2n"), tail_chain("xtc")], c("BPN", "vr1", "g2n", "IBN", "VCM1", "vbp")),
-        ("nfet", [feed("xdg4p"), feed("xdg3p")], c("BPP", "vr1", "g4p", "ITP", "vr2", "g3p")),
-        ("nfet", [feed("xdg4n"), feed("xdg3n")], c("BPN", "vr1", "g4n", "ITN", "vr2", "g3n")),
+        ("nfet", [feed("xdg2p"), tail_chain("xtm")], c("g2p", "BPP", "vr1", "IBN", "VCM1", "vbp", "BPN", "g2n")),
+        ("nfet", [feed("xdg2n"), tail_chain("xtc")], "above"),
+        ("nfet", [feed("xdg4p"), feed("xdg3p")],
+                 c("g4p", "BPP", "vr1", "BPN", "g4n", "g3p", "ITP", "vr2", "ITN", "g3n")),
+        ("nfet", [feed("xdg4n"), feed("xdg3n")], "above"),
         ("nfet", [tail_chain("xlc")], c("vbl", "IBN", "VCM1")),
 
         # tails
         ("nfet", unit("xgm2", 9, 13, 14, 10, 11, 15, 16, 12) + ["xcm1.xd", "xcm1.xo", "xcm2.xd", "xcm2.xo"],
                  c("xgm2.s1", "IBN", "xgm2.s2", "xcm1.d", "xcm1.sense", "xcm1.ref", "CMO1",
-                   "xcm2.d", "xcm2.sense", "xcm2.ref", "CMO2")),
-        ("nfet", unit("xgm3", 9, 13, 14, 10, 11, 15, 16, 12), c("xgm3.s1", "IBN", "xgm3.s2")),
+                   "xcm2.d", "xcm2.sense", "xcm2.ref", "CMO2", "xgm3.s1", "VSS", "xgm3.s2")),
+        ("nfet", unit("xgm3", 9, 13, 14, 10, 11, 15, 16, 12), "above"),
 
         # common-mode sense and reference strings, on p-wells of their own
         ("nfet", [string("xcm1", "xtp"), string("xcm1", "xr1")], c("xcm1.sense", "BPP", "xcm1.ref", "VCM1"),
@@ -302,10 +306,10 @@ def floorplan(group):
         # loads, trims and PMOS references
         ("pfet", [load(f"xgm3.x{k}") for k in (17, 21, 22, 18, 19, 23, 24, 20)]
                  + [load("xgm4.x11"), load("xgm4.x12"), load("xld")],
-                 c("BPP", "vbl", "BPN", "CMI1")),
+                 c("BPP", "CMI1", "BPN", "vbl", "CMO1", "CMO2", "xtrp.n1", "xtrn.n1", "ITN", "CMI2", "ITP")),
         ("pfet", [load(f"xgm2.x{k}") for k in (17, 21, 22, 18, 19, 23, 24, 20)]
                  + [load("xcm1.xa"), load("xcm2.xa"), load("xtrp.x1"), load("xtrn.x1")],
-                 c("ITN", "CMI2", "ITP", "vbl", "CMO1", "CMO2", "xtrp.n1", "xtrn.n1")),
+                 "above"),
         ("well", [load(f"xtr{side}.x{k}") for k in range(5, 1, -1) for side in "pn"],
                  c("BPP", "xtrp.n4", "BPN", "xtrn.n4", "xtrp.n3", "xtrn.n3", "xtrp.n2", "xtrn.n2",
                    "xtrp.n1", "xtrn.n1", "vbl")),
@@ -317,7 +321,7 @@ def floorplan(group):
 # vertical metal3, left to right; every port has one
 SPINES = ["VSS", "VDD", "IBP", "IBN", "VCM1", "VCM2", "CMO1", "CMI1", "CMO2", "CMI2", "vbp", "vbl", "vr1", "vr2",
           "xcm1.d", "xcm1.ref", "xcm1.sense", "xcm1.sb", "xcm2.d", "xcm2.ref", "xcm2.sense", "xcm2.sb",
-          "xtrp.n1", "xtrn.n1", "xgm4.mid", "xgm2.s1", "", "xgm2.s2", "xgm3.s1", "",
+          "xtrp.n1", "xtrn.n1", "xgm2.s1", "", "xgm2.s2", "xgm3.s1", "",
           "xgm3.s2", "", "", "g2p", "", "", "g2n", "", "", "g4p", "", "", "g4n", "", "", "g3p", "", "", "g3n", "", "",
           "ITP", "", "", "ITN", "", "", "BPP", "", "", "BPN"]
 
@@ -700,6 +704,8 @@ def build(name=TOP):
                 reach.setdefault(net, []).extend(xs)
             row_x1 = max(row_x1, right)
             top = 2 * draw.mirror + 0.7
+            if partner[0] != "nfet" and index + 2 < len(rows) and rows[index + 2][0] in ("pfet", "well"):
+                top += NWELL_SPACE
             draw.mirror = None
 
         # tracks
