@@ -261,10 +261,10 @@ def floorplan(group):
         # integrating and attenuating capacitors
         ("mim",  group("xci") + abba(group("xmbp"), group("xmbn"))
                  + ["xcb1", "xcb2", "xcb4", "xcb3"] + abba(group("xag4p"), group("xag4n")),
-                 c("ITP", "ITN", "VSS", "BPP", "BPN", "g4p", "g4n")),
+                 c("g4p", "g2p", "BPP", "ITP", "g3p", "VSS", "g3n", "ITN", "BPN", "g2n", "g4n")),
         ("mim",  abba(group("xag2p"), group("xag2n")) + abba(group("xmip"), group("xmin"))
                  + abba(group("xag3p"), group("xag3n")),
-                 c("BPP", "BPN", "g2p", "g2n", "VSS", "ITP", "ITN", "g3p", "g3n")),
+                 "above"),
         ("nfet", group("xgbp") + group("xgbn") + abba(group("xog2p"), group("xog2n"))
                  + abba(group("xog3p"), group("xog3n")),
                  c("BPP", "BPN", "g2p", "g2n", "g3p", "g3n", "vr1", "VCM1", "vr2", "VCM2", "xcm1.sb",
@@ -306,7 +306,7 @@ def floorplan(group):
         # loads, trims and PMOS references
         ("pfet", [load(f"xgm3.x{k}") for k in (17, 21, 22, 18, 19, 23, 24, 20)]
                  + [load("xgm4.x11"), load("xgm4.x12"), load("xld")],
-                 c("BPP", "CMI1", "BPN", "vbl", "CMO1", "CMO2", "xtrp.n1", "xtrn.n1", "ITN", "CMI2", "ITP")),
+                 c("CMO1", "BPP", "CMI1", "vbl", "BPN", "CMO2", "xtrp.n1", "ITN", "CMI2", "ITP", "xtrn.n1")),
         ("pfet", [load(f"xgm2.x{k}") for k in (17, 21, 22, 18, 19, 23, 24, 20)]
                  + [load("xcm1.xa"), load("xcm2.xa"), load("xtrp.x1"), load("xtrn.x1")],
                  "above"),
@@ -563,6 +563,27 @@ def check_floorplan(rows, devices):
     assert not (missing or twice or unknown), f"floorplan: missing {missing}, twice {twice}, unknown {unknown}"
 
 
+def draw_mims(draw, items, x0, y0, track_y, stems):
+    """One row of MIM units with their stubs; returns {net: stub x} and the row's right end.
+
+    Every stub is added to stems as (x, lowest y, highest y).
+    """
+    reach, x = {}, x0
+    for item in items:
+        for tx, net, layer, start in draw_mim(draw, item, x, y0 + CAP_BASE):
+            ty = track_y[net]
+            if layer == "met3":
+                draw.box(MET3, tx - 0.2, start - 0.2, tx + 0.2, ty + 0.2)
+            else:
+                draw.box(MET4, tx - 0.2, start - 0.2, tx + 0.2, ty + 0.2)
+                draw.via3(tx, ty)
+            draw.via2(tx, ty)
+            reach.setdefault(net, []).append(tx)
+            stems.append((tx, *sorted((draw.actual(start - 0.2), draw.actual(ty + 0.25)))))
+        x += item[0] + CAP_GAP
+    return reach, x
+
+
 def row_geometry(y0, items):
     """Rail centre, diffusion bottom, poly contact and first track of a row from y0."""
     yd = y0 + TAP_HEIGHT + TAP_GAP
@@ -665,19 +686,8 @@ def build(name=TOP):
         if kind == "mim":
             track_y0 = y0 + CAP_BASE + max(item[0] for item in items) + CAP_CHANNEL
             track_y = {net: track_y0 + i * TRACK_PITCH for i, net in enumerate(tracks) if net}
-            x = row_x0 + 1.0
-            for item in items:
-                for tx, net, layer, start in draw_mim(draw, item, x, y0 + CAP_BASE):
-                    ty = track_y[net]
-                    if layer == "met3":
-                        draw.box(MET3, tx - 0.2, start - 0.2, tx + 0.2, ty + 0.2)
-                    else:
-                        draw.box(MET4, tx - 0.2, start - 0.2, tx + 0.2, ty + 0.2)
-                        draw.via3(tx, ty)
-                    draw.via2(tx, ty)
-                    reach.setdefault(net, []).append(tx)
-                x += item[0] + CAP_GAP
-            row_x1 = x
+            stems = []
+            reach, row_x1 = draw_mims(draw, items, row_x0 + 1.0, y0, track_y, stems)
             top = track_y0 + len(tracks) * TRACK_PITCH + 0.2
         else:
             track_y0 = row_geometry(y0, items)[3]
@@ -691,14 +701,20 @@ def build(name=TOP):
         # moved sideways so that no two stubs meet at one x.
         if partner:
             other = placed_items(partner[0], partner[1], devices, uses, RAIL.get(partner[0]))
-            first_track = row_geometry(0.0, other)[3]
+            if kind == "mim":
+                first_track = CAP_BASE + max(item[0] for item in other) + CAP_CHANNEL
+            else:
+                first_track = row_geometry(0.0, other)[3]
             draw.mirror = math.ceil((track_y0 + (len(tracks) - 1) * TRACK_PITCH + first_track) / 2 / GRID) * GRID
             mirrored = {net: 2 * draw.mirror - y for net, y in track_y.items()}
             below = list(stems)
-            more, right = draw_devices(draw, partner[0], other, 0.0, row_x0 + PARTNER_SHIFT, mirrored,
-                                       RAIL.get(partner[0]), spine_x, spine_hits, stems)
+            if kind == "mim":
+                more, right = draw_mims(draw, other, row_x0 + 1.0 + PARTNER_SHIFT, 0.0, mirrored, stems)
+            else:
+                more, right = draw_devices(draw, partner[0], other, 0.0, row_x0 + PARTNER_SHIFT, mirrored,
+                                           RAIL.get(partner[0]), spine_x, spine_hits, stems)
             clashes = [(a, b) for a in below for b in stems[len(below):]
-                       if abs(a[0] - b[0]) < 0.46 and a[1] < b[2] and b[1] < a[2]]
+                       if abs(a[0] - b[0]) < 0.8 and a[1] < b[2] and b[1] < a[2]]
             assert not clashes, f"stubs of {names[0]} and its partner meet at x = {clashes[0][0][0]:.2f}"
             for net, xs in more.items():
                 reach.setdefault(net, []).extend(xs)
