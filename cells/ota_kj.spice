@@ -3,11 +3,13 @@
 *------------------------------------------------------------------------------
 
 * Current into OUTP rises with V(INP)-V(INN). Loads on VBL are biased from a
-* copy of the tail current; those on CMI are trimmed by the common-mode loop,
-* which therefore drives one load unit a side. Every nfet of the pairs, their
-* degeneration, the tails and the tail master is one unit device of the
-* nfet_01v8_lvt bin at W 0.42 to 1 um and L 8 to 20.2 um, whose mobility
-* exponent (ute -1.18) holds the inversion level flat on the PTAT bias.
+* copy of the tail current; those on CMI are trimmed by a common-mode loop,
+* so each loop drives only a few load units a side.
+
+* Every nfet of the pairs, their degeneration, the tails and the tail master
+* is one unit device of the nfet_01v8_lvt bin at W 0.42 to 1 um and L 8 to
+* 20.2 um, whose mobility exponent (ute -1.18) holds the inversion level flat
+* on the PTAT bias.
 
 *------------------------------------------------------------------------------
 * Unit devices
@@ -75,46 +77,33 @@ x3    y     VBN   VSS   VSS  res_unit
 * The attenuator ahead of each pair leads by about as much as the input
 * stacks lag at 8 kHz, so no lag compensation is needed.
 
-* gm2 and gm3: two stacks per side, 80 nA, K = 1/6
-.subckt ota_wide VDD VSS INP INN OUTP OUTN VBN CMI VBL
+* One slice per 40 nA a side, K = 1/6. gm2 is two slices and gm3 three, all
+* on the same inputs and outputs.
+.subckt ota_slice VDD VSS INP INN OUTP OUTN VBN CMI VBL
 
 * input pair
 x1    OUTN  INP   s1    VSS  input_stack
-x2    OUTN  INP   s1    VSS  input_stack
-x3    OUTP  INN   s2    VSS  input_stack
-x4    OUTP  INN   s2    VSS  input_stack
+x2    OUTP  INN   s2    VSS  input_stack
 
 * triode degeneration
-x5    s1    INP   mid   VSS  res_unit
-x6    s1    INP   mid   VSS  res_unit
-x25   s1    INP   mid   VSS  res_unit
-x26   s1    INP   mid   VSS  res_unit
-x7    s2    INN   mid   VSS  res_unit
-x8    s2    INN   mid   VSS  res_unit
-x27   s2    INN   mid   VSS  res_unit
-x28   s2    INN   mid   VSS  res_unit
+x3    s1    INP   mid   VSS  res_unit
+x4    s1    INP   mid   VSS  res_unit
+x5    s2    INN   mid   VSS  res_unit
+x6    s2    INN   mid   VSS  res_unit
 
 * tails
-x9    s1    VBN   VSS   VSS  res_unit
-x10   s1    VBN   VSS   VSS  res_unit
-x11   s1    VBN   VSS   VSS  res_unit
-x12   s1    VBN   VSS   VSS  res_unit
-x13   s2    VBN   VSS   VSS  res_unit
-x14   s2    VBN   VSS   VSS  res_unit
-x15   s2    VBN   VSS   VSS  res_unit
-x16   s2    VBN   VSS   VSS  res_unit
+x7    s1    VBN   VSS   VSS  res_unit
+x8    s1    VBN   VSS   VSS  res_unit
+x9    s2    VBN   VSS   VSS  res_unit
+x10   s2    VBN   VSS   VSS  res_unit
 
 * loads
-x17   OUTN  CMI   VDD   load_unit
-x18   OUTN  VBL   VDD   load_unit
-x19   OUTN  VBL   VDD   load_unit
-x20   OUTN  VBL   VDD   load_unit
-x21   OUTP  CMI   VDD   load_unit
-x22   OUTP  VBL   VDD   load_unit
-x23   OUTP  VBL   VDD   load_unit
-x24   OUTP  VBL   VDD   load_unit
+x11   OUTN  CMI   VDD   load_unit
+x12   OUTN  VBL   VDD   load_unit
+x13   OUTP  CMI   VDD   load_unit
+x14   OUTP  VBL   VDD   load_unit
 
-.ends ota_wide
+.ends ota_slice
 
 * gm4: two stacks in series per side, 20 nA, K = 1/6
 .subckt ota_narrow VDD VSS INP INN OUTP OUTN VBN CMI

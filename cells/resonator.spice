@@ -61,11 +61,14 @@ xr25  vr2   vr2   VCM2  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=
 * Transconductors
 *------------------------------------------------------------------------------
 
-* gm2, bp to it
-xgm2  VDD VSS g2p g2n ITP ITN IBN CMI2 vbl ota_wide
+* gm2, bp to it, two slices; the it loop trims the loads of the first only
+xgm21 VDD VSS g2p g2n ITP ITN IBN CMI2 vbl ota_slice
+xgm22 VDD VSS g2p g2n ITP ITN IBN vbl  vbl ota_slice
 
-* gm3, it to bp, inverting
-xgm3  VDD VSS g3p g3n BPN BPP IBN vbl vbl ota_wide
+* gm3, it to bp, inverting, three slices
+xgm31 VDD VSS g3p g3n BPN BPP IBN vbl vbl ota_slice
+xgm32 VDD VSS g3p g3n BPN BPP IBN vbl vbl ota_slice
+xgm33 VDD VSS g3p g3n BPN BPP IBN vbl vbl ota_slice
 
 * gm4, bp damping
 xgm4  VDD VSS g4p g4n BPN BPP IBN CMI1 ota_narrow
@@ -141,7 +144,7 @@ xog4n8  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1
 xog4n9  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xdg4n   BPN  g4n  vr1  VSS  dc_feed
 
-* gm3, 6 MIM over 3 oxide units a side
+* gm3, 6 MIM over 8 oxide units a side
 xag3p1  ITP  g3p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag3p2  ITP  g3p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag3p3  ITP  g3p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
@@ -151,6 +154,11 @@ xag3p6  ITP  g3p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xog3p1  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog3p2  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog3p3  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog3p4  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog3p5  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog3p6  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog3p7  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog3p8  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xdg3p   ITP  g3p  vr2  VSS  dc_feed
 xag3n1  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag3n2  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
@@ -161,6 +169,11 @@ xag3n6  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xog3n1  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog3n2  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog3n3  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog3n4  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog3n5  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog3n6  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog3n7  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog3n8  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xdg3n   ITN  g3n  vr2  VSS  dc_feed
 
 *------------------------------------------------------------------------------
@@ -178,9 +191,11 @@ xcb3  BPP  BPN  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, floating
 xcb4  BPN  BPP  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, reversed
 xmbp1  BPP  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
 xmbp2  BPP  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
+xmbp3  BPP  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
 xgbp1  VSS  BPP  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, sets the MIM share
 xmbn1  BPN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
 xmbn2  BPN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
+xmbn3  BPN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
 xgbn1  VSS  BPN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, sets the MIM share
 
 * it
@@ -189,13 +204,9 @@ xci2  ITN  ITP  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, reversed
 xmip1  ITP  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
 xmip2  ITP  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
 xgip1  VSS  ITP  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, sets the MIM share
-xgip2  VSS  ITP  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, sets the MIM share
-xgip3  VSS  ITP  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, sets the MIM share
 xmin1  ITN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
 xmin2  ITN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
 xgin1  VSS  ITN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, sets the MIM share
-xgin2  VSS  ITN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, sets the MIM share
-xgin3  VSS  ITN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, sets the MIM share
 
 * wire estimates
 cwbpp  BPP  VSS  5f
