@@ -189,13 +189,14 @@ NODES = {"BPP", "BPN", "ITP", "ITN", "g2p", "g2n", "g3p", "g3n", "g4p", "g4n"}
 
 
 def sensitive(net):
-    return net in NODES or re.fullmatch(r"xgm\d\.s\d", net) is not None
+    return net in NODES
 
 
 def channel(*nets):
-    """Tracks in this order, with one free track beside every bp, it, gate or
-    OTA source net and two between two of them, so that none of them couples
-    to its neighbour, or to the rail of the next row, at the minimum spacing."""
+    """Tracks in this order, with one free track beside every bp, it or
+    attenuated gate net and two between two of them, so that none of them
+    couples to its neighbour, or to the rail of the next row, at the minimum
+    spacing."""
     tracks = []
     for net in nets:
         if tracks:
@@ -240,21 +241,17 @@ def tail_chain(name):
     return stack(f"{name}.x1") + stack(f"{name}.x2") + (f"{name}.x3.x1",)
 
 
-def quad(ota, drain_p, drain_n, gate_p, gate_n):
-    """The two rows of a wide OTA's inputs: stacks x1 x2 on the positive side
-    and x3 x4 on the negative one, degeneration x5 x6 x25 x26 against x7 x8
-    x27 x28."""
-    nets = (f"{ota}.s1", gate_p, drain_p, f"{ota}.mid", drain_n, gate_n, f"{ota}.s2")
-    return [
-        ("nfet", ["dummy", stack(f"{ota}.x1"), stack(f"{ota}.x3"), *unit(ota, 5, 7, 8, 6), "dummy"],
-         channel(*nets)),
-        ("nfet", ["dummy", stack(f"{ota}.x4"), stack(f"{ota}.x2"), *unit(ota, 27, 25, 26, 28), "dummy"],
-         "above"),
-    ]
+def slices(ota, count):
+    return [f"{ota}{k}" for k in range(1, count + 1)]
+
+
+def nets_of(names, net):
+    return [f"{name}.{net}" for name in names]
 
 
 def floorplan(group):
     c = channel
+    gm2, gm3 = slices("xgm2", 2), slices("xgm3", 3)
     gm4p = stack("xgm4.x1") + stack("xgm4.x2")
     gm4n = stack("xgm4.x3") + stack("xgm4.x4")
     return [
@@ -265,33 +262,45 @@ def floorplan(group):
         ("mim",  abba(group("xag2p"), group("xag2n")) + abba(group("xmip"), group("xmin"))
                  + abba(group("xag3p"), group("xag3n")),
                  "above"),
-        ("nfet", group("xgbp") + group("xgbn") + abba(group("xog2p"), group("xog2n"))
-                 + abba(group("xog3p"), group("xog3n")),
-                 c("BPP", "BPN", "g2p", "g2n", "g3p", "g3n", "vr1", "VCM1", "vr2", "VCM2", "xcm1.sb",
-                   "xcm2.sb", "ITP", "ITN", "g4p", "g4n")),
-        ("nfet", abba(group("xgip"), group("xgin")) + abba(group("xog4p"), group("xog4n"))
+        ("nfet", group("xgbp") + group("xgbn") + group("xgip") + group("xgin")
+                 + abba(group("xog2p"), group("xog2n"))
                  + group("xr1") + group("xr2") + ["xcm1.xf1", "xcm1.xf2", "xcm2.xf1", "xcm2.xf2"],
-                 "above"),
+                 c("BPP", "BPN", "g2p", "g2n", "vr1", "VCM1", "vr2", "VCM2", "xcm1.sb", "xcm2.sb",
+                   "ITP", "ITN", "g3p", "g3n", "g4p", "g4n")),
+        ("nfet", abba(group("xog3p"), group("xog3n")) + abba(group("xog4p"), group("xog4n")), "above"),
 
-        # transconductors
-        *quad("xgm2", "ITN", "ITP", "g2p", "g2n"),
-        *quad("xgm3", "BPP", "BPN", "g3p", "g3n"),
+        # gm2, its two slices as a cross-coupled quad
+        ("nfet", ["dummy", stack("xgm21.x1"), stack("xgm21.x2"), *unit("xgm21", 3, 5, 6, 4), "dummy"],
+                 c(*nets_of(gm2, "s1"), "g2p", "ITN", *nets_of(gm2, "mid"), "ITP", "g2n", *nets_of(gm2, "s2"))),
+        ("nfet", ["dummy", stack("xgm22.x2"), stack("xgm22.x1"), *unit("xgm22", 5, 3, 4, 6), "dummy"], "above"),
+
+        # gm3, the stacks of its three slices in a checkerboard, and their degeneration
+        ("nfet", ["dummy", stack("xgm31.x1"), stack("xgm32.x2"), stack("xgm33.x1"), "dummy"],
+                 c(*nets_of(gm3, "s1"), "g3p", "BPP", "BPN", "g3n", *nets_of(gm3, "s2"))),
+        ("nfet", ["dummy", stack("xgm31.x2"), stack("xgm32.x1"), stack("xgm33.x2"), "dummy"], "above"),
+        ("nfet", ["dummy", *unit("xgm31", 3, 5, 6, 4), *unit("xgm33", 3, 5, 6, 4), "dummy"],
+                 c(*nets_of(gm3, "s1"), "g3p", *nets_of(gm3, "mid"), "g3n", *nets_of(gm3, "s2"))),
+        ("nfet", ["dummy", *unit("xgm32", 5, 3, 4, 6), "dummy"], "above"),
+
+        # gm4
         ("nfet", [gm4p, *unit("xgm4", 5, 9)],
                  c("xgm4.s1", "g4p", "BPP", "xgm4.mid", "IBN", "BPN", "g4n", "xgm4.s2")),
         ("nfet", [gm4n, *unit("xgm4", 7, 10)], "above"),
+
         # DC feeds and tail gates, each feed level with its partner
         ("nfet", [feed("xdg2p"), tail_chain("xtm")], c("g2p", "BPP", "vr1", "IBN", "VCM1", "vbp", "BPN", "g2n")),
         ("nfet", [feed("xdg2n"), tail_chain("xtc")], "above"),
         ("nfet", [feed("xdg4p"), feed("xdg3p")],
                  c("g4p", "BPP", "vr1", "BPN", "g4n", "g3p", "ITP", "vr2", "ITN", "g3n")),
         ("nfet", [feed("xdg4n"), feed("xdg3n")], "above"),
-        ("nfet", [tail_chain("xlc")], c("vbl", "IBN", "VCM1")),
+        ("nfet", [tail_chain("xlc"), "xcm1.xd", "xcm1.xo", "xcm2.xd", "xcm2.xo"],
+                 c("vbl", "IBN", "VCM1", "xcm1.d", "xcm1.sense", "xcm1.ref", "CMO1",
+                   "xcm2.d", "xcm2.sense", "xcm2.ref", "CMO2")),
 
         # tails
-        ("nfet", unit("xgm2", 9, 13, 14, 10, 11, 15, 16, 12) + ["xcm1.xd", "xcm1.xo", "xcm2.xd", "xcm2.xo"],
-                 c("xgm2.s1", "IBN", "xgm2.s2", "xcm1.d", "xcm1.sense", "xcm1.ref", "CMO1",
-                   "xcm2.d", "xcm2.sense", "xcm2.ref", "CMO2", "xgm3.s1", "VSS", "xgm3.s2")),
-        ("nfet", unit("xgm3", 9, 13, 14, 10, 11, 15, 16, 12), "above"),
+        ("nfet", [*unit("xgm21", 7, 9, 10, 8), *unit("xgm22", 7, 9, 10, 8)],
+                 c(*nets_of(gm2, "s1"), *nets_of(gm2, "s2"), "IBN", *nets_of(gm3, "s1"), *nets_of(gm3, "s2"))),
+        ("nfet", [name for ota in gm3 for name in unit(ota, 7, 9, 10, 8)], "above"),
 
         # common-mode sense and reference strings, on p-wells of their own
         ("nfet", [string("xcm1", "xtp"), string("xcm1", "xr1")], c("xcm1.sense", "BPP", "xcm1.ref", "VCM1"),
@@ -304,16 +313,17 @@ def floorplan(group):
                  "xcm2.sb"),
 
         # loads, trims and PMOS references
-        ("pfet", [load(f"xgm3.x{k}") for k in (17, 21, 22, 18, 19, 23, 24, 20)]
+        ("pfet", [load(f"{ota}.x{k}") for ota in gm3 for k in (11, 13, 14, 12)],
+                 c("CMI1", "BPP", "vbl", "BPN", "CMI2", "ITN", "ITP")),
+        ("pfet", [load(f"{ota}.x{k}") for ota in gm2 for k in (11, 13, 14, 12)]
                  + [load("xgm4.x11"), load("xgm4.x12"), load("xld")],
-                 c("CMO1", "BPP", "CMI1", "vbl", "BPN", "CMO2", "xtrp.n1", "ITN", "CMI2", "ITP", "xtrn.n1")),
-        ("pfet", [load(f"xgm2.x{k}") for k in (17, 21, 22, 18, 19, 23, 24, 20)]
-                 + [load("xcm1.xa"), load("xcm2.xa"), load("xtrp.x1"), load("xtrn.x1")],
                  "above"),
+        ("pfet", [load("xcm1.xa"), load("xcm2.xa"), load("xtrp.x1"), load("xtrn.x1")]
+                 + group("xb") + group("xp") + group("xf"),
+                 c("CMO1", "CMO2", "xtrp.n1", "xtrn.n1", "vbl", "IBP", "vbp", "vr1", "vr2")),
         ("well", [load(f"xtr{side}.x{k}") for k in range(5, 1, -1) for side in "pn"],
                  c("BPP", "xtrp.n4", "BPN", "xtrn.n4", "xtrp.n3", "xtrn.n3", "xtrp.n2", "xtrn.n2",
                    "xtrp.n1", "xtrn.n1", "vbl")),
-        ("pfet", group("xb") + group("xp") + group("xf"), c("IBP", "vbp", "vr1", "vr2")),
         ("pfet", group("xcm1.xs") + group("xcm2.xs"), c("vbp", "xcm1.d", "xcm2.d")),
     ]
 
@@ -321,8 +331,8 @@ def floorplan(group):
 # vertical metal3, left to right; every port has one
 SPINES = ["VSS", "VDD", "IBP", "IBN", "VCM1", "VCM2", "CMO1", "CMI1", "CMO2", "CMI2", "vbp", "vbl", "vr1", "vr2",
           "xcm1.d", "xcm1.ref", "xcm1.sense", "xcm1.sb", "xcm2.d", "xcm2.ref", "xcm2.sense", "xcm2.sb",
-          "xtrp.n1", "xtrn.n1", "xgm2.s1", "", "xgm2.s2", "xgm3.s1", "",
-          "xgm3.s2", "", "", "g2p", "", "", "g2n", "", "", "g4p", "", "", "g4n", "", "", "g3p", "", "", "g3n", "", "",
+          "xtrp.n1", "xtrn.n1", "xgm21.s1", "xgm22.s1", "xgm31.s1", "xgm32.s1", "xgm33.s1",
+          "xgm21.s2", "xgm22.s2", "xgm31.s2", "xgm32.s2", "xgm33.s2", "", "", "g2p", "", "", "g2n", "", "", "g4p", "", "", "g4n", "", "", "g3p", "", "", "g3n", "", "",
           "ITP", "", "", "ITN", "", "", "BPP", "", "", "BPN"]
 
 # ------------------------------------------------------------------------------
