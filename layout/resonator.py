@@ -164,13 +164,18 @@ def flatten(subcircuits, name, prefix="", nets=None, scope=None):
 # and for nfets on a p-well of their own, the net of that well. An item is a
 # device, a tuple of devices in series on one diffusion, or "dummy", which
 # takes the size of its neighbour with every terminal on the rail. Rows of
-# kind "well" give each item an n-well of its own, tied to its first net.
+# kind "well" give each item an n-well of its own, tied to its first net. A
+# row whose tracks are "above" stands upside down above the row before it and
+# shares its channel.
 #
-# The input stacks of gm2 and gm3 stand as a cross-coupled quad in two rows,
-# with their degeneration units in ABBA order beside them and a dummy at each
-# row end. The units of every other pair (attenuator and integrating MIMs,
-# oxide units, tails, loads) alternate in ABBA order, and each DC feed lies
-# level with its partner, so both halves see the same wiring.
+# The two slices of gm2 form a cross-coupled quad: the input stacks of one
+# slice in a row and those of the other, sides swapped, in the row above, each
+# slice's degeneration units in ABBA order beside them. The stacks of the
+# three slices of gm3 form a checkerboard of two rows, with their degeneration
+# units in ABBA order in two more. Every one of these rows ends in dummies.
+# The units of every other pair (attenuator and integrating MIMs, oxide units,
+# tails, loads) alternate in ABBA order, and each DC feed lies level with its
+# partner, so both halves see the same wiring.
 
 class Group:
     """Names of the schematic's devices that share a stem, in numeric order."""
