@@ -222,6 +222,20 @@ def abba(first, second):
     return order
 
 
+def checker(*halves):
+    """Two rows from pairs of halves: alternate pairs of units go to the lower
+    and the upper row, in ABBA order within each and with the upper sides
+    swapped, so that every half has as many units in each row as it can."""
+    lower, upper, turn = [], [], 0
+    for first, second in halves:
+        pairs = list(zip(first, second))
+        mine, theirs = pairs[turn::2], pairs[1 - turn::2]
+        lower += abba([p for p, _ in mine], [n for _, n in mine])
+        upper += abba([n for _, n in theirs], [p for p, _ in theirs])
+        turn = (turn + len(pairs)) % 2
+    return lower, upper
+
+
 def stack(name, units=3):
     return tuple(f"{name}.x{k}.x1" for k in range(1, units + 1))
 
@@ -259,20 +273,16 @@ def floorplan(group):
     gm2, gm3 = slices("xgm2", 2), slices("xgm3", 3)
     gm4p = stack("xgm4.x1") + stack("xgm4.x2")
     gm4n = stack("xgm4.x3") + stack("xgm4.x4")
+    halves = lambda stem: (group(f"{stem}p"), group(f"{stem}n"))
+    mims = checker((group("xci")[0::2], group("xci")[1::2]), halves("xmb"), (["xcb1", "xcb3"], ["xcb2", "xcb4"]),
+                   halves("xag2"), halves("xag4"), halves("xag3"), halves("xmi"))
+    oxides = checker(halves("xgb"), halves("xgi"), halves("xog2"), halves("xog3"), halves("xog4"))
     return [
         # integrating and attenuating capacitors
-        ("mim",  group("xci") + abba(group("xmbp"), group("xmbn"))
-                 + ["xcb1", "xcb2", "xcb4", "xcb3"] + abba(group("xag4p"), group("xag4n")),
-                 c("g4p", "g2p", "BPP", "ITP", "g3p", "VSS", "g3n", "ITN", "BPN", "g2n", "g4n")),
-        ("mim",  abba(group("xag2p"), group("xag2n")) + abba(group("xmip"), group("xmin"))
-                 + abba(group("xag3p"), group("xag3n")),
-                 "above"),
-        ("nfet", group("xgbp") + group("xgbn") + group("xgip") + group("xgin")
-                 + abba(group("xog2p"), group("xog2n"))
-                 + group("xr1") + group("xr2") + ["xcm1.xf1", "xcm1.xf2", "xcm2.xf1", "xcm2.xf2"],
-                 c("BPP", "BPN", "g2p", "g2n", "vr1", "VCM1", "vr2", "VCM2", "xcm1.sb", "xcm2.sb",
-                   "ITP", "ITN", "g3p", "g3n", "g4p", "g4n")),
-        ("nfet", abba(group("xog3p"), group("xog3n")) + abba(group("xog4p"), group("xog4n")), "above"),
+        ("mim",  mims[0], c("g4p", "g2p", "g3p", "ITP", "BPP", "VSS", "BPN", "ITN", "g3n", "g2n", "g4n")),
+        ("mim",  mims[1], "above"),
+        ("nfet", oxides[0], c("g4p", "g2p", "g3p", "ITP", "BPP", "BPN", "ITN", "g3n", "g2n", "g4n")),
+        ("nfet", oxides[1], "above"),
 
         # gm2, its two slices as a cross-coupled quad
         ("nfet", ["dummy", stack("xgm21.x1"), stack("xgm21.x2"), *unit("xgm21", 3, 5, 6, 4), "dummy"],
@@ -298,9 +308,10 @@ def floorplan(group):
         ("nfet", [feed("xdg4p"), feed("xdg3p")],
                  c("g4p", "BPP", "vr1", "BPN", "g4n", "g3p", "ITP", "vr2", "ITN", "g3n")),
         ("nfet", [feed("xdg4n"), feed("xdg3n")], "above"),
-        ("nfet", [tail_chain("xlc"), "xcm1.xd", "xcm1.xo", "xcm2.xd", "xcm2.xo"],
+        ("nfet", [tail_chain("xlc"), "xcm1.xd", "xcm1.xo", "xcm2.xd", "xcm2.xo",
+                  *group("xr1"), *group("xr2"), "xcm1.xf1", "xcm1.xf2", "xcm2.xf1", "xcm2.xf2"],
                  c("vbl", "IBN", "VCM1", "xcm1.d", "xcm1.sense", "xcm1.ref", "CMO1",
-                   "xcm2.d", "xcm2.sense", "xcm2.ref", "CMO2")),
+                   "xcm2.d", "xcm2.sense", "xcm2.ref", "CMO2", "vr1", "vr2", "VCM2", "xcm1.sb", "xcm2.sb")),
 
         # tails
         ("nfet", [*unit("xgm21", 7, 9, 10, 8), *unit("xgm22", 7, 9, 10, 8)],
