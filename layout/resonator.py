@@ -344,12 +344,14 @@ def floorplan(group):
     ]
 
 
-# vertical metal3, left to right; every port has one
+# vertical metal3, left to right; every port has one, and two free slots
+# stand before each spine of bp, it and the attenuated gates
 SPINES = ["VSS", "VDD", "IBP", "IBN", "VCM1", "VCM2", "CMO1", "CMI1", "CMO2", "CMI2", "vbp", "vbl", "vr1", "vr2",
           "xcm1.d", "xcm1.ref", "xcm1.sense", "xcm1.sb", "xcm2.d", "xcm2.ref", "xcm2.sense", "xcm2.sb",
           "xtrp.n1", "xtrn.n1", "xgm21.s1", "xgm22.s1", "xgm31.s1", "xgm32.s1", "xgm33.s1",
-          "xgm21.s2", "xgm22.s2", "xgm31.s2", "xgm32.s2", "xgm33.s2", "", "", "g2p", "", "", "g2n", "", "", "g4p", "", "", "g4n", "", "", "g3p", "", "", "g3n", "", "",
-          "ITP", "", "", "ITN", "", "", "BPP", "", "", "BPN"]
+          "xgm21.s2", "xgm22.s2", "xgm31.s2", "xgm32.s2", "xgm33.s2"]
+SPINES += [slot for net in ("g2p", "g2n", "g4p", "g4n", "g3p", "g3n", "ITP", "ITN", "BPP", "BPN")
+           for slot in ("", "", net)]
 
 # ------------------------------------------------------------------------------
 # Drawing
