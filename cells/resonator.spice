@@ -84,7 +84,7 @@ xcm2  VDD VSS ITP ITN VCM2 vbp CMO2 cmfb
 * Each gate sees its node through MIM units above gate-oxide units, and gets
 * its DC from the same node through a feed.
 
-* gm2, 2 MIM over 10 oxide units a side
+* gm2, 2 MIM over 14 oxide units a side
 xag2p1  BPP  g2p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag2p2  BPP  g2p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xog2p1  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
@@ -97,6 +97,10 @@ xog2p7  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1
 xog2p8  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog2p9  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog2p10  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2p11  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2p12  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2p13  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2p14  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xdg2p   BPP  g2p  vr1  VSS  dc_feed
 xag2n1  BPN  g2n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag2n2  BPN  g2n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
@@ -110,9 +114,13 @@ xog2n7  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1
 xog2n8  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog2n9  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog2n10  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2n11  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2n12  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2n13  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2n14  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xdg2n   BPN  g2n  vr1  VSS  dc_feed
 
-* gm4, 5 MIM over 9 oxide units a side
+* gm4, 5 MIM over 13 oxide units a side
 xag4p1  BPP  g4p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag4p2  BPP  g4p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag4p3  BPP  g4p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
@@ -127,6 +135,10 @@ xog4p6  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1
 xog4p7  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog4p8  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog4p9  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog4p10  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog4p11  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog4p12  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog4p13  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xdg4p   BPP  g4p  vr1  VSS  dc_feed
 xag4n1  BPN  g4n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag4n2  BPN  g4n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
@@ -142,6 +154,10 @@ xog4n6  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1
 xog4n7  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog4n8  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog4n9  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog4n10  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog4n11  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog4n12  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog4n13  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xdg4n   BPN  g4n  vr1  VSS  dc_feed
 
 * gm3, 6 MIM over 8 oxide units a side
@@ -187,26 +203,22 @@ xdg3n   ITN  g3n  vr2  VSS  dc_feed
 * bp
 xcb1  BPP  BPN  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, floating
 xcb2  BPN  BPP  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, reversed
-xcb3  BPP  BPN  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, floating
-xcb4  BPN  BPP  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, reversed
 xmbp1  BPP  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
 xmbp2  BPP  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
 xmbp3  BPP  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
-xgbp1  VSS  BPP  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, sets the MIM share
 xmbn1  BPN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
 xmbn2  BPN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
 xmbn3  BPN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
-xgbn1  VSS  BPN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, sets the MIM share
 
 * it
 xci1  ITP  ITN  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, floating
 xci2  ITN  ITP  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, reversed
 xmip1  ITP  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
 xmip2  ITP  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
-xgip1  VSS  ITP  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, sets the MIM share
+xmip3  ITP  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
 xmin1  ITN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
 xmin2  ITN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
-xgin1  VSS  ITN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, sets the MIM share
+xmin3  ITN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
 
 * wire estimates
 cwbpp  BPP  VSS  5f
