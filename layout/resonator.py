@@ -166,7 +166,7 @@ def flatten(subcircuits, name, prefix="", nets=None, scope=None):
 # takes the size of its neighbour with every terminal on the rail. Rows of
 # kind "well" give each item an n-well of its own, tied to its first net. A
 # row whose tracks are "above" stands upside down above the row before it and
-# shares its channel.
+# shares its channel. A track that no terminal of its rows uses stays free.
 #
 # The two slices of gm2 form a cross-coupled quad: the input stacks of one
 # slice in a row and those of the other, sides swapped, in the row above, each
@@ -178,15 +178,16 @@ def flatten(subcircuits, name, prefix="", nets=None, scope=None):
 # partner, so both halves see the same wiring.
 
 class Group:
-    """Names of the schematic's devices that share a stem, in numeric order."""
+    """Names of the schematic's devices that share a stem, in numeric order;
+    for MIMs, optionally only those whose top plate is on a given net."""
 
     def __init__(self, devices):
-        self.names = list(devices)
+        self.devices = devices
 
-    def __call__(self, stem, suffix=""):
-        pattern = re.compile(re.escape(stem) + r"(\d+)" + re.escape(suffix) + "$")
-        found = sorted((int(match.group(1)), name) for name in self.names if (match := pattern.match(name)))
-        assert found, f"no device matches {stem}N{suffix}"
+    def __call__(self, stem, top=None):
+        pattern = re.compile(re.escape(stem) + r"(\d+)$")
+        found = sorted((int(match.group(1)), name) for name, device in self.devices.items()
+                       if (match := pattern.match(name)) and top in (None, device.nets[0]))
         return [name for _, name in found]
 
 
@@ -274,14 +275,15 @@ def floorplan(group):
     gm4p = stack("xgm4.x1") + stack("xgm4.x2")
     gm4n = stack("xgm4.x3") + stack("xgm4.x4")
     halves = lambda stem: (group(f"{stem}p"), group(f"{stem}n"))
-    mims = checker((group("xci")[0::2], group("xci")[1::2]), halves("xmb"), (["xcb1", "xcb3"], ["xcb2", "xcb4"]),
-                   halves("xag2"), halves("xag4"), halves("xag3"), halves("xmi"))
+    mims = checker((group("xci", "ITP"), group("xci", "ITN")), halves("xmb"),
+                   (group("xcb", "BPP"), group("xcb", "BPN")), halves("xag2"), halves("xag4"), halves("xag3"),
+                   halves("xmi"))
     oxides = checker(halves("xgb"), halves("xgi"), halves("xog2"), halves("xog3"), halves("xog4"))
     return [
         # integrating and attenuating capacitors
         ("mim",  mims[0], c("g4p", "g2p", "g3p", "ITP", "BPP", "VSS", "BPN", "ITN", "g3n", "g2n", "g4n")),
         ("mim",  mims[1], "above"),
-        ("nfet", oxides[0], c("g4p", "g2p", "g3p", "ITP", "BPP", "BPN", "ITN", "g3n", "g2n", "g4n")),
+        ("nfet", oxides[0], c("g4p", "g2p", "g3p", "g3n", "g2n", "g4n")),
         ("nfet", oxides[1], "above"),
 
         # gm2, its two slices as a cross-coupled quad
@@ -755,6 +757,8 @@ def build(name=TOP):
         # tracks
         for net, ty in track_y.items():
             ends = reach.get(net, [])
+            if not ends:
+                continue
             if net in spine_x:
                 ends = ends + [spine_x[net]]
                 draw.via2(spine_x[net], ty)
