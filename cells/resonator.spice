@@ -121,7 +121,7 @@ xog2n13  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=
 xog2n14  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xdg2n   BPN  g2n  vr1  VSS  dc_feed
 
-* gm4, 5 MIM over 13 oxide units a side
+* gm4, 5 MIM over 12 oxide units a side
 xag4p1  BPP  g4p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag4p2  BPP  g4p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag4p3  BPP  g4p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
@@ -139,7 +139,6 @@ xog4p9  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1
 xog4p10  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog4p11  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog4p12  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
-xog4p13  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xdg4p   BPP  g4p  vr1  VSS  dc_feed
 xag4n1  BPN  g4n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag4n2  BPN  g4n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
@@ -158,10 +157,9 @@ xog4n9  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1
 xog4n10  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog4n11  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog4n12  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
-xog4n13  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xdg4n   BPN  g4n  vr1  VSS  dc_feed
 
-* gm3, 6 MIM over 8 oxide units a side
+* gm3, 6 MIM over 7 oxide units a side
 xag3p1  ITP  g3p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag3p2  ITP  g3p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag3p3  ITP  g3p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
@@ -175,7 +173,6 @@ xog3p4  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1
 xog3p5  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog3p6  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog3p7  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
-xog3p8  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xdg3p   ITP  g3p  vr2  VSS  dc_feed
 xag3n1  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag3n2  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
@@ -190,7 +187,6 @@ xog3n4  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1
 xog3n5  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog3n6  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog3n7  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
-xog3n8  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xdg3n   ITN  g3n  vr2  VSS  dc_feed
 
 *------------------------------------------------------------------------------
@@ -206,31 +202,16 @@ xcb1  BPP  BPN  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, floating
 xcb2  BPN  BPP  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, reversed
 xmbp1  BPP  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
 xmbp2  BPP  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
-xmbp3  BPP  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
 xmbn1  BPN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
 xmbn2  BPN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
-xmbn3  BPN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
 
 * it
 xci1  ITP  ITN  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, floating
 xci2  ITN  ITP  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, reversed
 xmip1  ITP  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
 xmip2  ITP  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
-xmip3  ITP  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
 xmin1  ITN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
 xmin2  ITN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
-xmin3  ITN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, grounded
 
-* wire estimates
-cwbpp  BPP  VSS  5f
-cwbpn  BPN  VSS  5f
-cwitp  ITP  VSS  5f
-cwitn  ITN  VSS  5f
-cwg2p  g2p  VSS  2f
-cwg2n  g2n  VSS  2f
-cwg3p  g3p  VSS  2f
-cwg3n  g3n  VSS  2f
-cwg4p  g4p  VSS  2f
-cwg4n  g4n  VSS  2f
 
 .ends resonator
