@@ -186,3 +186,42 @@ resonator's current and are left to the next design step.
 The resonator now puts a MIM attenuator ahead of each transconductor
 (section 3). ``signoff sim`` of dcgain on the schematic gives +0.39% at
 typical and -1.43% at slow.
+
+**Common mode lost under mismatch.** The first 30-sample ``offset`` run of
+the attenuated resonator (``signoff run --only spec`` of the schematic on
+commit 2aefd5b) gave no figure, because 8 samples showed a negative gain. In
+sample 3 the bp common mode sat 170 mV below its reference and the bandpass
+peaked at 74 dB (Q near 130). The bp loop trimmed only gm4's loads, one unit
+a side, which cannot absorb the mismatch of the other load and tail units.
+The loop now also trims the loads of the first gm3 slice. Ten samples then
+gave 87 µV, gain 39.4 to 41.7 dB, and the bp loop still has 60.6 degrees at
+fast.
+
+**DC feeds against gmin.** Under mismatch bp also showed up to 350 mV of
+differential DC while the gm2 gates moved 3 mV. Each subthreshold feed can
+pass only about 0.5 pA before it saturates, while ngspice puts 1 pA (gmin) on
+the junction at the gate, so the gates do not follow the DC of bp. Three
+attempts were run on sample 5 and at the corners. A one-unit feed with two
+replicas (about 25 GOhm) held bp within 13 mV but raised gain_1mv to +4.4%
+at slow, from the feed's exponential current at full swing. A one-unit feed
+with five replicas (about 60 GOhm) gave +4.9% at typical and 1.06% of gm2
+compression at fast. A gmin of 1e-15 S kept the gates on their nodes, but the
+it loop then showed positive feedback below 1 Hz at fast through the gates'
+common mode, and one of six samples still rang. The four-unit feed stays. In
+the final design the bp loop's wider trim holds the common mode, and the
+remaining differential DC of bp under mismatch is left for the next step: a
+pfet feed in an n-well tied to its own node would put no junction voltage
+on the gate.
+
+**Wiring of the drawn core.** The first extraction of the attenuated core
+moved f0 by -11% at typical (``signoff sim`` of resonance, commit
+2aefd5b plus the layout key). Magic put 143 to 226 fF on bp, it and each
+attenuated gate, which lowers every attenuation ratio as well as adding node
+capacitance. One oxide unit less under gm3 and gm4 and one grounded MIM unit
+less on each side of bp and it re-centre the extracted core at +1.3%
+(typical), -6.5% (slow, 70 C) and +7.4% (fast, 0 C).
+
+**Headroom of the follower inputs.** The resonator's common mode rose from
+0.9 V to 1.06 V (typical) and 1.15 V (slow) for its tails. At ss, 1.7 V and
+0 C with bp 88 mV above that, the follower's feedback device has 23 mV less
+than VDSAT across it (``headroom`` row). It is listed as open.
