@@ -185,6 +185,41 @@ below are those that the resonator covers. Their results come from
      - Feed block run: 236 GOhm at 27 C, within 7% from 0 to 70 C. ``ota``
        at fast (ff, 70 C) meets its rows.
 
+   * - R13
+     - ``loop`` opened the common-mode loops on a copy of the schematic, so
+       it would not follow the drawn cell.
+     - serious
+     - The resonator brings CMO1, CMI1, CMO2 and CMI2 out and the top cell
+       joins them. The low-pass brings FBP and FBN out. ``loop`` opens the
+       loops on the listed cells and includes no cell file.
+     - ``loop`` at every corner on the extracted resonator (section 3).
+   * - R14
+     - Headroom at ss, 1.7 V, 0 C and ff, 1.9 V, 70 C with bp and it at
+       their peak swing.
+     - serious
+     - Attenuated pairs, so the pairs stay near inversion coefficient 6 at
+       a common mode near 1.06 V.
+     - Own row ``headroom`` (operating points with bp at CM ± 88 mV and it
+       at CM ± 74 mV, input common mode 0 and 50 mV, every corner at 0 and
+       70 C and at 1.7 and 1.9 V): -23 mV at slow, 0 C, 1.7 V on the
+       follower's feedback device, missed and listed. gm1's pair keeps at
+       least 393 mV above 4 UT and its sinks 107 mV above VDSAT (R3).
+   * - R15
+     - The offset budget left out the part made before the low-pass.
+     - serious
+     - Two budget lines. ``offset`` prints both parts from the same
+       samples.
+     - ``offset`` prints vos_front_uv and vos_lowpass_uv. The part made
+       before the low-pass is 0.03 µV (1 sigma), so the low-pass carries the
+       offset. Own row ``follower_offset``: 2.18 mV differential (1 sigma of
+       30), met.
+   * - R18
+     - The resonator's noise line with attenuators.
+     - moderate
+     - Loads and tails budgeted; the share is measured.
+     - ``noise`` prints vn_resonator_uvrms and vn_gm1_uvrms from each
+       device's own density (section 3).
+
 3. Results of the covering runs
 -------------------------------
 
