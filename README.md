@@ -3,13 +3,16 @@
 Pomrix is a chopper-stabilized micropower amplifier IP for SKY130 1.8 V
 devices. It conditions the differential output of a piezoresistive
 accelerometer bridge for activity sensing in a rate-adaptive pacemaker, with
-40 dB of demodulated DC gain from about 0.9 µA. The input chopper moves the
+40 dB of demodulated DC gain from about 1.3 µA. The input chopper moves the
 bridge signal to the 8 kHz clock, a gm-C bandpass with zero phase at the clock
 amplifies it, and the output chopper brings it back to DC, where a 50 Hz gm-C
 low-pass removes the chopping products. The offset and 1/f noise of the input
-stage stay at the clock frequency and are filtered. The design carries the
-resonant-bandpass chopper amplifier of Aguirre and Arnaud (see section 8) from
-a 2.5 V, 0.8 µm process to SKY130.
+stage stay at the clock frequency and are filtered. Each resonator
+transconductor sees its node through a MIM capacitive attenuator, which gives
+it the range for the bandpass swing and makes the attenuation ratios cancel
+the MIM corner in f0. The design carries the resonant-bandpass chopper
+amplifier of Aguirre and Arnaud (see section 9) from a 2.5 V, 0.8 µm process
+to SKY130.
 
 ```
                  CLK ──────┬─────────────────────────────────┬
@@ -19,40 +22,30 @@ a 2.5 V, 0.8 µm process to SKY130.
   INN ──┘            │   (in)    │   └─────┘   │   │   (out)   │   │  50 Hz  ├── OUTN
                      └───────────┘   ┌─────────┴─┐ └───────────┘   └─────────┘
                                      │ resonator │  gm2: bp → it, gm3: it → bp,
-                                     │  8 kHz BP │  gm4: bp damping, CMFB on bp, it
+                                     │  8 kHz BP │  gm4: bp damping, each behind
+                                     │  (drawn)  │  a MIM attenuator; CMFB on bp, it
                                      └───────────┘
   IBIAS (PTAT) ── bias ── reference currents and common-mode references to every block
 ```
 
-## Results at the typical corner
+## Results
 
-The table below gives the figures of the sign-off run of the schematic at the
-typical corner (tt, 1.8 V, 27 C), made by `signoff run signoff/pomrix.toml`
-from `make check` (`.ci/run` in a clean clone) on commit f723056. Every
-figure comes from the schematic with estimated wire capacitance, because no
-layout is drawn yet. The noise is an estimate from .noise with the choppers
-static and folding applied, at the slow corner and 70 C where the
-specification states it. The figures at the slow and fast corners are in the
-design review (`doc/design_review.rst`, section 3).
+The table below gives the figures of `signoff run signoff/pomrix.toml --only
+spec` on commit RESULTS_COMMIT, with the resonator simulated from its Magic
+extraction (`build/gds/resonator.gds`, capacitance only) and every other
+block from its schematic. The corners are typical (tt, 1.8 V, 27 C), slow (ss,
+1.7 V, 0 C, R and C high) and fast (ff, 1.9 V, 70 C, R and C low). The noise is
+an estimate from .noise with the choppers static and folding applied, at the
+slow corner and 70 C where the specification states it.
 
-| Figure | Limit | Result | Status |
-|---|---|---|---|
-| Demodulated DC gain, 0.1 mV input (gain_typ) | 38 to 42 dB | 41.06 dB | met |
-| Gain at 1 mV against gain at 0.1 mV (gain_1mv) | within ±3% | -62.5% | missed |
-| Bandpass centre against the 8 kHz clock (resonance) | within ±10% | -0.92% (Q 3.58, peak 42.9 dB) | met |
-| Input noise, 0.5 to 7 Hz, slow corner at 70 C (noise) | at most 0.6 µVrms | 0.371 µVrms | met |
-| Residual input offset, \|mean\| + 3 sigma of 30 samples (offset) | within ±100 µV | 112 µV (mean 5 µV, sigma 36 µV) | missed |
-| Supply current, host bias excluded (supply) | at most 1.4 µA | 0.871 µA | met |
-| bp common mode settled after power-up (startup_cm1) | at most 5 ms | 0.97 ms | met |
-| it common mode settled after power-up (startup_cm2) | at most 5 ms | 0.75 ms | met |
-| Phase margin, bp common-mode loop (stability_cm1) | at least 45° | 56.1° | met |
-| Phase margin, it common-mode loop (stability_cm2) | at least 45° | 80.9° | met |
-| Phase margin, low-pass follower (stability_lpf) | at least 45° | 88.7° | met |
-| Model gain against transistors (model_gain) | within ±0.5 dB | model not built | pending |
+RESULTS_TABLE
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. This one is not:
-the rows still missed at other corners, and the parts not built yet, are in
-`signoff/pending` with their best figures and reasons (section 6).
+Only a run whose last line is `SIGNOFF PASS` is signed off. The drawn
+resonator alone (`signoff run signoff/resonator.toml`) ends in `SIGNOFF PASS`:
+DRC, LVS, extraction, its own centre-frequency row and its planted layout
+fault. The amplifier does not yet: the rows still open, and the parts not
+built, are in `signoff/pending` with their best figures and reasons
+(section 7).
 
 ## 1. Ports
 
@@ -64,7 +57,7 @@ The top cell `pomrix` (`cells/pomrix.spice`) has the ports below.
 | IBIAS | input | PTAT bias current from the host, 50 nA at 27 C (I = 50 nA · T/300.15 K), into the pin |
 | CLK | input | 8 kHz chopper clock, CMOS levels, 50% duty |
 | INP, INN | input | bridge output, common mode 0 to 50 mV, 3.5 kΩ differential source |
-| OUTP, OUTN | output | demodulated output, common mode near 0.86 V, up to 0.216 pF on each |
+| OUTP, OUTN | output | demodulated output, common mode near 1.0 V, up to 0.216 pF on each |
 
 There is no external voltage reference. The common-mode references of the
 bandpass nodes are made from IBIAS in the bias block.
@@ -84,12 +77,15 @@ The design values at the typical corner are listed below.
 | Quantity | Value |
 |---|---|
 | f0 | 8.0 kHz, equal to the clock |
-| Q | 3.5 |
+| Q | 3.2 to 3.3 on the extracted core (3 to 4.5 allowed) |
 | Peak gain G1/G4 | 138 (42.8 dB), 41 dB demodulated |
 | G1 | 3.0 µS, hvt PMOS pair in weak inversion (gm/ID about 24) |
-| G2, G3, G4 | 38, 151 and 21.5 nS (G3 = 4·G2) |
-| Integrating capacitance | 1.5 pF at bp and at it, MIM with about 20% thin-oxide gate capacitance (estimated from device areas) |
-| Low-pass | Gm/C = 2π·50 Hz, 45 pF and 14.6 nS per side |
+| G2, G3, G4 | 33, 155 and 21.4 nS after attenuation (`ota` bench, schematic) |
+| Attenuation k = Ca/(Ca + Cb) | 0.12 (gm2), 0.37 (gm3), 0.28 (gm4), 10 µm MIM units over 5 µm nfet_01v8_lvt gate units |
+| Resonator pairs | Krummenacher slices of nfet_01v8_lvt units (W 0.42, L 20 µm, ute -1.18), inversion coefficient about 6, K = 1/6 |
+| Integrating capacitance | 1.46 pF at bp and 1.30 pF at it (schematic); 78% and 74% of it follows the MIM (`share` bench), so the attenuation ratios cancel the MIM corner |
+| Attenuated gate DC | subthreshold nfet feed from the gate's own node, about 240 GΩ, set by a PTAT replica |
+| Low-pass | Gm/C = 2π·50 Hz, 49 pF and 15.5 nS per side |
 
 Changes from the published design:
 
@@ -97,22 +93,25 @@ Changes from the published design:
   an untuned bandpass. The nominal gain is centred near 41 dB.
 - The input pair is folded into cascodes from the start, for output resistance
   at the bandpass node.
-- The bias current arrives PTAT from the host, which keeps the weak-inversion
-  transconductances, and so f0, steady over temperature.
+- The bias current arrives PTAT from the host, which keeps the transconductances,
+  and so f0, steady over temperature.
+- Each resonator transconductor sits behind a MIM attenuator, so that a 1 mV
+  input (176 mV peak at bp) compresses its G by less than 1%. A
+  weak-inversion pair alone holds 1% only up to about 17 mV.
 
 ## 3. Blocks
 
-Each block is one hand-written subcircuit in `cells/`. The table gives the
-supply current of each at the typical corner from its block bench; the bias
-row is the rest of the 0.871 µA that the amplifier draws in `dcgain`.
+Each block is one hand-written subcircuit in `cells/`. The amplifier draws
+1.33 µA at the typical corner in `dcgain`; the table gives what each block
+takes of it.
 
 | Cell | Contents | Current |
 |---|---|---|
 | `chopper` | four CMOS transmission gates and a local clock buffer, used at the input and output | leakage and edges, under 1 nA |
 | `gm1` | hvt PMOS pair (n-well at VDD), folded into NMOS cascodes, cascoded PMOS output sources, all mirrored from one reference | 640 nA, its 20 nA reference included |
-| `resonator` | gm2, gm3, gm4 Krummenacher OTAs (`ota_kj`), triode-string CMFB on bp and it (`cmfb`), MIM and gate-oxide integrating capacitors | 134 nA, 10 nA of reference included |
-| `lpf` | two gm-C followers, each a Krummenacher pair with a 6:1 divided output | 32 nA, its 10 nA reference excluded |
-| `bias` | IBIAS mirror to the reference pins, two common-mode references | about 65 nA |
+| `resonator` | gm2 (two slices), gm3 (three slices) and gm4 (`ota_kj`), each behind a MIM attenuator with its DC feeds, triode-string CMFB on bp and it (`cmfb`), MIM and gate-oxide integrating capacitors; drawn (`layout/resonator.py`) | about 0.64 µA with the bias block |
+| `lpf` | two gm-C followers, each a Krummenacher pair with a 6:1 divided output | about 32 nA |
+| `bias` | IBIAS mirror to the reference pins, two common-mode references from replica stacks | included above |
 
 ## 4. Getting started
 
@@ -121,21 +120,34 @@ repository:
 
 ```
 make run      # the amplifier at the typical corner: dcgain, resonance, noise, startup and loop
-make check    # unit tests, signoff run on every configuration in signoff/, then signoff/pending
+make check    # unit tests, the drawn core, signoff run on every configuration in signoff/, then signoff/pending
 ```
 
 `make run` prints each bench's figures and one table of the rows at the
-typical corner, and exits non-zero while any of those rows is missed (now
-gain_1mv). `make check` passes while every failing row is on the pending
-list, and fails on any other miss or on a check that cannot run.
+typical corner, and exits non-zero while any of those rows is missed.
+`make check` passes while every failing row is on the pending list, and fails
+on any other miss or on a check that cannot run. Both simulate the resonator
+from its extraction, so `make layout` runs first (`make check` does it).
 
-`make plots` redraws the figures in `doc/`. The project needs these tools,
+Other targets are listed below.
+
+| Target | Does |
+|---|---|
+| `make sim BENCH=noise CORNER=slow AT=temp=70` | one bench at one corner with the project's Python on the PATH |
+| `make layout` | draws `build/gds/resonator.gds` from the resonator's schematic with klayout.db |
+| `make layout-plot` | redraws `doc/resonator_layout.png` |
+| `make clock-sweep CORNER=typ` | dcgain with the clock at 7.84, 8.0 and 8.16 kHz |
+| `make plots` | redraws the datasheet figures in `doc/` |
+
+ The project needs these tools,
 which the machine provides:
 
 - `signoff`, the sign-off command, which judges every row of the
   specification over the corners. Only its last line `SIGNOFF PASS` means
   signed off.
 - ngspice (45 or later) and the sky130A kit under `$PDK_ROOT`.
+- KLayout's Python module (`$PYTHON_EXE`, default /opt/eda/bin/python),
+  Magic and Netgen for the drawn core.
 - Python 3 with `venv`; `make` builds `build/venv` with numpy, scipy, pytest
   and matplotlib from `requirements.txt`.
 
@@ -159,38 +171,64 @@ from the tables the decks write.
 | `noise` | .noise with the choppers static; bp noise at the first three odd clock harmonics folded to 0.5 to 7 Hz and referred through the demodulated gain, plus the noise of a separate low-pass at the bp common mode | vn_uvrms |
 | `offset` | transient at zero input and at 0.1 mV, 30 fixed-seed mismatch samples | vos_uv |
 | `startup` | 100 µs supply ramp from 0 V after a reference run from the operating point; no figure unless each common mode ends within 50 mV of the reference | cm1_settle_ms, cm2_settle_ms |
-| `loop` | Middlebrook double injection at the output of each CMFB amplifier and at the feedback input of one follower | cm1_pm_deg, cm2_pm_deg, lpf_pm_deg |
+| `loop` | Middlebrook double injection between the resonator's CMO and CMI pins and between one follower's output and feedback pins, which the top cell joins | cm1_pm_deg, cm2_pm_deg, lpf_pm_deg |
 
-The project adds one row of its own, `resonance_crossings`, which runs the
-resonance bench at 0 and 70 C at every corner, because the cap corners and the
-drift of G with temperature add up where the corners cross.
+The project adds rows of its own, each with its bench, listed below.
+
+| Row | Bench | Limit |
+|---|---|---|
+| `resonance_crossings` | `resonance` at 0 and 70 C at every corner, where the cap corners and the drift of G add up | within ±10% |
+| `ota_gm2`, `ota_gm3`, `ota_gm4` | `ota`: each loaded transconductor driven through its attenuator at the peak swing of a 1 mV input, fundamental against 1/100 of the swing | within ±1% |
+| `headroom` | `headroom`: operating points with bp at CM ± 88 mV and it at CM ± 74 mV, bridge common mode 0 and 50 mV, smallest saturation, triode or switch margin of the devices on bp and it; every corner at 0 and 70 C and 1.7 and 1.9 V | at least 0 mV |
+| `gain_gm1_offset`, `gain_1mv_gm1_offset` | `dcgain_gm1_offset`: the dcgain steps with 1.8 mV (3 sigma) in series with one gm1 input | as gain and gain_1mv |
+| `follower_offset` | the two followers alone at the bp common mode, 30 mismatch samples | 3 mV differential, 1 sigma |
+| `follower_linearity` | the low-pass driven by the demodulated waveform 42 degrees off tune, 65 against 6.5 mV per side | within ±0.5% |
+| `core_resonance` | `core` in `signoff/resonator.toml`: the extracted resonator alone, a differential current into bp | within ±10% |
+
+`noise` also prints the resonator's and gm1's shares from each device's own
+density, and `offset` splits the offset into the part made before the
+low-pass (the demodulated signal over whole clock periods) and the
+low-pass's own. The `share` bench prints the part of each node's capacitance
+that follows the MIM.
 
 The unit tests in `tests/` check each measurement on signals with known
 answers, and on missing or garbled tables, which must fail.
 
-## 6. Status
+## 6. Layout
 
-The whole chain works on transistors at the typical corner and meets every
-row there except linearity at 1 mV and the 3-sigma offset. At the other
-corners the bandpass detunes by about 14%, which costs gain at the slow
-corner, and the bp common-mode loop has 41 degrees of margin at the fast
-corner. `signoff/pending` lists each of these with its best figure and
-reason, together with the parts not built yet: the system model and its
-bench, the drawn resonator with its own configuration, and the planted
-faults. `doc/failures.rst` keeps the design failures met so far, and
+The resonator core is drawn by `layout/resonator.py`, a klayout.db script
+that reads sizes and nets from the resonator's schematic and places them by
+an explicit floorplan of rows. gm2's two slices form a cross-coupled quad and
+gm3's three slices a two-row checkerboard, with their degeneration units in
+ABBA order and dummies at each row end. The halves of every attenuator,
+integrating capacitor and oxide-unit pair are interleaved, and the CMFB sense
+strings stand side by side in isolated p-wells. The cell is 309.6 × 239.0 µm.
+Magic puts 143 to 226 fF of wiring on bp, it and each attenuated gate, which
+moved f0 by -11% at first; the unit counts were re-centred on the extraction.
+The planted layout fault (`tests/faults/string_wells_joined.patch`, the n-well
+wall between the two loops' string p-wells left out) is caught by LVS, and
+the planted circuit fault (`tests/faults/gm3_attenuator_short.patch`, half of
+gm3's attenuator MIM units) by `resonance`.
+
+![Drawn resonator core](doc/resonator_layout.png)
+
+## 7. Status
+
+STATUS_TEXT `doc/failures.rst` keeps the design failures met so far, and
 `doc/design_review.rst` the findings of the design review with the runs that
 cover them.
 
-## 7. Figures
+## 8. Figures
 
 The figures were drawn by `make plots` (module `pomrix.plots`) from schematic
-simulations with `signoff sim`.
+simulations of the first cut with `signoff sim`, before the resonator was
+changed and drawn; they are not redrawn yet.
 
 ![Bandpass response at the three corners](doc/resonance.png)
 
 ![Demodulated output for the dcgain steps](doc/dcgain.png)
 
-## 8. References
+## 9. References
 
 P. Aguirre and A. Arnaud, "Design of a Bandpass Filter for the Implementation
 of a Low-Noise, Micro-Power Chopper Amplifier" (in Spanish), Instituto de
