@@ -31,14 +31,30 @@ to SKY130.
 ## Results
 
 The table below gives the figures of `signoff run signoff/pomrix.toml --only
-spec` on commit RESULTS_COMMIT, with the resonator simulated from its Magic
+spec` on commit 7a0b7ea, with the resonator simulated from its Magic
 extraction (`build/gds/resonator.gds`, capacitance only) and every other
 block from its schematic. The corners are typical (tt, 1.8 V, 27 C), slow (ss,
 1.7 V, 0 C, R and C high) and fast (ff, 1.9 V, 70 C, R and C low). The noise is
 an estimate from .noise with the choppers static and folding applied, at the
 slow corner and 70 C where the specification states it.
 
-RESULTS_TABLE
+| Figure | Limit | typical | slow | fast | Status |
+|---|---|---|---|---|---|
+| Demodulated DC gain, 0.1 mV input (gain_typ, gain) | 38 to 42 dB at typical, 34 to 43 dB | 40.28 dB | 38.45 dB | 40.68 dB | met |
+| Gain at 1 mV against 0.1 mV (gain_1mv) | within ±3% | +0.14% | -1.69% | +0.74% | met |
+| Bandpass centre against the 8 kHz clock (resonance) | within ±10% | +1.26% | -4.30% | +5.71% | met |
+| Same at 0 and 70 C (own row resonance_crossings) | within ±10% | +1.93, +0.01% | -4.30, -6.47% | +7.44, +5.71% | met |
+| Q of the bandpass | 3 to 4.5 (design) | 3.24 | 3.27 | 3.19 | met |
+| Input noise, 0.5 to 7 Hz (noise), estimate from .noise | at most 0.6 µVrms at slow, 70 C | | 0.346 µVrms | | met (stretch 0.35 also met) |
+| Residual input offset, \|mean\| + 3 sigma of 30 samples (offset) | within ±100 µV | 94.2 µV | | | met |
+| Supply current, host bias excluded (supply) | at most 1.4 µA | 1.328 µA | 1.184 µA | 1.583 µA | met at typical |
+| bp, it common mode settled after power-up (startup_cm1, cm2) | at most 5 ms | | | 2.64, 2.64 ms (worst) | met |
+| Phase margin, bp and it loops and follower (stability) | at least 45° | 65.5, 73.1, 87.4° | 71.9, 74.1, 87.7° | 56.8, 71.8, 87.0° | met |
+| Transconductor compression at the 1 mV swing (own rows ota_gm2, gm3, gm4) | within ±1% | | -0.53, -0.42, +0.18% (worst) | | met |
+| Gain with a 3-sigma gm1 offset (own rows) | as gain and gain_1mv | | 38.38 dB, -1.64% (worst) | | met |
+| Follower offset and linearity (own rows) | 3 mV (1 sigma); ±0.5% | 2.18 mV | | -0.27% (worst) | met |
+| Headroom at the peak swing (own row headroom) | at least 0 mV | | -15.3 mV (0 C, 1.7 V) | -16.3 mV (0 C, 1.7 V) | missed |
+| Model gain against transistors (model_gain) | within ±0.5 dB | | | | model not built |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. The drawn
 resonator alone (`signoff run signoff/resonator.toml`) ends in `SIGNOFF PASS`:
@@ -214,7 +230,24 @@ gm3's attenuator MIM units) by `resonance`.
 
 ## 7. Status
 
-STATUS_TEXT `doc/failures.rst` keeps the design failures met so far, and
+Every locked transistor row is met at every corner, with the resonator
+simulated from its extraction and the other blocks from their schematics.
+The project's own headroom row is missed by up to 16 mV at 0 C and 1.7 V: a
+CMFB sense string leaves triode at fast, and the follower's feedback device
+at slow, because the resonator's common mode sits near 1.15 V at slow. The
+system model, its row and the fault that moves a model figure are not built.
+`signoff/pending` lists each of these with its best figure and reason.
+
+Two weaknesses found under mismatch are recorded in `doc/failures.rst`. The
+attenuated gates take their DC through subthreshold feeds that pass only
+about 0.5 pA, which ngspice's gmin outweighs, so under mismatch bp can carry
+up to about 100 mV of differential DC. The bp common-mode loop now trims one
+gm3 slice as well as gm4, which holds the common mode and brings the offset
+row to 94 µV.
+
+`doc/failures.rst` keeps the design failures met so far, and
+`doc/design_review.rst` the findings of the design review with the runs that
+cover them. `doc/failures.rst` keeps the design failures met so far, and
 `doc/design_review.rst` the findings of the design review with the runs that
 cover them.
 
