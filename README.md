@@ -31,7 +31,7 @@ to SKY130.
 ## Results
 
 The table below gives the figures of `signoff run signoff/pomrix.toml --only
-spec` on commit 7a0b7ea, with the resonator simulated from its Magic
+spec` on commit 7a0b7ea (and the same figures from `.ci/run` in a clean clone on commit fb91c9b), with the resonator simulated from its Magic
 extraction (`build/gds/resonator.gds`, capacitance only) and every other
 block from its schematic. The corners are typical (tt, 1.8 V, 27 C), slow (ss,
 1.7 V, 0 C, R and C high) and fast (ff, 1.9 V, 70 C, R and C low). The noise is
