@@ -1,6 +1,4 @@
 * follower_linearity.sp  low-pass DC output on the demodulated waveform at +-42 degrees
-.include ../cells/chopper.spice
-.include ../cells/lpf.spice
 
 .param fclk  = 8k
 .param vcm   = 0.9

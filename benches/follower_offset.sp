@@ -1,5 +1,4 @@
 * follower_offset.sp  input offset of each low-pass follower at the bp common mode
-.include ../cells/lpf.spice
 
 .param vcm = 0.9
 
