@@ -9,19 +9,11 @@ import numpy as np
 import pytest
 
 from pomrix import bench
+from tables import write_table
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 125e-6
 STEP = 6e-3
-
-
-def write_table(path, scale, columns):
-    names = ["time"] + list(columns)
-    rows = np.column_stack([scale] + [columns[name] for name in columns])
-    with open(path, "w") as table:
-        table.write(" ".join(names) + "\n")
-        for row in rows:
-            table.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
 def figures(capsys):

@@ -12,6 +12,8 @@ from pomrix import bench
 from pomrix.measure import fundamental, gain_error_pct
 from pomrix.wave import WaveError
 
+import tables
+
 CASES = Path(__file__).parent / "cases"
 FREQUENCY = 8000.0
 OMEGA = 2 * math.pi * FREQUENCY
@@ -19,12 +21,7 @@ TIME = np.arange(0, 1e-3 + 1e-9, 0.5e-6)
 
 
 def write_table(path, columns):
-    names = ["time"] + list(columns)
-    rows = np.column_stack([TIME] + [columns[name] for name in columns])
-    with open(path, "w") as table:
-        table.write(" ".join(names) + "\n")
-        for row in rows:
-            table.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    tables.write_table(path, TIME, columns, digits=12)
 
 
 def sine(amplitude, phase_deg=0.0):
