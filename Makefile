@@ -18,7 +18,7 @@ BENCHES     := dcgain resonance noise startup loop
 
 # main job: the amplifier at the typical corner; a missed row makes the
 # status non-zero after every bench has run
-run: venv
+run: venv layout
 	@status=0; for bench in $(BENCHES); do \
 	  signoff sim signoff/pomrix.toml $$bench --corner typ || status=1; \
 	done; \
@@ -33,17 +33,17 @@ check: test layout signoff pending
 BENCH  ?= resonance
 CORNER ?= typ
 AT     ?=
-sim: venv
+sim: venv layout
 	signoff sim signoff/pomrix.toml $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
 
 # clocked gain against the clock, to find where the clocked gain peaks
 # against the static resonance
-clock-sweep: venv
+clock-sweep: venv layout
 	signoff sim signoff/pomrix.toml dcgain --corner $(CORNER) --at fclk=7840,8000,8160
 
 # datasheet figures, committed in doc/
 SIM_RUNS := build/signoff/pomrix.sim
-plots: venv
+plots: venv layout
 	@mkdir -p build/plots
 	@for corner in typ slow fast; do \
 	  signoff sim signoff/pomrix.toml resonance --corner $$corner >/dev/null; \
