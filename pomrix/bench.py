@@ -178,7 +178,14 @@ def loop(folder):
 NOISE_SHARES = {"resonator": ".xres.", "gm1": ".xgm1."}
 
 
-def noise(folder):
+def noise_spectra(folder):
+    """Baseband densities of one noise run, as the demodulated output sees them.
+
+    Returns the baseband frequencies, the chopped density of the whole
+    bandpass node and of each share (V^2/Hz at the low-pass input), the
+    low-pass output density of its own, and the two gains that refer them
+    to the input.
+    """
     harmonics = (1, 3, 5)
     response = [complex(read_table(folder / f"noise_h{k}.dat", ["h"])["h"][0]) for k in harmonics]
     gain = fold.demodulated_gain(harmonics, response)
@@ -207,17 +214,28 @@ def noise(folder):
             else:
                 parts[name][0].append(below)
                 parts[name][1].append(above)
-    chopped = fold.chopped_density(harmonics, lower, upper)
 
     own = read_table(folder / "noise_lpf.dat", ["onoise_spectrum"])
-    lowpass = np.interp(baseband, own["scale"], own["onoise_spectrum"] ** 2)
+    return {
+        "baseband": baseband,
+        "chopped": fold.chopped_density(harmonics, lower, upper),
+        "parts": {name: fold.chopped_density(harmonics, below, above) for name, (below, above) in parts.items()},
+        "lowpass": np.interp(baseband, own["scale"], own["onoise_spectrum"] ** 2),
+        "gain": gain,
+        "lowpass_gain": lowpass_gain,
+    }
+
+
+def noise(folder):
+    spectra = noise_spectra(folder)
+    baseband, chopped, lowpass = spectra["baseband"], spectra["chopped"], spectra["lowpass"]
+    gain, lowpass_gain = spectra["gain"], spectra["lowpass_gain"]
     silent = 0 * lowpass
 
     report("vn_uvrms", 1e6 * fold.input_noise(baseband, chopped, lowpass, gain, lowpass_gain), 4)
     report("vn_chopped_uvrms", 1e6 * fold.input_noise(baseband, chopped, silent, gain, lowpass_gain), 4)
     report("vn_lowpass_uvrms", 1e6 * fold.input_noise(baseband, 0 * chopped, lowpass, gain, lowpass_gain), 4)
-    for name, (below, above) in parts.items():
-        part = fold.chopped_density(harmonics, below, above)
+    for name, part in spectra["parts"].items():
         report(f"vn_{name}_uvrms", 1e6 * fold.input_noise(baseband, part, silent, gain, lowpass_gain), 4)
 
 
