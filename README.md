@@ -84,9 +84,9 @@ The bandpass is H(s) = (G1/C)·s / (s² + (G4/C)·s + G2·G3/C²), so its centre
 is ω0 = √(G2·G3)/C, its quality factor Q = √(G2·G3)/G4 and its peak gain
 G1/G4. Here G is the current into one output per volt of differential input,
 and C the capacitance that the differential current charges. Through the two
-choppers a DC input returns with the gain (8/π²)·G1/G4·cos φ, where φ is the
-phase of H at the clock. Noise is folded through |H|, so off tune the
-input-referred noise rises as 1/cos φ.
+choppers a DC input returns with the gain (8/π²)·Re H(jω_clk) =
+(8/π²)·(G1/G4)·cos²φ, where φ is the phase of H at the clock. Noise is
+folded through |H|, so off tune the input-referred noise rises as 1/cos φ.
 
 The design values at the typical corner are listed below.
 
@@ -155,8 +155,7 @@ Other targets are listed below.
 | `make clock-sweep CORNER=typ` | dcgain with the clock at 7.84, 8.0 and 8.16 kHz |
 | `make plots` | redraws the datasheet figures in `doc/` |
 
- The project needs these tools,
-which the machine provides:
+The project needs these tools, which the machine provides:
 
 - `signoff`, the sign-off command, which judges every row of the
   specification over the corners. Only its last line `SIGNOFF PASS` means
@@ -246,8 +245,6 @@ gm3 slice as well as gm4, which holds the common mode and brings the offset
 row to 94 µV.
 
 `doc/failures.rst` keeps the design failures met so far, and
-`doc/design_review.rst` the findings of the design review with the runs that
-cover them. `doc/failures.rst` keeps the design failures met so far, and
 `doc/design_review.rst` the findings of the design review with the runs that
 cover them.
 
