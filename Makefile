@@ -16,15 +16,15 @@ BENCHES     := dcgain resonance noise startup loop
 
 .PHONY: run check test signoff pending plots sim clock-sweep layout layout-plot venv clean
 
-# main job: the amplifier at the typical corner; a missed row makes the
-# status non-zero after every bench has run
+# main job: the amplifier at the typical corner, every bench in one run; a
+# missed row makes the status non-zero
+empty :=
+space := $(empty) $(empty)
+RUN_TABLE := build/signoff/pomrix.sim.$(subst $(space),+,$(BENCHES))/spec/table.md
 run: venv layout
-	@status=0; for bench in $(BENCHES); do \
-	  signoff sim signoff/pomrix.toml $$bench --corner typ || status=1; \
-	done; \
-	echo; echo "Results at typ (schematic; noise at its row's 70 C):"; \
-	head -n 2 build/signoff/pomrix.sim.dcgain/spec/table.md; \
-	for bench in $(BENCHES); do tail -n +3 build/signoff/pomrix.sim.$$bench/spec/table.md; done; \
+	@status=0; signoff sim signoff/pomrix.toml $(BENCHES) --corner typ || status=1; \
+	echo; echo "Results at typ (resonator extracted; noise at its row's 70 C):"; \
+	cat $(RUN_TABLE) || status=1; \
 	exit $$status
 
 check: test layout signoff pending
