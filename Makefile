@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES     := dcgain resonance noise startup loop
 
-.PHONY: run check test signoff pending plots sim clock-sweep layout layout-plot venv clean
+.PHONY: run check test signoff pending plots sim clock-sweep model-sweep layout layout-plot venv clean
 
 # main job: the amplifier at the typical corner; a missed row makes the
 # status non-zero after every bench has run
@@ -36,10 +36,23 @@ AT     ?=
 sim: venv layout
 	signoff sim signoff/pomrix.toml $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
 
-# clocked gain against the clock, to find where the clocked gain peaks
-# against the static resonance
+# clocked gain against the clock at every corner, to find where the clocked
+# gain peaks against the static resonance; compare with the model's
+# gain_7840hz_db to gain_8160hz_db from make sim BENCH=model
+CORNERS     ?= typ slow fast
+CLOCK_STEPS := 7840,8000,8160
 clock-sweep: venv layout
-	signoff sim signoff/pomrix.toml dcgain --corner $(CORNER) --at fclk=7840,8000,8160
+	@mkdir -p build
+	@(status=0; for corner in $(CORNERS); do \
+	  signoff sim signoff/pomrix.toml dcgain --corner $$corner --at fclk=$(CLOCK_STEPS) -j 2 || status=1; \
+	done; exit $$status) 2>&1 | tee build/clock-sweep.log
+
+# gain against G2 and G3 compression at the slow and fast detuning; f0/fclk
+# and Q from the model bench at each corner, compression from the ota bench
+MODEL_SLOW ?= 0.9550,3.45,-0.51,-0.42,0.20
+MODEL_FAST ?= 1.0730,3.50,-0.29,-0.32,0.07
+model-sweep: venv
+	$(PYTHON) -m pomrix.model sweep slow=$(MODEL_SLOW) fast=$(MODEL_FAST)
 
 # datasheet figures, committed in doc/
 SIM_RUNS := build/signoff/pomrix.sim
