@@ -49,8 +49,8 @@ clock-sweep: venv layout
 
 # gain against G2 and G3 compression at the slow and fast detuning; f0/fclk
 # and Q from the model bench at each corner, compression from the ota bench
-MODEL_SLOW ?= 0.9550,3.45,-0.51,-0.42,0.20
-MODEL_FAST ?= 1.0730,3.50,-0.29,-0.32,0.07
+MODEL_SLOW ?= 0.9570,3.267,-0.534,-0.417,0.175
+MODEL_FAST ?= 1.0571,3.186,-0.368,-0.314,0.119
 model-sweep: venv
 	$(PYTHON) -m pomrix.model sweep slow=$(MODEL_SLOW) fast=$(MODEL_FAST)
 

@@ -101,8 +101,14 @@ signoff/pomrix.toml``); a run that does not exist yet is said so.
      - moderate
      - Compression split 0.8% for G2 and G3, 1.5% for G4, 0.5% for the
        low-pass.
-     - ``dcgain`` at typical shows the resonator far outside this split
-       (gain_1mv_error_pct of -62.5%); see section 3 and the failure log.
+     - ``make model-sweep`` (model, seconds), with f0/fclk and Q from the
+       ``model`` bench of the extracted resonator on commit 6e1d86e and the
+       compression from ``ota`` at the same corner: 1% of G2 or G3 moves the
+       gain by +1.66% at slow (f0/fclk 0.957, x = 0.29) and -2.11% at fast
+       (1.057, x = -0.35). The ``ota`` compression predicts -1.77% at slow,
+       +0.20% at typical and +1.32% at fast, against the transistor
+       gain_1mv_error_pct of -1.69%, +0.14% and +0.74% in the same ``model``
+       runs. Met, inside the 3% row at every corner.
    * - S1
      - The capacitor mix misses the f0 window at fast and 0 C, where no
        locked row looks: MIM falls 11.4% and G is highest when cold.

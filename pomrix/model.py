@@ -1,12 +1,10 @@
 #------------------------------------------------------------------------------
 # model.py  system model of the chopped resonant amplifier
 #------------------------------------------------------------------------------
-"""Gain, phase loss, offset, noise and bridge current of Pomrix.
+"""Frequencies are in Hz, voltages in V, and a gain is a plain ratio unless
+its name ends in _db.
 
-Each function is one equation of the model. Frequencies are in Hz, voltages
-in V, and a gain is a plain ratio unless its name ends in _db.
-
-Usage: python3 -m pomrix.model sweep NAME=F0_RATIO,Q ...
+Usage: python3 -m pomrix.model sweep NAME=F0_RATIO,Q[,G2,G3,G4] ...
 prints the gain change against G2 and G3 compression at each detuning.
 """
 

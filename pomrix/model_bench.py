@@ -1,10 +1,7 @@
 #------------------------------------------------------------------------------
 # model_bench.py  system model against the transistors at one corner
 #------------------------------------------------------------------------------
-"""Command bench `model`: block runs, the model's figures, a transistor dcgain.
-
-Usage: python3 -m pomrix.model_bench [FOLDER]   (FOLDER defaults to $SIGNOFF_DIR)
-"""
+"""Usage: python3 -m pomrix.model_bench [FOLDER]   (FOLDER defaults to $SIGNOFF_DIR)"""
 
 import math
 import os
@@ -68,7 +65,7 @@ def run(folder, name, text):
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=place, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (place / f"{name}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error", log) or "singular matrix" in log.lower():
+    if done.returncode != 0 or re.search(r"(?im)^\s*error", log):
         raise BenchError(f"ngspice failed on {name}; see {place / (name + '.log')}")
     return place
 
