@@ -39,7 +39,7 @@ sim: venv layout
 # clocked gain against the clock at every corner, to find where the clocked
 # gain peaks against the static resonance; compare with the model's
 # gain_7840hz_db to gain_8160hz_db from make sim BENCH=model
-CORNERS     ?= typ slow fast
+CORNERS     ?= $(if $(filter command line,$(origin CORNER)),$(CORNER),typ slow fast)
 CLOCK_STEPS := 7840,8000,8160
 clock-sweep: venv layout
 	@mkdir -p build

@@ -77,8 +77,22 @@ signoff/pomrix.toml``); a run that does not exist yet is said so.
        capacitance and conductance at bp.
      - serious
      - At most 50 fF on each bp node from the follower and the chopper.
-     - Follower input load 43 fF at tt and 49.7 fF at ss and 0 C (block
-       bench). The model against ``dcgain`` is not built yet (pending).
+     - The ``model`` bench of the extracted resonator on commit 6e1d86e
+       measures 50.2, 55.7 and 50.4 fF on each bp node at typical, slow and
+       fast. The figure holds the follower input and the whole output
+       chopper, its bp-side junctions included, so it errs high against the
+       50 fF budget. The edge term adds +0.004, +0.045 and +0.064 dB, and
+       the model is within -0.02, +0.14 and -0.13 dB of its own transistor
+       ``dcgain`` run (``model_gain``), met. ``make clock-sweep`` on commit
+       184f856 (nine ``dcgain`` runs of the extracted design, the clock
+       period measured on the waveform following fclk) gives, at 7.84, 8.0
+       and 8.16 kHz, 40.03, 40.28 and 40.26 dB at typical (model 39.96,
+       40.26 and 40.29), 38.96, 38.45 and 37.74 dB at slow (model 39.04,
+       38.59 and 37.93) and 39.97, 40.68 and 41.18 dB at fast (model 39.79,
+       40.54 and 41.09). The model follows the clocked gain within 0.2 dB at
+       every step. At typical the clocked gain peaks between 8.0 and
+       8.16 kHz, where the static f0 of 8.10 kHz puts it, and at slow and
+       fast it rises toward the static f0 (7.66 and 8.46 kHz), met.
    * - R7
      - Integrator excess phase raises Q and the in-tune gain.
      - moderate
