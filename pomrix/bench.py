@@ -18,8 +18,8 @@ from pathlib import Path
 import numpy as np
 
 from . import fold
-from .measure import (bandpass_figures, fundamental, gain_error_pct, middlebrook, period_means, phase_margin,
-                      plateaus, rising_edges, settled_value, settling_time)
+from .measure import (bandpass_figures, fundamental, gain_error_pct, integral, middlebrook, period_means,
+                      phase_margin, plateaus, rising_edges, settled_value, settling_time)
 from .wave import WaveError, read_columns, read_table
 
 CLOCK_HZ = 8000.0
@@ -166,6 +166,18 @@ def resonance(folder):
     report("phase_clock_deg", math.degrees(at_clock), 3)
 
 
+LOW_BAND_HZ = (1e-3, 1.0)      # feed poles of the common-mode loops
+
+
+def low_band_real_min(frequency, ratio, band=LOW_BAND_HZ):
+    """Smallest real part of a return ratio within band, negative feedback positive."""
+    if frequency[0] > band[0] * (1 + 1e-6) or frequency[-1] < band[1]:
+        raise WaveError(f"the sweep from {frequency[0]:g} to {frequency[-1]:g} Hz does not cover "
+                        f"{band[0]:g} to {band[1]:g} Hz")
+    inside = (frequency >= band[0] * (1 - 1e-6)) & (frequency <= band[1] * (1 + 1e-6))
+    return float(np.min(ratio[inside].real))
+
+
 def loop(folder):
     for name in ("cm1", "cm2", "lpf"):
         table = read_table(folder / f"loop_{name}.dat", ["tv", "ti"])
@@ -173,6 +185,8 @@ def loop(folder):
         crossover, margin = phase_margin(table["scale"], ratio)
         report(f"{name}_pm_deg", margin, 4)
         report(f"{name}_ugf_hz", crossover, 4)
+        if name != "lpf":
+            report(f"{name}_lf_re_min", low_band_real_min(table["scale"], ratio), 4)
 
 
 NOISE_SHARES = {"resonator": ".xres.", "gm1": ".xgm1."}
@@ -356,9 +370,50 @@ def startup(folder):
         report(f"{name}_final_v", final, 4)
 
 
+# ------------------------------------------------------------------------------
+# Attenuated gates after power-up (gate_dc)
+# ------------------------------------------------------------------------------
+
+GATE_NODES = {"g2p": "bpp", "g2n": "bpn", "g4p": "bpp", "g4n": "bpn", "g3p": "itp", "g3n": "itn"}
+GATE_DC_DELAY_S = 5e-3        # from the supply reaching 90%
+GATE_DC_SPAN_S = 1e-3         # at least this much of whole clock periods
+
+
+def gate_dc(folder):
+    table = read_table(folder / "gate_dc.dat", ["supply", "clk", "por", *GATE_NODES, *sorted(set(GATE_NODES.values()))])
+    time = table["scale"]
+    supply = table["supply"]
+    reached = np.nonzero(supply >= 0.9 * supply[-1])[0]
+    if len(reached) == 0:
+        raise WaveError("the supply never reaches 90%")
+    start = float(time[reached[0]])
+
+    edges = rising_edges(time, table["clk"], 0.5 * supply[-1])
+    edges = edges[edges >= start + GATE_DC_DELAY_S]
+    periods = int(np.ceil(GATE_DC_SPAN_S * CLOCK_HZ * (1 - 1e-6)))
+    if len(edges) < periods + 1:
+        raise WaveError(f"{max(len(edges) - 1, 0)} whole clock periods after {GATE_DC_DELAY_S * 1e3:g} ms, "
+                        f"{periods} needed")
+    first, last = float(edges[0]), float(edges[periods])
+
+    errors = {}
+    for gate, node in GATE_NODES.items():
+        difference = table[gate] - table[node]
+        errors[gate] = integral(time, difference, first, last) / (last - first)
+    # A pulse that never ends would hold every gate on its node and pass.
+    released = np.nonzero((time > start) & (table["por"] < 0.5 * supply[-1]))[0]
+    if len(released) == 0 or time[released[0]] >= first:
+        raise WaveError("the power-on pulse has not ended before the window")
+    report("por_ms", 1e3 * (float(time[released[0]]) - start), 4)
+
+    worst = max(errors, key=lambda gate: abs(errors[gate]))
+    report("gate_dc_mv", 1e3 * abs(errors[worst]), 4)
+    report("gate_dc_signed_mv", 1e3 * errors[worst], 4)
+
+
 BENCHES = {"dcgain": dcgain, "offset": offset, "follower_offset": follower_offset,
            "follower_linearity": follower_linearity, "resonance": resonance, "loop": loop,
-           "noise": noise, "startup": startup, "ota": ota, "share": share}
+           "noise": noise, "startup": startup, "ota": ota, "share": share, "gate_dc": gate_dc}
 
 
 def main(argv):

@@ -1,0 +1,35 @@
+* gate_dc.sp  attenuated gates against their nodes after a supply ramp
+.include ../cells/pomrix.spice
+.include fixture.spice
+
+xdut    vdd 0 ibias clk inp inn outp outn pomrix
+
+.param fclk = 8k
+
+vdd     vdd  0  pwl(0 0 100u {vdd})
+vclk    clks 0  pulse(0 {vdd} 0 20n 20n {0.5/fclk-20n} {1/fclk})
+vsig    inp  midp  0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(clk) v(xdut.por) v(xdut.bpp) v(xdut.bpn) v(xdut.xres.itp) v(xdut.xres.itn)
++ v(xdut.xres.g2p) v(xdut.xres.g2n) v(xdut.xres.g4p) v(xdut.xres.g4n) v(xdut.xres.g3p) v(xdut.xres.g3n)
+tran 1u 6.3m 0 5u
+let supply = v(vdd)
+let clk    = v(clk)
+let por    = v(xdut.por)
+let bpp    = v(xdut.bpp)
+let bpn    = v(xdut.bpn)
+let itp    = v(xdut.xres.itp)
+let itn    = v(xdut.xres.itn)
+let g2p    = v(xdut.xres.g2p)
+let g2n    = v(xdut.xres.g2n)
+let g4p    = v(xdut.xres.g4p)
+let g4n    = v(xdut.xres.g4n)
+let g3p    = v(xdut.xres.g3p)
+let g3n    = v(xdut.xres.g3n)
+wrdata gate_dc.dat supply clk por bpp bpn itp itn g2p g2n g4p g4n g3p g3n
+.endc
+.end
