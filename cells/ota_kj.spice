@@ -44,22 +44,12 @@ x5    D     G     n4    load_unit
 * Subthreshold feed of an attenuated gate from its own node. Near VDS = 0 its
 * conductance is I/UT of the replica current scaled by W/L, so it stays flat
 * on the PTAT bias instead of moving by decades as a leakage element would.
-* The feed stands in an isolated p-well tied to the node, so its junction at
-* the gate, and the simulator's gmin with it, lie across the feed rather than
-* from the gate to the substrate.
-.subckt dc_feed NODE GATE VR
-x1    NODE  VR    n1    NODE  res_unit
-x2    n1    VR    n2    NODE  res_unit
-x3    n2    VR    n3    NODE  res_unit
-x4    n3    VR    GATE  NODE  res_unit
+.subckt dc_feed NODE GATE VR VSS
+x1    NODE  VR    n1    VSS  res_unit
+x2    n1    VR    n2    VSS  res_unit
+x3    n2    VR    n3    VSS  res_unit
+x4    n3    VR    GATE  VSS  res_unit
 .ends dc_feed
-
-* Power-up switch across a feed, in the feed's own well. POR holds it closed
-* for a few ms after the supply ramp, because the feed alone would need
-* seconds to bring the gate to its node.
-.subckt gate_switch NODE GATE POR
-x1    NODE  POR   GATE  NODE  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum, injects under 0.1 mV
-.ends gate_switch
 
 *------------------------------------------------------------------------------
 * Tail master

@@ -4,7 +4,7 @@
 
 * The common-mode loops close outside the cell: each CMO pin drives the CMI pin
 * of its loop in the top cell, so the loop bench can open them on this cell.
-.subckt resonator VDD VSS BPP BPN IBP IBN VCM1 VCM2 CMO1 CMI1 CMO2 CMI2 POR
+.subckt resonator VDD VSS BPP BPN IBP IBN VCM1 VCM2 CMO1 CMI1 CMO2 CMI2
 
 *------------------------------------------------------------------------------
 * Bias
@@ -43,21 +43,19 @@ xb4   IBP   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29
 * Gates of the attenuators' DC feeds. The wide replica at 2.5 nA sets each
 * feed near 0.1 pA per UT at VDS = 0, about 240 GOhm, within 7% from 0 to
 * 70 C. The narrow feed units sit in another bin than the replica, so the
-* W/L ratio sets the level only roughly. Each replica stands in a p-well tied
-* to its source, as each feed stands in one tied to its node, so both run
-* without body bias.
+* W/L ratio sets the level only roughly.
 xf1   vr1   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit source, 2.5 nA
-xr11  vr1   vr1   VCM1  VCM1  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
-xr12  vr1   vr1   VCM1  VCM1  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
-xr13  vr1   vr1   VCM1  VCM1  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
-xr14  vr1   vr1   VCM1  VCM1  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
-xr15  vr1   vr1   VCM1  VCM1  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
+xr11  vr1   vr1   VCM1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
+xr12  vr1   vr1   VCM1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
+xr13  vr1   vr1   VCM1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
+xr14  vr1   vr1   VCM1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
+xr15  vr1   vr1   VCM1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
 xf2   vr2   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit source, 2.5 nA
-xr21  vr2   vr2   VCM2  VCM2  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
-xr22  vr2   vr2   VCM2  VCM2  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
-xr23  vr2   vr2   VCM2  VCM2  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
-xr24  vr2   vr2   VCM2  VCM2  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
-xr25  vr2   vr2   VCM2  VCM2  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
+xr21  vr2   vr2   VCM2  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
+xr22  vr2   vr2   VCM2  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
+xr23  vr2   vr2   VCM2  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
+xr24  vr2   vr2   VCM2  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
+xr25  vr2   vr2   VCM2  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
 
 *------------------------------------------------------------------------------
 * Transconductors
@@ -87,7 +85,7 @@ xcm2  VDD VSS ITP ITN VCM2 vbp CMO2 cmfb
 * Each gate sees its node through MIM units above gate-oxide units, and gets
 * its DC from the same node through a feed.
 
-* gm2, 2 MIM over 14 oxide units a side
+* gm2, 2 MIM over 15.5 oxide units a side
 xag2p1  BPP  g2p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag2p2  BPP  g2p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xog2p1  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
@@ -104,8 +102,9 @@ xog2p11  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=
 xog2p12  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog2p13  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog2p14  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
-xdg2p   BPP  g2p  vr1  dc_feed
-xsg2p   BPP  g2p  POR  gate_switch
+xog2p15  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2p16  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=2.5  l=5  ad=0.725  as=0.725  pd=5.58  ps=5.58  $ half unit, trims f0
+xdg2p   BPP  g2p  vr1  VSS  dc_feed
 xag2n1  BPN  g2n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag2n2  BPN  g2n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xog2n1  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
@@ -122,8 +121,9 @@ xog2n11  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=
 xog2n12  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog2n13  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog2n14  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
-xdg2n   BPN  g2n  vr1  dc_feed
-xsg2n   BPN  g2n  POR  gate_switch
+xog2n15  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2n16  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=2.5  l=5  ad=0.725  as=0.725  pd=5.58  ps=5.58  $ half unit, trims f0
+xdg2n   BPN  g2n  vr1  VSS  dc_feed
 
 * gm4, 5 MIM over 12 oxide units a side
 xag4p1  BPP  g4p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
@@ -143,8 +143,7 @@ xog4p9  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1
 xog4p10  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog4p11  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog4p12  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
-xdg4p   BPP  g4p  vr1  dc_feed
-xsg4p   BPP  g4p  POR  gate_switch
+xdg4p   BPP  g4p  vr1  VSS  dc_feed
 xag4n1  BPN  g4n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag4n2  BPN  g4n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag4n3  BPN  g4n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
@@ -162,8 +161,7 @@ xog4n9  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1
 xog4n10  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog4n11  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog4n12  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
-xdg4n   BPN  g4n  vr1  dc_feed
-xsg4n   BPN  g4n  POR  gate_switch
+xdg4n   BPN  g4n  vr1  VSS  dc_feed
 
 * gm3, 6 MIM over 7 oxide units a side
 xag3p1  ITP  g3p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
@@ -179,8 +177,7 @@ xog3p4  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1
 xog3p5  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog3p6  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog3p7  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
-xdg3p   ITP  g3p  vr2  dc_feed
-xsg3p   ITP  g3p  POR  gate_switch
+xdg3p   ITP  g3p  vr2  VSS  dc_feed
 xag3n1  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag3n2  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag3n3  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
@@ -194,8 +191,7 @@ xog3n4  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1
 xog3n5  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog3n6  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog3n7  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
-xdg3n   ITN  g3n  vr2  dc_feed
-xsg3n   ITN  g3n  POR  gate_switch
+xdg3n   ITN  g3n  vr2  VSS  dc_feed
 
 *------------------------------------------------------------------------------
 * Integrating capacitance

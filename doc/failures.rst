@@ -213,6 +213,39 @@ remaining differential DC of bp under mismatch is left for the next step: a
 pfet feed in an n-well tied to its own node would put no junction voltage
 on the gate.
 
+**Gates after power-up.** The ``gate_dc`` bench ramps the supply from 0 V in
+100 us with IBIAS and the clock running, and averages each attenuated gate
+against its node over eight whole clock periods from 5 ms after the supply
+reaches 90%. With the substrate feeds (``signoff sim`` of gate_dc at typical
+on the extracted core of commit c5e86c5) the gates sit 129.1 mV (0 C) and
+197.5 mV (70 C) under their nodes, bp carries 25 and 110 mV of differential
+DC, and it carries 90 to 150 mV. A feed that saturates near 0.5 pA needs
+seconds to lift about 3 pF, so the row stays pending.
+
+**Node-tied feeds and the operating point.** Each feed was placed in an
+isolated p-well tied to its node, each replica in one tied to VCM, and a
+minimum lvt switch across each feed in the same well. A power-on pulse from
+the bias cell closed the switches: a sixteenth of a mirror unit charged
+twelve nfet gate units until an inverter tripped, 2.96 to 3.82 ms after the
+ramp over the corners and crossings in a run of the bias cell alone. In the
+supply-ramp transient this worked. gate_dc read 0.149 mV (0 C) and 0.092 mV
+(70 C) at typical on the schematic, and the redrawn core passed DRC and LVS
+with the feeds in four node-tied wells. But ngspice could not find the
+operating point of that circuit. Dynamic gmin, true gmin and source stepping
+all failed at typical, on the schematic and on the extracted core, and each
+run fell back to a transient operating point, which left the gates 160 to
+190 mV under their nodes and it near 1.3 V. Every bench that starts from the
+operating point would start from that state, and headroom at fast read
+-544 to -685 mV from it. This is the likely cause of the earlier "bp at
+1.52 V": with a one-unit feed and one replica (about 12 GOhm) the operating
+point converged at typical and slow, but at fast it fell back in the same
+way with bp at 1.70 V. None of the following made it converge at typical:
+itl1 = 2000, more gmin and source steps, pivtol = 1e-24, rshunt = 1e14 and
+1e15, gmin = 1e-15, a diode-connected pair across each feed, and feeds of
+24, 48 and 60 GOhm. The substrate feeds stay until a feed is found whose
+operating point ngspice can solve. Note that gm2's 0.5% limit with its
+0.41 pF Ca keeps any feed above 10 GOhm.
+
 **Wiring of the drawn core.** The first extraction of the attenuated core
 moved f0 by -11% at typical (``signoff sim`` of resonance, commit
 2aefd5b plus the layout key). Magic put 143 to 226 fF on bp, it and each

@@ -19,7 +19,7 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ["cells/resonator.spice", "cells/ota_kj.spice", "cells/cmfb.spice"]
 TOP = "resonator"
-PORTS = ["VDD", "VSS", "BPP", "BPN", "IBP", "IBN", "VCM1", "VCM2", "CMO1", "CMI1", "CMO2", "CMI2", "POR"]
+PORTS = ["VDD", "VSS", "BPP", "BPN", "IBP", "IBN", "VCM1", "VCM2", "CMO1", "CMI1", "CMO2", "CMI2"]
 
 # ------------------------------------------------------------------------------
 # Layers (GDS layer, datatype)
@@ -250,7 +250,7 @@ def load(name):
 
 
 def string(cmfb, name):
-    return tuple(f"{cmfb}.{name}.x{k}" for k in range(1, 9))
+    return tuple(f"{cmfb}.{name}.x{k}" for k in range(1, 7))
 
 
 def feed(name):
@@ -304,27 +304,21 @@ def floorplan(group):
                  c("xgm4.s1", "g4p", "BPP", "xgm4.mid", "IBN", "BPN", "g4n", "xgm4.s2")),
         ("nfet", [gm4n, *unit("xgm4", 7, 10)], "above"),
 
-        # tail gates
-        ("nfet", [tail_chain("xtm")], c("IBN", "VCM1", "vbp")),
-        ("nfet", [tail_chain("xtc")], "above"),
+        # DC feeds and tail gates, each feed level with its partner
+        ("nfet", [feed("xdg2p"), tail_chain("xtm")], c("g2p", "BPP", "vr1", "IBN", "VCM1", "vbp", "BPN", "g2n")),
+        ("nfet", [feed("xdg2n"), tail_chain("xtc")], "above"),
+        ("nfet", [feed("xdg4p"), feed("xdg3p")],
+                 c("g4p", "BPP", "vr1", "BPN", "g4n", "g3p", "ITP", "vr2", "ITN", "g3n")),
+        ("nfet", [feed("xdg4n"), feed("xdg3n")], "above"),
         ("nfet", [tail_chain("xlc"), "xcm1.xd", "xcm1.xo", "xcm2.xd", "xcm2.xo",
-                  "xcm1.xf1", "xcm1.xf2", "xcm2.xf1", "xcm2.xf2"],
+                  *group("xr1"), *group("xr2"), "xcm1.xf1", "xcm1.xf2", "xcm2.xf1", "xcm2.xf2"],
                  c("vbl", "IBN", "VCM1", "xcm1.d", "xcm1.sense", "xcm1.ref", "CMO1",
-                   "xcm2.d", "xcm2.sense", "xcm2.ref", "CMO2", "VCM2", "xcm1.sb", "xcm2.sb")),
+                   "xcm2.d", "xcm2.sense", "xcm2.ref", "CMO2", "vr1", "vr2", "VCM2", "xcm1.sb", "xcm2.sb")),
 
         # tails
         ("nfet", [*unit("xgm21", 7, 9, 10, 8), *unit("xgm22", 7, 9, 10, 8)],
                  c(*nets_of(gm2, "s1"), *nets_of(gm2, "s2"), "IBN", *nets_of(gm3, "s1"), *nets_of(gm3, "s2"))),
         ("nfet", [name for ota in gm3 for name in unit(ota, 7, 9, 10, 8)], "above"),
-
-        # DC feeds and power-up switches on p-wells tied to their nodes, each
-        # side drawn as its partner, and the feed replicas on wells tied to VCM
-        ("nfet", [feed("xdg2p"), "xsg2p.x1", "xsg4p.x1", feed("xdg4p")], c("g2p", "vr1", "POR", "g4p"), "BPP"),
-        ("nfet", [feed("xdg2n"), "xsg2n.x1", "xsg4n.x1", feed("xdg4n")], c("g2n", "vr1", "POR", "g4n"), "BPN"),
-        ("nfet", [feed("xdg3p"), "xsg3p.x1"], c("g3p", "vr2", "POR"), "ITP"),
-        ("nfet", [feed("xdg3n"), "xsg3n.x1"], c("g3n", "vr2", "POR"), "ITN"),
-        ("nfet", group("xr1"), c("vr1"), "VCM1"),
-        ("nfet", group("xr2"), c("vr2"), "VCM2"),
 
         # common-mode sense and reference strings, on p-wells of their own
         ("nfet", [string("xcm1", "xtp"), string("xcm1", "xr1")], c("xcm1.sense", "BPP", "xcm1.ref", "VCM1"),
@@ -354,7 +348,7 @@ def floorplan(group):
 
 # vertical metal3, left to right; every port has one, and two free slots
 # stand before each spine of bp, it and the attenuated gates
-SPINES = ["VSS", "VDD", "IBP", "IBN", "VCM1", "VCM2", "CMO1", "CMI1", "CMO2", "CMI2", "POR", "vbp", "vbl", "vr1", "vr2",
+SPINES = ["VSS", "VDD", "IBP", "IBN", "VCM1", "VCM2", "CMO1", "CMI1", "CMO2", "CMI2", "vbp", "vbl", "vr1", "vr2",
           "xcm1.d", "xcm1.ref", "xcm1.sense", "xcm1.sb", "xcm2.d", "xcm2.ref", "xcm2.sense", "xcm2.sb",
           "xtrp.n1", "xtrn.n1", "xgm21.s1", "xgm22.s1", "xgm31.s1", "xgm32.s1", "xgm33.s1",
           "xgm21.s2", "xgm22.s2", "xgm31.s2", "xgm32.s2", "xgm33.s2"]

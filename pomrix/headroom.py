@@ -63,7 +63,7 @@ BP = {"xdut.bpp", "xdut.bpn"}
 IT = {"xdut.xres.itp", "xdut.xres.itn"}
 DEMODULATED = {"xdut.dmp", "xdut.dmn"}
 OUTPUTS = {"outp", "outn"}
-FEED_GATES = {"xdut.xres.vr1", "xdut.xres.vr2", "xdut.por"}     # attenuator DC feeds and their switches, near VDS = 0
+FEED_GATES = {"xdut.xres.vr1", "xdut.xres.vr2"}     # attenuator DC feeds, near VDS = 0
 
 
 def groups(devices):

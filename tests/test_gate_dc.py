@@ -21,14 +21,13 @@ def figures(capsys):
     return found
 
 
-def gate_table(path, errors, stop=6.3e-3, release=3.5e-3, early=None):
-    """Supply ramp, clock, power-on pulse, and gates off their nodes by errors (V)."""
+def gate_table(path, errors, stop=6.3e-3, early=None):
+    """Supply ramp, clock, and gates off their nodes by errors (V)."""
     time = np.arange(0, stop, 1e-6)
     supply = np.clip(time / 100e-6, 0, 1) * 1.8
     clock = np.where((time % PERIOD) < PERIOD / 2, supply, 0.0)
-    por = np.where(time < release, supply, 0.0)
     nodes = {"bpp": 1.06, "bpn": 1.07, "itp": 1.05, "itn": 1.04}
-    columns = {"supply": supply, "clk": clock, "por": por}
+    columns = {"supply": supply, "clk": clock}
     columns.update({node: np.full_like(time, level) for node, level in nodes.items()})
     ripple = 0.01 * np.sin(2 * math.pi * time / PERIOD)
     for gate, node in bench.GATE_NODES.items():
@@ -46,7 +45,6 @@ def test_gate_dc_known_answer(tmp_path, capsys, errors, signed):
     found = figures(capsys)
     assert found["gate_dc_mv"] == pytest.approx(abs(signed), abs=1e-3)
     assert found["gate_dc_signed_mv"] == pytest.approx(signed, abs=1e-3)
-    assert found["por_ms"] == pytest.approx(3.41, abs=0.01)
 
 
 def test_gate_dc_window_starts_5_ms_after_the_ramp(tmp_path, capsys):
@@ -55,15 +53,14 @@ def test_gate_dc_window_starts_5_ms_after_the_ramp(tmp_path, capsys):
     assert figures(capsys)["gate_dc_mv"] == pytest.approx(0.4, abs=1e-3)
 
 
-@pytest.mark.parametrize("options", [{"release": 7e-3}, {"stop": 5.9e-3}])
-def test_gate_dc_without_release_or_window_fails(tmp_path, capsys, options):
-    gate_table(tmp_path / "gate_dc.dat", {}, **options)
+def test_gate_dc_without_a_whole_window_fails(tmp_path, capsys):
+    gate_table(tmp_path / "gate_dc.dat", {}, stop=5.9e-3)
     assert bench.main(["bench", "gate_dc", str(tmp_path)]) == 1
     assert "gate_dc_mv" not in capsys.readouterr().out
 
 
 def test_gate_dc_missing_gate_fails(tmp_path):
-    (tmp_path / "gate_dc.dat").write_text("time supply clk por bpp bpn itp itn g2p g2n\n0 0 0 0 1 1 1 1 1 1\n")
+    (tmp_path / "gate_dc.dat").write_text("time supply clk bpp bpn itp itn g2p g2n\n0 0 0 1 1 1 1 1 1\n")
     assert bench.main(["bench", "gate_dc", str(tmp_path)]) == 1
 
 
