@@ -258,3 +258,18 @@ less on each side of bp and it re-centre the extracted core at +1.3%
 0.9 V to 1.06 V (typical) and 1.15 V (slow) for its tails. At ss, 1.7 V and
 0 C with bp 88 mV above that, the follower's feedback device has 23 mV less
 than VDSAT across it (``headroom`` row). It is listed as open.
+
+**Sense string top at fast and 0 C.** With bp 88 mV under its common mode at
+fast, 0 C and 1.7 V, the top device of a sense string sat 16.3 mV under its
+threshold (VGS 0.527 V against VTH 0.543 V), with its source and body bias
+raised by the seven segments below it. The strings were cut from eight to
+six segments, which lowers the sense node and the top device's body bias.
+``signoff sim`` of headroom on the extracted core now gives the strings
+22.2 mV at fast, 0 C and 1.7 V, and at least 55.7 mV at typical and 90.3 mV
+at slow. Both loops gain phase margin (at least 73 degrees) and keep their
+low-frequency loop gain above 94. The shorter strings moved f0 up by about
+4% (schematic, typical), and one and a half oxide units more under gm2
+re-centre it: ``signoff sim`` of resonance on the extracted core gives
++0.89% (typical), -4.78% (slow) and +5.47% (fast), and -6.97% to +7.21% at
+the crossings. The follower part of the row is not changed here.
+
