@@ -12,7 +12,9 @@ x2    n1    G     n2    VSS  sky130_fd_pr__nfet_01v8  w=0.42      l=16  ad=0.122
 x3    n2    G     n3    VSS  sky130_fd_pr__nfet_01v8  w=0.42      l=16  ad=0.122          as=0.122          pd=1.42               ps=1.42
 x4    n3    G     n4    VSS  sky130_fd_pr__nfet_01v8  w=0.42      l=16  ad=0.122          as=0.122          pd=1.42               ps=1.42
 x5    n4    G     n5    VSS  sky130_fd_pr__nfet_01v8  w=0.42      l=16  ad=0.122          as=0.122          pd=1.42               ps=1.42
-x6    n5    G     VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.42      l=16  ad=0.122          as=0.122          pd=1.42               ps=1.42
+x6    n5    G     n6    VSS  sky130_fd_pr__nfet_01v8  w=0.42      l=16  ad=0.122          as=0.122          pd=1.42               ps=1.42
+x7    n6    G     n7    VSS  sky130_fd_pr__nfet_01v8  w=0.42      l=16  ad=0.122          as=0.122          pd=1.42               ps=1.42
+x8    n7    G     VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.42      l=16  ad=0.122          as=0.122          pd=1.42               ps=1.42
 .ends cmfb_string
 
 * CMO is a low-impedance diode node. Its current falls as the sensed

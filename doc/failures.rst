@@ -244,7 +244,15 @@ itl1 = 2000, more gmin and source steps, pivtol = 1e-24, rshunt = 1e14 and
 1e15, gmin = 1e-15, a diode-connected pair across each feed, and feeds of
 24, 48 and 60 GOhm. The substrate feeds stay until a feed is found whose
 operating point ngspice can solve. Note that gm2's 0.5% limit with its
-0.41 pF Ca keeps any feed above 10 GOhm.
+0.41 pF Ca keeps any feed above 10 GOhm. With the substrate feeds the
+operating point at typical (extracted core) still puts every gate 50.8 mV
+under its node with the default gmin and 0.18 mV with gmin = 1e-15.
+
+**Seed-1 draw.** ``signoff sim signoff/pomrix.toml dcgain --corner typ
+--samples 2`` (the command refuses one sample; its first sample runs with
+seed 1) on commit c5e86c5 gives 38.27 dB and +25.4% on the 1 mV linearity
+for the seed-1 draw, against 40.28 dB and +0.14% at the nominal draw. No
+change of the feeds landed, so the draw is unchanged.
 
 **Wiring of the drawn core.** The first extraction of the attenuated core
 moved f0 by -11% at typical (``signoff sim`` of resonance, commit
@@ -260,16 +268,16 @@ less on each side of bp and it re-centre the extracted core at +1.3%
 than VDSAT across it (``headroom`` row). It is listed as open.
 
 **Sense string top at fast and 0 C.** With bp 88 mV under its common mode at
-fast, 0 C and 1.7 V, the top device of a sense string sat 16.3 mV under its
+fast, 0 C and 1.7 V, the top device of a sense string sits 16.3 mV under its
 threshold (VGS 0.527 V against VTH 0.543 V), with its source and body bias
-raised by the seven segments below it. The strings were cut from eight to
-six segments, which lowers the sense node and the top device's body bias.
-``signoff sim`` of headroom on the extracted core now gives the strings
-22.2 mV at fast, 0 C and 1.7 V, and at least 55.7 mV at typical and 90.3 mV
-at slow. Both loops gain phase margin (at least 73 degrees) and keep their
-low-frequency loop gain above 94. The shorter strings moved f0 up by about
-4% (schematic, typical), and one and a half oxide units more under gm2
-re-centre it: ``signoff sim`` of resonance on the extracted core gives
-+0.89% (typical), -4.78% (slow) and +5.47% (fast), and -6.97% to +7.21% at
-the crossings. The follower part of the row is not changed here.
-
+raised by the seven segments below it. Strings of six segments gave the
+strings 22.2 mV there, at least 55.7 mV at typical and 90.3 mV at slow
+(``signoff sim`` of headroom on the extracted core), and both loops at least
+73 degrees. They moved f0 up by about 4% (schematic, typical), and one and a
+half oxide units more under gm2 re-centred it to +0.89% (typical), -4.78%
+(slow) and +5.47% (fast), -6.97% to +7.21% at the crossings, with
+dcgain at 40.35 dB and +0.14% (typical) and 38.38 dB and -1.63% (slow). But
+the first two mismatch draws of dcgain at typical went from 38.27 dB and
++25.4% (seed 1) and 40.33 dB and +0.98% (seed 2) to 40.42 dB and +8.10% and
+46.22 dB and -46.5%, so the change is not taken. The string part of the
+row stays open until that is understood.

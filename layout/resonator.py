@@ -250,7 +250,7 @@ def load(name):
 
 
 def string(cmfb, name):
-    return tuple(f"{cmfb}.{name}.x{k}" for k in range(1, 7))
+    return tuple(f"{cmfb}.{name}.x{k}" for k in range(1, 9))
 
 
 def feed(name):
