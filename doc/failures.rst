@@ -213,6 +213,47 @@ remaining differential DC of bp under mismatch is left for the next step: a
 pfet feed in an n-well tied to its own node would put no junction voltage
 on the gate.
 
+**Gates after power-up.** The ``gate_dc`` bench ramps the supply from 0 V in
+100 us with IBIAS and the clock running, and averages each attenuated gate
+against its node over eight whole clock periods from 5 ms after the supply
+reaches 90%. With the substrate feeds (``signoff sim`` of gate_dc at typical
+on the extracted core of commit c5e86c5) the gates sit 129.1 mV (0 C) and
+197.5 mV (70 C) under their nodes, bp carries 25 and 110 mV of differential
+DC, and it carries 90 to 150 mV. A feed that saturates near 0.5 pA needs
+seconds to lift about 3 pF, so the row stays pending.
+
+**Node-tied feeds and the operating point.** Each feed was placed in an
+isolated p-well tied to its node, each replica in one tied to VCM, and a
+minimum lvt switch across each feed in the same well. A power-on pulse from
+the bias cell closed the switches: a sixteenth of a mirror unit charged
+twelve nfet gate units until an inverter tripped, 2.96 to 3.82 ms after the
+ramp over the corners and crossings in a run of the bias cell alone. In the
+supply-ramp transient this worked. gate_dc read 0.149 mV (0 C) and 0.092 mV
+(70 C) at typical on the schematic, and the redrawn core passed DRC and LVS
+with the feeds in four node-tied wells. But ngspice could not find the
+operating point of that circuit. Dynamic gmin, true gmin and source stepping
+all failed at typical, on the schematic and on the extracted core, and each
+run fell back to a transient operating point, which left the gates 160 to
+190 mV under their nodes and it near 1.3 V. Every bench that starts from the
+operating point would start from that state, and headroom at fast read
+-544 to -685 mV from it. This is the likely cause of the earlier "bp at
+1.52 V": with a one-unit feed and one replica (about 12 GOhm) the operating
+point converged at typical and slow, but at fast it fell back in the same
+way with bp at 1.70 V. None of the following made it converge at typical:
+itl1 = 2000, more gmin and source steps, pivtol = 1e-24, rshunt = 1e14 and
+1e15, gmin = 1e-15, a diode-connected pair across each feed, and feeds of
+24, 48 and 60 GOhm. The substrate feeds stay until a feed is found whose
+operating point ngspice can solve. Note that gm2's 0.5% limit with its
+0.41 pF Ca keeps any feed above 10 GOhm. With the substrate feeds the
+operating point at typical (extracted core) still puts every gate 50.8 mV
+under its node with the default gmin and 0.18 mV with gmin = 1e-15.
+
+**Seed-1 draw.** ``signoff sim signoff/pomrix.toml dcgain --corner typ
+--samples 2`` (the command refuses one sample; its first sample runs with
+seed 1) on commit c5e86c5 gives 38.27 dB and +25.4% on the 1 mV linearity
+for the seed-1 draw, against 40.28 dB and +0.14% at the nominal draw. No
+change of the feeds landed, so the draw is unchanged.
+
 **Wiring of the drawn core.** The first extraction of the attenuated core
 moved f0 by -11% at typical (``signoff sim`` of resonance, commit
 2aefd5b plus the layout key). Magic put 143 to 226 fF on bp, it and each
@@ -225,3 +266,18 @@ less on each side of bp and it re-centre the extracted core at +1.3%
 0.9 V to 1.06 V (typical) and 1.15 V (slow) for its tails. At ss, 1.7 V and
 0 C with bp 88 mV above that, the follower's feedback device has 23 mV less
 than VDSAT across it (``headroom`` row). It is listed as open.
+
+**Sense string top at fast and 0 C.** With bp 88 mV under its common mode at
+fast, 0 C and 1.7 V, the top device of a sense string sits 16.3 mV under its
+threshold (VGS 0.527 V against VTH 0.543 V), with its source and body bias
+raised by the seven segments below it. Strings of six segments gave the
+strings 22.2 mV there, at least 55.7 mV at typical and 90.3 mV at slow
+(``signoff sim`` of headroom on the extracted core), and both loops at least
+73 degrees. They moved f0 up by about 4% (schematic, typical), and one and a
+half oxide units more under gm2 re-centred it to +0.89% (typical), -4.78%
+(slow) and +5.47% (fast), -6.97% to +7.21% at the crossings, with
+dcgain at 40.35 dB and +0.14% (typical) and 38.38 dB and -1.63% (slow). But
+the first two mismatch draws of dcgain at typical went from 38.27 dB and
++25.4% (seed 1) and 40.33 dB and +0.98% (seed 2) to 40.42 dB and +8.10% and
+46.22 dB and -46.5%, so the change is not taken. The string part of the
+row stays open until that is understood.
