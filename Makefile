@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES     := dcgain resonance noise startup loop
 
-.PHONY: run check test signoff pending plots sim clock-sweep layout layout-plot venv clean
+.PHONY: run check test signoff pending plots sim clock-sweep offset-300 layout layout-plot venv clean
 
 # main job: the amplifier at the typical corner; a missed row makes the
 # status non-zero after every bench has run
@@ -40,6 +40,14 @@ sim: venv layout
 # against the static resonance
 clock-sweep: venv layout
 	signoff sim signoff/pomrix.toml dcgain --corner $(CORNER) --at fclk=7840,8000,8160
+
+# residual offset over 300 mismatch samples at typical, about 3 thread-minutes
+# a sample; the offset row prints |mean| + 3 sigma
+JOBS ?= 8
+offset-300: venv layout
+	@mkdir -p build
+	signoff sim signoff/pomrix.toml offset --corner typ --samples 300 -j $(JOBS) | tee build/offset-300.txt \
+	  | grep -E '^(offset typ|row )'
 
 # datasheet figures, committed in doc/
 SIM_RUNS := build/signoff/pomrix.sim

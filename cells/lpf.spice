@@ -51,12 +51,12 @@ XTA       sa      IBN     VSS     VSS  tail_stack                               
 XTB       sb      IBN     VSS     VSS  tail_stack                                                                               $ copy of reference
 
 * input pair
-XINA      da      IN      sa      VSS  sky130_fd_pr__nfet_01v8_lvt w=18    l=1   nf=1 ad=5.22   as=5.22   pd=36.58  ps=36.58    $ largest area the bp load allows, offset and 1/f
-XINB      db      FB      sb      VSS  sky130_fd_pr__nfet_01v8_lvt w=18    l=1   nf=1 ad=5.22   as=5.22   pd=36.58  ps=36.58    $ matches XINA
+XINA      da      IN      sa      VSS  sky130_fd_pr__nfet_01v8     w=17    l=1   nf=1 ad=4.93   as=4.93   pd=34.58  ps=34.58    $ largest area the bp load allows; regular VT for its lower mismatch and headroom
+XINB      db      FB      sb      VSS  sky130_fd_pr__nfet_01v8     w=17    l=1   nf=1 ad=4.93   as=4.93   pd=34.58  ps=34.58    $ matches XINA
 
 * degeneration
-XDGA      sa      IN      sb      VSS  sky130_fd_pr__nfet_01v8_lvt w=7.05  l=0.7   nf=1 ad=2.044  as=2.044  pd=14.68  ps=14.68  $ short for less bp load, W/L sets the cubic null
-XDGB      sa      FB      sb      VSS  sky130_fd_pr__nfet_01v8_lvt w=7.05  l=0.7   nf=1 ad=2.044  as=2.044  pd=14.68  ps=14.68  $ matches XDGA
+XDGA      sa      IN      sb      VSS  sky130_fd_pr__nfet_01v8     w=6.15  l=0.7   nf=1 ad=1.784  as=1.784  pd=12.88  ps=12.88  $ short for less bp load, W/L sets the cubic null at every corner
+XDGB      sa      FB      sb      VSS  sky130_fd_pr__nfet_01v8     w=6.15  l=0.7   nf=1 ad=1.784  as=1.784  pd=12.88  ps=12.88  $ matches XDGA
 
 * pair loads
 XLDA_1    da      da      VDD     VDD  load_stack                                                                               $ mirror unit, low VSG for headroom

@@ -25,6 +25,10 @@ from .wave import WaveError, read_columns, read_table
 CLOCK_HZ = 8000.0
 SETTLE_SKIP_S = 1.5e-3        # resonator envelope, about ten time constants
 STEP_RESOLUTION_V = 1e-7      # input plateaus are multiples of 0.1 mV
+FRONT_SKIP_S = 1e-3
+FRONT_PERIODS = 8
+FRONT_DRIFT = 2e-3            # largest change between the halves of a level
+LOWPASS_GAIN_TOLERANCE = 0.02
 
 
 def report(name, value, digits=5):
@@ -83,24 +87,70 @@ def dcgain(folder):
     report("lpf_tau_ms", 1e3 * tau, 3)
 
 
+def front_levels(table, edges):
+    """Mean demodulated signal ahead of the low-pass on each input level.
+
+    Every level shorter than the output's plateaus counts, and so does the
+    zero plateau. The first FRONT_SKIP_S of each is dropped: besides the
+    resonator's 0.14 ms there is a slower tail of about 0.03% at 1 ms.
+    """
+    time = table["scale"]
+    stimulus = np.round(table["vin"] / STEP_RESOLUTION_V) * STEP_RESOLUTION_V
+    levels = {}
+    for start, stop, value in plateaus(time, stimulus, shortest=FRONT_SKIP_S):
+        inside = edges[(edges >= start + FRONT_SKIP_S) & (edges <= stop)]
+        if len(inside) < FRONT_PERIODS + 1:
+            continue
+        _, means = period_means(time, table["vdm"], inside)
+        half = len(means) // 2
+        early, late = float(np.mean(means[:half])), float(np.mean(means[half:]))
+        if value != 0 and abs(late - early) > FRONT_DRIFT * abs(late):
+            raise WaveError(f"the demodulated signal at {value * 1e3:g} mV still moves by "
+                            f"{100 * (late / early - 1):.3g}% across its level")
+        levels[round(value / STEP_RESOLUTION_V)] = float(np.mean(means))
+    return levels
+
+
+def level_at(levels, volts):
+    key = round(volts / STEP_RESOLUTION_V)
+    if key not in levels:
+        raise WaveError(f"no level at {volts * 1e3:g} mV ahead of the low-pass")
+    return levels[key]
+
+
 def offset(folder):
-    finals, _, _ = step_finals(folder, "offset.dat")
-    zero, _, _, _, edges = plateau_at(finals, 0.0)
-    gain = (final_at(finals, 1e-4) - zero) / 1e-4
+    finals, table, edges = step_finals(folder, "offset.dat")
+    zero, _, _, _, zero_edges = plateau_at(finals, 0.0)
+    output_step = final_at(finals, 1e-4) - zero
+    gain = output_step / 1e-4
     if gain <= 0:
         raise WaveError(f"gain at 0.1 mV is {gain:g}, not positive")
 
     # The demodulated signal ahead of the low-pass is averaged over the same
     # settled periods and referred through the output's gain, so the two
     # parts add up to vos_uv exactly.
-    table = read_table(folder / "offset.dat", ["vdm"])
-    _, means = period_means(table["scale"], table["vdm"], edges)
+    table.update(read_table(folder / "offset.dat", ["vdm"]))
+    _, means = period_means(table["scale"], table["vdm"], zero_edges)
     front = float(np.mean(means)) / gain
     total = zero / gain
     report("vos_uv", 1e6 * total)
     report("vos_front_uv", 1e6 * front)
     report("vos_lowpass_uv", 1e6 * (total - front))
-    report("gain_db", 20 * math.log10(gain))
+
+    # Gain from the short levels ahead of the low-pass, carried to the output
+    # by the followers' DC gain that the 0.1 mV step gives in this run
+    levels = front_levels(table, edges)
+    fronts = {volts: (level_at(levels, volts) - level_at(levels, -volts)) / (2 * volts) for volts in (1e-4, 1e-3)}
+    if fronts[1e-4] <= 0:
+        raise WaveError(f"gain at 0.1 mV ahead of the low-pass is {fronts[1e-4]:g}, not positive")
+    lowpass = output_step / (level_at(levels, 1e-4) - float(np.mean(means)))
+    if abs(lowpass - 1) > LOWPASS_GAIN_TOLERANCE:
+        raise WaveError(f"the followers' DC gain reads {lowpass:g}; is the output settled?")
+    report("gain_db", 20 * math.log10(fronts[1e-4] * lowpass))
+    report("gain_1mv_error_pct", 100 * (fronts[1e-3] / fronts[1e-4] - 1))
+    report("front_gain_db", 20 * math.log10(fronts[1e-4]))
+    report("lowpass_gain", lowpass)
+    report("output_gain_db", 20 * math.log10(gain))
 
 
 # ------------------------------------------------------------------------------

@@ -63,10 +63,91 @@ def test_dcgain_missing_plateau_fails(tmp_path):
     assert bench.main(["bench", "dcgain", str(tmp_path)]) == 1
 
 
+OFFSET_LEVELS = [(0.0, 5e-3), (1e-4, 6e-3), (-1e-4, 2.25e-3), (1e-3, 2.25e-3), (-1e-3, 2.25e-3)]
+
+
+def offset_table(path, gains, lowpass=0.998, front_offset=1e-3, output_offset=4.5e-3, drift=0.0,
+                 levels=OFFSET_LEVELS):
+    """Demodulated levels ahead of a first-order low-pass, as the offset bench runs them.
+
+    drift adds a slow ramp to the 1 mV levels, as a resonator that has not
+    settled would show.
+    """
+    step = 2e-6
+    time = np.arange(0, sum(length for _, length in levels), step)
+    stimulus = np.zeros_like(time)
+    front = np.zeros_like(time)
+    start = 0.0
+    state = 0.0
+    for level, length in levels:
+        inside = (time >= start) & (time < start + length)
+        elapsed = time[inside] - start
+        stimulus[inside] = level
+        target = front_offset + gains.get(abs(level), 0) * level
+        ramp = drift * elapsed * abs(level) * 1e3 if abs(level) == 1e-3 else 0
+        front[inside] = target + (state - target) * np.exp(-elapsed / 0.14e-3) + ramp
+        state = front[inside][-1]
+        start += length
+    output = np.zeros_like(time)
+    value = output_offset + lowpass * front[0]
+    decay = math.exp(-step / 3.2e-3)
+    for index, sample in enumerate(front):
+        value = output_offset + lowpass * sample + (value - output_offset - lowpass * sample) * decay
+        output[index] = value
+    ripple = 0.002 * np.sin(4 * math.pi * time / PERIOD)
+    clock = np.where((time % PERIOD) < PERIOD / 2, 1.8, 0.0)
+    write_table(path, time, {"vin": stimulus, "vout": output + ripple, "clk": clock,
+                               "idd": np.full_like(time, -0.8e-6), "vdm": front + 40 * ripple})
+
+
 def test_offset_known_answer(tmp_path, capsys):
-    steps_table(tmp_path / "offset.dat", {1e-4: 110.0}, [0.0, 1e-4], offset=0.0055)
+    offset_table(tmp_path / "offset.dat", {1e-4: 100.0, 1e-3: 99.0})
     assert bench.main(["bench", "offset", str(tmp_path)]) == 0
-    assert figures(capsys)["vos_uv"] == pytest.approx(50.0, rel=1e-3)
+    found = figures(capsys)
+    assert found["vos_uv"] == pytest.approx(1e6 * (0.998e-3 + 4.5e-3) / 99.8, rel=2e-3)
+    assert found["vos_front_uv"] == pytest.approx(1e6 * 1e-3 / 99.8, rel=2e-3)
+    assert found["gain_db"] == pytest.approx(20 * math.log10(99.8), abs=0.005)
+    assert found["front_gain_db"] == pytest.approx(40.0, abs=0.002)
+    assert found["gain_1mv_error_pct"] == pytest.approx(-1.0, abs=0.02)
+    assert found["lowpass_gain"] == pytest.approx(0.998, abs=5e-4)
+
+
+def test_offset_gain_rises_at_one_millivolt(tmp_path, capsys):
+    offset_table(tmp_path / "offset.dat", {1e-4: 99.0, 1e-3: 100.0})
+    assert bench.main(["bench", "offset", str(tmp_path)]) == 0
+    assert figures(capsys)["gain_1mv_error_pct"] == pytest.approx(100 * (100 / 99 - 1), abs=0.02)
+
+
+def test_offset_inverted_front_fails(tmp_path, capsys):
+    offset_table(tmp_path / "offset.dat", {1e-4: -100.0, 1e-3: -99.0}, lowpass=-0.998)
+    assert bench.main(["bench", "offset", str(tmp_path)]) == 1
+    assert "gain_db" not in capsys.readouterr().out
+
+
+def test_offset_low_pass_far_from_unity_fails(tmp_path, capsys):
+    offset_table(tmp_path / "offset.dat", {1e-4: 100.0, 1e-3: 99.0}, lowpass=0.5)
+    assert bench.main(["bench", "offset", str(tmp_path)]) == 1
+    assert "gain_db" not in capsys.readouterr().out
+
+
+def test_offset_unsettled_level_fails(tmp_path, capsys):
+    offset_table(tmp_path / "offset.dat", {1e-4: 100.0, 1e-3: 99.0}, drift=0.5)
+    assert bench.main(["bench", "offset", str(tmp_path)]) == 1
+    assert "gain_1mv_error_pct" not in capsys.readouterr().out
+
+
+def test_offset_missing_level_fails(tmp_path, capsys):
+    offset_table(tmp_path / "offset.dat", {1e-4: 100.0, 1e-3: 99.0}, levels=OFFSET_LEVELS[:4])
+    assert bench.main(["bench", "offset", str(tmp_path)]) == 1
+    assert "gain_1mv_error_pct" not in capsys.readouterr().out
+
+
+def test_offset_without_front_column_fails(tmp_path, capsys):
+    steps_table(tmp_path / "offset.dat", {1e-4: 110.0}, [0.0, 1e-4], offset=0.0055)
+    table = (tmp_path / "offset.dat").read_text().splitlines()
+    (tmp_path / "offset.dat").write_text("\n".join(" ".join(row.split()[:-1]) for row in table) + "\n")
+    assert bench.main(["bench", "offset", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
 
 
 @pytest.mark.parametrize("case", ["garbled_dcgain.dat", "header_only.dat"])

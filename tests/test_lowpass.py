@@ -29,9 +29,11 @@ def figures(capsys):
 # ------------------------------------------------------------------------------
 
 def offset_table(path, gain, front, lowpass, tau=3.2e-3, with_demodulated=True):
-    """Zero input, then 0.1 mV; the demodulated signal carries the front part."""
-    time = np.arange(0, 2 * STEP, 2e-6)
-    level = np.where(time < STEP, 0.0, 1e-4)
+    """Zero input, 0.1 mV, then short levels; the demodulated signal carries the front part."""
+    short = 2.25e-3
+    time = np.arange(0, 2 * STEP + 3 * short, 2e-6)
+    level = np.select([time < STEP, time < 2 * STEP, time < 2 * STEP + short, time < 2 * STEP + 2 * short],
+                      [0.0, 1e-4, -1e-4, 1e-3], -1e-3)
     demodulated = front + gain * level + 0.05 * np.sin(2 * math.pi * time / PERIOD)
     target = front + lowpass + gain * level
     output = np.where(time < STEP, target, target + (front + lowpass - target) * np.exp(-(time - STEP) / tau))
