@@ -51,7 +51,7 @@ XTA       sa      IBN     VSS     VSS  tail_stack                               
 XTB       sb      IBN     VSS     VSS  tail_stack                                                                               $ copy of reference
 
 * input pair
-XINA      da      IN      sa      VSS  sky130_fd_pr__nfet_01v8     w=17    l=1   nf=1 ad=4.93   as=4.93   pd=34.58  ps=34.58    $ largest area the bp load allows; regular VT for its lower mismatch and headroom
+XINA      da      IN      sa      VSS  sky130_fd_pr__nfet_01v8     w=17    l=1   nf=1 ad=4.93   as=4.93   pd=34.58  ps=34.58    $ largest area the bp load allows, regular VT for mismatch and headroom
 XINB      db      FB      sb      VSS  sky130_fd_pr__nfet_01v8     w=17    l=1   nf=1 ad=4.93   as=4.93   pd=34.58  ps=34.58    $ matches XINA
 
 * degeneration

@@ -23,7 +23,10 @@ from .measure import (bandpass_figures, fundamental, gain_error_pct, middlebrook
 from .wave import WaveError, read_columns, read_table
 
 CLOCK_HZ = 8000.0
-SETTLE_SKIP_S = 1.5e-3        # resonator envelope, about ten time constants
+# The followers slew for about 2 ms after the 200 mV step into the -1 mV
+# plateau, and a one-exponential fit from 1.5 ms read the 1 mV gain 0.7% high.
+SETTLE_SKIP_S = 3e-3
+SETTLE_PERIODS_S = 1.5e-3     # shortest stretch fitted after the skip
 STEP_RESOLUTION_V = 1e-7      # input plateaus are multiples of 0.1 mV
 FRONT_SKIP_S = 1e-3
 FRONT_PERIODS = 8
@@ -50,7 +53,7 @@ def step_finals(folder, table_name):
         raise WaveError(f"{len(edges)} clock edges found; is the clock running?")
 
     finals = {}
-    for start, stop, value in plateaus(time, stimulus, shortest=2 * SETTLE_SKIP_S):
+    for start, stop, value in plateaus(time, stimulus, shortest=SETTLE_SKIP_S + SETTLE_PERIODS_S):
         inside = edges[(edges >= start + SETTLE_SKIP_S) & (edges <= stop)]
         middles, means = period_means(time, table["vout"], inside)
         final, tau, rms = settled_value(middles, means)
@@ -90,9 +93,8 @@ def dcgain(folder):
 def front_levels(table, edges):
     """Mean demodulated signal ahead of the low-pass on each input level.
 
-    Every level shorter than the output's plateaus counts, and so does the
-    zero plateau. The first FRONT_SKIP_S of each is dropped: besides the
-    resonator's 0.14 ms there is a slower tail of about 0.03% at 1 ms.
+    The first FRONT_SKIP_S of each level is dropped, because besides the
+    resonator's 0.14 ms there is a slower tail that still leaves 0.03% at 1 ms.
     """
     time = table["scale"]
     stimulus = np.round(table["vin"] / STEP_RESOLUTION_V) * STEP_RESOLUTION_V

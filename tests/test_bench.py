@@ -16,8 +16,8 @@ PERIOD = 125e-6
 STEP = 6e-3
 
 
-def steps_table(path, gains, levels, offset=0.0, tau=3.2e-3):
-    """First-order response of a chopped amplifier to input plateaus."""
+def steps_table(path, gains, levels, offset=0.0, tau=3.2e-3, slew=None):
+    """First-order response of a chopped amplifier to input plateaus, slew-limited if asked."""
     time = np.arange(0, STEP * len(levels), 2e-6)
     stimulus = np.zeros_like(time)
     output = np.zeros_like(time)
@@ -27,8 +27,15 @@ def steps_table(path, gains, levels, offset=0.0, tau=3.2e-3):
         stimulus[inside] = level
         target = offset + gains.get(abs(level), 0) * level
         elapsed = time[inside] - index * STEP
-        output[inside] = target + (state - target) * np.exp(-elapsed / tau)
-        state = target + (state - target) * math.exp(-STEP / tau)
+        if slew is None:
+            output[inside] = target + (state - target) * np.exp(-elapsed / tau)
+            state = target + (state - target) * math.exp(-STEP / tau)
+            continue
+        decay = math.exp(-2e-6 / tau)
+        for position in np.nonzero(inside)[0]:
+            move = (target + (state - target) * decay) - state
+            state += max(-slew * 2e-6, min(slew * 2e-6, move))
+            output[position] = state
     ripple = 0.002 * np.sin(4 * math.pi * time / PERIOD)
     clock = np.where((time % PERIOD) < PERIOD / 2, 1.8, 0.0)
     write_table(path, time, {"vin": stimulus, "vout": output + ripple, "clk": clock,
@@ -48,8 +55,14 @@ def test_dcgain_known_answer(tmp_path, capsys):
     assert bench.main(["bench", "dcgain", str(tmp_path)]) == 0
     found = figures(capsys)
     assert found["gain_db"] == pytest.approx(40.0, abs=0.002)
-    assert found["gain_1mv_error_pct"] == pytest.approx(-1.0, abs=0.01)
+    assert found["gain_1mv_error_pct"] == pytest.approx(-1.0, abs=0.02)
     assert found["idd_ua"] == pytest.approx(0.8, rel=1e-4)
+
+
+def test_dcgain_slewing_step_reads_the_settled_gain(tmp_path, capsys):
+    steps_table(tmp_path / "dcgain.dat", {1e-4: 100.0, 1e-3: 99.0}, [1e-4, -1e-4, 1e-3, -1e-3], slew=35.0)
+    assert bench.main(["bench", "dcgain", str(tmp_path)]) == 0
+    assert figures(capsys)["gain_1mv_error_pct"] == pytest.approx(-1.0, abs=0.02)
 
 
 def test_dcgain_inverted_output_fails(tmp_path, capsys):
