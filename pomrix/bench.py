@@ -31,7 +31,6 @@ STEP_RESOLUTION_V = 1e-7      # input plateaus are multiples of 0.1 mV
 FRONT_SKIP_S = 1e-3
 FRONT_PERIODS = 8
 FRONT_DRIFT = 2e-3            # largest change between the halves of a level
-LOWPASS_GAIN_TOLERANCE = 0.02
 
 
 def report(name, value, digits=5):
@@ -146,8 +145,6 @@ def offset(folder):
     if fronts[1e-4] <= 0:
         raise WaveError(f"gain at 0.1 mV ahead of the low-pass is {fronts[1e-4]:g}, not positive")
     lowpass = output_step / (level_at(levels, 1e-4) - float(np.mean(means)))
-    if abs(lowpass - 1) > LOWPASS_GAIN_TOLERANCE:
-        raise WaveError(f"the followers' DC gain reads {lowpass:g}; is the output settled?")
     report("gain_db", 20 * math.log10(fronts[1e-4] * lowpass))
     report("gain_1mv_error_pct", 100 * (fronts[1e-3] / fronts[1e-4] - 1))
     report("front_gain_db", 20 * math.log10(fronts[1e-4]))

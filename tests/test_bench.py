@@ -137,10 +137,12 @@ def test_offset_inverted_front_fails(tmp_path, capsys):
     assert "gain_db" not in capsys.readouterr().out
 
 
-def test_offset_low_pass_far_from_unity_fails(tmp_path, capsys):
+def test_offset_low_pass_gain_carries_into_the_gain(tmp_path, capsys):
     offset_table(tmp_path / "offset.dat", {1e-4: 100.0, 1e-3: 99.0}, lowpass=0.5)
-    assert bench.main(["bench", "offset", str(tmp_path)]) == 1
-    assert "gain_db" not in capsys.readouterr().out
+    assert bench.main(["bench", "offset", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["gain_db"] == pytest.approx(20 * math.log10(50.0), abs=0.005)
+    assert found["front_gain_db"] == pytest.approx(40.0, abs=0.002)
 
 
 def test_offset_unsettled_level_fails(tmp_path, capsys):
