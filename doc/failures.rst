@@ -154,6 +154,29 @@ gives +0.14% at typical and +0.85% at ss and 0 C.
 **Input load.** An 18 µm² pair loaded each bp node with 55 fF at ss and 0 C,
 over the 50 fF budget. A 16 µm² pair gives 49.7 fF at some cost in offset.
 
+**Offset of the followers.** The nfet_01v8_lvt followers gave 2.18 mV of
+differential offset over the 30 samples of ``follower_offset`` (21.8 µV at
+the input), which left the offset row 6% of margin. A sensitivity run at
+typical (a 1 mV step in series with each gate, weighted by the kit's
+mismatch constant over the root of each device's or stack's area) put 1.82
+of the 1.92 mV of each follower in its input pair, whose σVT is 5.46 mV·µm
+over √18 µm², and most of the rest in the 1:6 output source (0.45 mV) and
+the output sink unit (0.29 mV). The pair could not grow, because it already
+loads bp with about 49 fF at ss, 0 C and 1.7 V. The pair and its
+degeneration are now nfet_01v8, whose constant is 3.36 mV·µm. At 17 µm² and
+with the degeneration scaled to keep K, the pair loads bp with 49.0 fF at
+ss, 0 C and 1.7 V (AC at 8 kHz, one follower alone at 1.15 V, the same as
+the lvt pair), and follower_linearity reads -0.18%, -0.07% and -0.25% at
+typical, slow and fast (``signoff sim``). The sensitivity run gives 1.88 mV
+differential, and 300 samples of ``follower_offset`` give 1.93 mV, while the
+sign-off's 30 samples read 2.20 mV. The 30 samples of ``offset`` read
+71.2 µV (|mean| + 3 sigma, sigma 23.5 µV) against 94.2 µV before. A longer
+pfet load unit would take the mirrors' 0.56 mV down by √2 but move the total
+by only 5%, so it was not taken. The regular-VT pair has more 1/f noise.
+The low-pass share of the noise row rose to 0.170 µVrms, at its budget
+line, and the row reads 0.370 µVrms against 0.346 µVrms before (``signoff
+sim`` at slow and 70 C), so the stretch limit of 0.35 µVrms is now missed.
+
 5. Benches
 ----------
 
@@ -169,6 +192,15 @@ at the bp common mode: 0.37 µVrms in all.
 deck instantiates, so a deck built from ``resonator_open`` and ``follower``
 got neither file. The loop deck includes the resonator and low-pass files
 itself, which keeps it on the schematic of those two cells.
+
+**Fit of the slewing output.** At the nominal draw the gain ahead of the
+low-pass read 40.289 dB and -0.59% at 1 mV, while ``dcgain`` read 40.278 dB
+and +0.14% (``signoff sim`` at typical, a copy of its deck that also saves
+the demodulated signal). The followers' DC gain is 0.9988, so the 0.1 mV
+figures agree. At 1 mV the output is still slewing 1.5 ms into the -1 mV
+plateau, which starts 200 mV away, and the exponential fit from there left
+68 µV rms and read the final value 1.4% high. ``dcgain`` now fits from 3 ms,
+with 2.8 µV rms, and reads 40.282 dB and -0.59% on the same tables.
 
 6. Amplifier
 ------------
@@ -223,5 +255,42 @@ less on each side of bp and it re-centre the extracted core at +1.3%
 
 **Headroom of the follower inputs.** The resonator's common mode rose from
 0.9 V to 1.06 V (typical) and 1.15 V (slow) for its tails. At ss, 1.7 V and
-0 C with bp 88 mV above that, the follower's feedback device has 23 mV less
-than VDSAT across it (``headroom`` row). It is listed as open.
+0 C with bp 88 mV above that, the follower's feedback device had 15.3 mV
+less than VDSAT across it (``headroom`` row). The regular-VT pair of
+section 4 puts its sources about 0.2 V lower, which gives the low-pass inputs
+at least 85.8 mV at every corner, 0 and 70 C, 1.7 and 1.9 V (``signoff sim``
+of headroom, the worst at slow, 0 C and 1.7 V).
+
+**Gain and linearity spread under mismatch.** The sign-off's 30 samples of
+``dcgain`` at typical gave 38.27 to 41.16 dB and -2.03% to +25.4%. The offset
+bench now measures both figures ahead of the low-pass on every sample, and
+its 30 samples at typical (``signoff sim``) with the default gmin read the
+1 mV linearity at -2.32% to +0.76% and the gain
+38.69 to 40.59 dB, except for the seed-1 draw. There bp carries 190 mV of
+differential DC from the gmin-biased gates (R20), the followers see a 378 mV
+square wave, and their DC gain reads 1.40, so the output gain is 42.41 dB
+while the gain ahead of the low-pass is 39.49 dB and +0.70%. The +25.4% of
+that draw came from the low-pass, not from the resonator.
+
+The same 30 draws were run with ``.option gmin=1e-15`` in a copy of the deck
+(with the 18 µm² follower pair of the preceding cut) as a stand-in for feeds that hold each gate on its node (each gate pair
+within 0.5 mV of its node differentially and 2.2 mV in common mode, bp and
+it within ±4.7 and ±8.9 mV of differential DC), with
+an AC run of each draw with the choppers static. They give 38.68 to 40.80 dB
+(sigma 0.43 dB) and -3.14% to +1.35% (sigma 0.91%), so the seed-21 draw
+misses gain_1mv. The gain follows (8/π²)·Re H at the clock within 0.08 dB
+rms, so the gain spread is the linear spread of A0 (41.6 to 42.7 dB) and of
+f0. The linearity follows f0 (correlation 0.88). f0 spreads by 2.6% at 1
+sigma (7740 to 8490 Hz), and the 1 mV error moves by 0.31% for each 1% of f0, about
+-0.73% at 8 kHz. This fits 4Q²·(c2 + c3)·Δf0/f0 with a compression c2 + c3
+of G2 and G3 of about 0.74% at the 1 mV swing (the ota bench measures 0.95%
+at slow). The rest is 0.45% rms, and the DC of bp and it explains little of
+it (0.43% with both fitted). At DC the gm2 and gm3 loop moves bp and it
+until those two pairs balance, so their own offsets do not move them off
+centre.
+
+The fix belongs in the resonator: halving the f0 spread (the units that set
+G2 and G3, with about four times their area) would bring the linearity
+sigma to about 0.6% and the seed-21 draw to about -2.6%. Halving c2 + c3
+would do the same at a cost in supply current. Nothing in the low-pass sets
+this spread.
