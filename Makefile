@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES     := dcgain resonance noise startup loop
 
-.PHONY: run check test signoff pending plots sim clock-sweep model-sweep layout layout-plot venv clean
+.PHONY: run check test signoff pending plots sim clock-sweep model-sweep offset-300 layout layout-plot venv clean
 
 # main job: the amplifier at the typical corner, every bench in one run; a
 # missed row makes the status non-zero
@@ -53,6 +53,14 @@ MODEL_SLOW ?= 0.9570,3.267,-0.534,-0.417,0.175
 MODEL_FAST ?= 1.0571,3.186,-0.368,-0.314,0.119
 model-sweep: venv
 	$(PYTHON) -m pomrix.model sweep slow=$(MODEL_SLOW) fast=$(MODEL_FAST)
+
+# residual offset over 300 mismatch samples at typical, about 3 thread-minutes
+# a sample; the offset row prints |mean| + 3 sigma
+JOBS ?= 8
+offset-300: venv layout
+	@mkdir -p build
+	signoff sim signoff/pomrix.toml offset --corner typ --samples 300 -j $(JOBS) | tee build/offset-300.txt \
+	  | grep -E '^(offset typ|row )'
 
 # datasheet figures, committed in doc/
 SIM_RUNS := build/signoff/pomrix.sim
