@@ -280,6 +280,24 @@ operating point ngspice can solve. Note that gm2's 0.5% limit with its
 operating point at typical (extracted core) still puts every gate 50.8 mV
 under its node with the default gmin and 0.18 mV with gmin = 1e-15.
 
+**Where the node-tied operating point fails.** The node-tied circuit (commit
+a5638c4) was run again with plain ``op`` decks made from its resonance run
+folders on the schematic. At 27 C source stepping converges after both gmin
+methods fail, and the state is sane: bp at 1.064 V, it at 1.061 V, every gate
+on its node, VCM1 at 1.0637 V. The same state comes with the feed replaced by
+a linear 240 GOhm resistor, and with each gate tied to its node by 1 Ohm, so
+the feed device is not the cause. At 0 and 70 C every method fails, with or
+without the power-on circuit. In the converged state at 27 C the bandpass
+centre reads +11.6%: the tails now see the drain voltage that the tail master
+was built for, so every G is larger than in the design centred with its gates
+50 mV low. The resonator has therefore been centred on a gmin-biased
+operating point, and it must be re-centred once an operating point with the
+gates on their nodes converges at every corner and temperature. A further
+attempt kept the substrate feeds and added only the node-tied switches and
+the power-on pulse: ``gate_dc`` at typical read 3.40 mV (0 C) and 4.15 mV
+(70 C) on the schematic, and resonance at typical read +56% from a failed
+operating point, so it is not taken either.
+
 **Seed-1 draw.** ``signoff sim signoff/pomrix.toml dcgain --corner typ
 --samples 2`` (the command refuses one sample; its first sample runs with
 seed 1) on commit c5e86c5 gives 38.27 dB and +25.4% on the 1 mV linearity
