@@ -39,13 +39,13 @@ sim: venv layout
 # clocked gain against the clock at every corner, to find where the clocked
 # gain peaks against the static resonance; compare with the model's
 # gain_7840hz_db to gain_8160hz_db from make sim BENCH=model
-CORNERS     ?= $(if $(filter command line,$(origin CORNER)),$(CORNER),typ slow fast)
+CORNERS     ?= $(if $(filter command line,$(origin CORNER)),$(CORNER),typ,slow,fast)
 CLOCK_STEPS := 7840,8000,8160
+JOBS        ?= 8
 clock-sweep: venv layout
 	@mkdir -p build
-	@(status=0; for corner in $(CORNERS); do \
-	  signoff sim signoff/pomrix.toml dcgain --corner $$corner --at fclk=$(CLOCK_STEPS) -j 2 || status=1; \
-	done; exit $$status) 2>&1 | tee build/clock-sweep.log
+	signoff sim signoff/pomrix.toml dcgain --corner $(CORNERS) --at fclk=$(CLOCK_STEPS) -j $(JOBS) \
+	  --out build/signoff/clock-sweep 2>&1 | tee build/clock-sweep.log
 
 # gain against G2 and G3 compression at the slow and fast detuning; f0/fclk
 # and Q from the model bench at each corner, compression from the ota bench
@@ -56,24 +56,28 @@ model-sweep: venv
 
 # residual offset over 300 mismatch samples at typical, about 3 thread-minutes
 # a sample; the offset row prints |mean| + 3 sigma
-JOBS ?= 8
 offset-300: venv layout
 	@mkdir -p build
 	signoff sim signoff/pomrix.toml offset --corner typ --samples 300 -j $(JOBS) | tee build/offset-300.txt \
 	  | grep -E '^(offset typ|row )'
 
-# datasheet figures, committed in doc/
-SIM_RUNS := build/signoff/pomrix.sim
-plots: venv layout
-	@mkdir -p build/plots
-	@for corner in typ slow fast; do \
-	  signoff sim signoff/pomrix.toml resonance --corner $$corner >/dev/null; \
-	  cp $(SIM_RUNS).resonance/spec/resonance/$$corner/resonance.dat build/plots/resonance_$$corner.dat || exit 1; \
-	done
-	-signoff sim signoff/pomrix.toml dcgain --corner typ >/dev/null
+# datasheet figures, committed in doc/, drawn from the run folders of the
+# last sign-off run (make check) and of make clock-sweep
+RUN   ?= build/signoff/pomrix/spec
+SWEEP ?= build/signoff/clock-sweep/spec/dcgain
+plots: venv
+	@test -d $(RUN)/model || { echo "plots: no sign-off run in $(RUN); run make check first" >&2; exit 1; }
 	$(PYTHON) -m pomrix.plots resonance doc/resonance.png \
-	  typ=build/plots/resonance_typ.dat slow=build/plots/resonance_slow.dat fast=build/plots/resonance_fast.dat
-	$(PYTHON) -m pomrix.plots dcgain doc/dcgain.png $(SIM_RUNS).dcgain/spec/dcgain/typ/dcgain.dat
+	  typ=$(RUN)/resonance/typ/resonance.dat slow=$(RUN)/resonance/slow/resonance.dat \
+	  fast=$(RUN)/resonance/fast/resonance.dat
+	$(PYTHON) -m pomrix.plots dcgain doc/dcgain.png $(RUN)/dcgain/typ/dcgain.dat
+	$(PYTHON) -m pomrix.plots noise doc/noise.png $(RUN)/noise/slow_temp_70
+	$(PYTHON) -m pomrix.plots offset doc/offset.png $(RUN)/offset/typ_sample_*/post.log
+	$(PYTHON) -m pomrix.plots detuning doc/detuning.png $(RUN)/model/typ/command.log
+	$(PYTHON) -m pomrix.plots bridge doc/bridge.png typ=$(RUN)/model/typ/command.log \
+	  slow=$(RUN)/model/slow/command.log fast=$(RUN)/model/fast/command.log
+	$(PYTHON) -m pomrix.plots clock doc/clock.png typ=$(RUN)/model/typ/command.log,$(SWEEP) \
+	  slow=$(RUN)/model/slow/command.log,$(SWEEP) fast=$(RUN)/model/fast/command.log,$(SWEEP)
 
 # drawn resonator core, always redrawn from the schematic; klayout.db comes
 # with the EDA tools' Python

@@ -26,7 +26,7 @@ the input stage stay at the clock frequency and are filtered away.
                                 │  8 kHz BP │  gm4: bp damping, each behind
                                 │  (drawn)  │  a MIM attenuator; CMFB on bp, it
                                 └───────────┘
-   IBIAS (PTAT) ── bias ── reference currents, common-mode references, power-on pulse
+   IBIAS (PTAT) ── bias ── reference currents and common-mode references
 
 The bandpass is H(s) = (G1/C)·s / (s² + (G4/C)·s + G2·G3/C²), so its centre
 is ω0 = √(G2·G3)/C, its quality factor Q = √(G2·G3)/G4 and its peak gain
@@ -101,12 +101,185 @@ is simulated within them.
 3. Electrical characteristics
 -----------------------------
 
-⟨TABLE⟩
+The figures below come from one sign-off run of commit ee8ab77
+(``signoff run signoff/pomrix.toml`` through ``make check``), with the
+resonator simulated from its Magic extraction (capacitance only) and the
+other blocks from their schematics, unless a row names the model. Typical is
+tt, 1.8 V, 27 °C, slow is ss, 1.7 V, 0 °C with R and C high, and fast is ff,
+1.9 V, 70 °C with R and C low. The crossings are each corner at the other end
+of the temperature range. The noise is an estimate from .noise with the
+choppers static and folding applied, because ngspice has no periodic noise
+analysis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 11 11 11 23
+
+   * - Parameter
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Source and notes
+   * - Demodulated DC gain, 0.1 mV input
+     - 38 to 42 dB (typ), 34 to 43 dB
+     - 40.29 dB
+     - 38.46 dB
+     - 40.69 dB
+     - ``dcgain``, extracted core
+   * - Gain over 30 mismatch samples
+     - 38 to 42 dB, every sample
+     - 38.69 to 42.42 dB
+     -
+     -
+     - ``offset`` levels; missed by the seed-1 draw (section 7)
+   * - Gain at 1 mV against 0.1 mV
+     - within ±3%
+     - -0.67%
+     - -1.61%
+     - +0.33%
+     - ``dcgain``, extracted core
+   * - Same over 30 mismatch samples
+     - within ±3%
+     - -2.32% to +0.76%
+     -
+     -
+     - ``offset`` levels, ahead of the low-pass
+   * - Bandpass centre against the clock
+     - within ±10%
+     - +1.22%
+     - -4.29%
+     - +5.67%
+     - ``resonance``, choppers static
+   * - Same at the crossings (0 °C, 70 °C)
+     - within ±10%
+     - +1.92%, -0.03%
+     - -4.29%, -6.49%
+     - +7.40%, +5.67%
+     - ``resonance`` at both temperatures
+   * - Quality factor Q
+     - 3 to 4.5 (design)
+     - 3.24
+     - 3.27
+     - 3.19
+     - ``resonance``
+   * - Input noise, 0.5 to 7 Hz
+     - at most 0.6 µVrms (slow, 70 °C)
+     - 0.342 µVrms (model)
+     - 0.370 µVrms
+     - 0.373 µVrms (model)
+     - ``noise`` at slow and 70 °C (chopped 0.329, low-pass 0.170); the model at its own corners
+   * - Residual input offset, \|mean\| + 3 sigma
+     - at most 100 µV
+     - 71.2 µV
+     -
+     -
+     - ``offset``, 30 fixed-seed samples
+   * - Supply current, host bias excluded
+     - at most 1.4 µA (typ)
+     - 1.328 µA
+     - 1.183 µA
+     - 1.583 µA
+     - ``dcgain``
+   * - Common-mode settling after power-up (bp, it)
+     - at most 5 ms
+     - 0.97, 1.29 ms
+     - 1.00, 1.12 ms
+     - 2.64, 2.64 ms
+     - ``startup``
+   * - Phase margin (bp loop, it loop, follower)
+     - at least 45°
+     - 65.6, 73.1, 87.5°
+     - 71.8, 74.1, 87.8°
+     - 56.9, 71.8, 87.2°
+     - ``loop``
+   * - Low-band loop gain, 1 mHz to 1 Hz (bp, it)
+     - real part above 0
+     - 177, 260
+     - 116, 154
+     - 180, 367
+     - ``loop``; at least 116 and 145 at the crossings
+   * - Attenuated gate DC 5 ms after power-up
+     - at most 2 mV
+     - 129.1, 197.2 mV
+     - 131.9, 135.5 mV
+     - 129.4, 210.8 mV
+     - ``gate_dc`` at 0 and 70 °C; missed (section 7)
+   * - Headroom at the peak swing
+     - at least 0 mV
+     -
+     -
+     - -16.3 mV (0 °C, 1.7 V)
+     - ``headroom``; every other point at least 20 mV; missed
+   * - Transconductor compression at the 1 mV swing (gm2, gm3, gm4)
+     - within ±1%
+     - -0.47, -0.36, +0.17%
+     - -0.53, -0.42, +0.18%
+     - -0.37, -0.31, +0.12%
+     - ``ota``
+   * - Follower offset, 1 sigma of 30 samples
+     - at most 2.4 mV
+     - 2.20 mV
+     -
+     -
+     - ``follower_offset``
+   * - Model gain against transistors
+     - within ±0.5 dB
+     - -0.02 dB
+     - +0.14 dB
+     - -0.13 dB
+     - ``model`` against its own ``dcgain`` run
+   * - Bridge current for 0.04 g at unit SNR
+     - at most 1 µA (stretch)
+     - 0.87 µA
+     - 0.90 µA
+     - 0.95 µA
+     - model
+
 
 4. Typical performance curves
 -----------------------------
 
-⟨CURVES⟩
+The curves below are drawn by ``make plots`` (module ``pomrix.plots``)
+from the run folders of the sign-off run of section 3 and of ``make
+clock-sweep`` on the same commit. Each plot names its source at its foot.
+
+.. figure:: resonance.png
+
+   Bandpass response at bp with the choppers static, at the three corners
+   (``resonance``, extracted core).
+
+.. figure:: clock.png
+
+   Demodulated gain against the clock frequency: the model's curve from the
+   block runs of the ``model`` bench and the transistor points of ``make
+   clock-sweep`` (``dcgain`` at 7.84, 8.0 and 8.16 kHz, extracted core).
+
+.. figure:: detuning.png
+
+   Off-resonance loss of the demodulated gain, -20·log10(1 + x²), for
+   Q = 15 (the published design), Q = 5 and the design's Q (model).
+
+.. figure:: noise.png
+
+   Input-referred noise density at slow and 70 °C with its folded parts, an
+   estimate from .noise with the choppers static (``noise``).
+
+.. figure:: bridge.png
+
+   Bridge current needed for unit SNR from 0.5 to 7 Hz against the
+   acceleration, from the model's noise at each corner (14 mV/g at 5 V
+   excitation, 3.5 kΩ bridge).
+
+.. figure:: offset.png
+
+   Residual input offset of the 30 fixed-seed mismatch samples at typical
+   (``offset``).
+
+.. figure:: dcgain.png
+
+   Demodulated output for the ±0.1 mV and ±1 mV steps at typical
+   (``dcgain``).
 
 5. Changes from the published design
 ------------------------------------
@@ -132,32 +305,135 @@ SKY130 1.8 V devices changes it as follows.
   176 mV peak for a 1 mV input. The attenuation ratios rise with the MIM
   density while the integrating capacitance rises with its MIM part, so the
   MIM corner cancels in f0 to first order.
-- Each attenuated gate takes its DC from its own node through a subthreshold
-  feed whose body is tied to that node, so that junction leakage (and the
-  simulator's gmin) sits across the feed and the gate follows its node. A
-  power-on pulse from the bias block closes a small switch across each feed
-  for a few milliseconds after the supply ramp, because the feed alone
-  would need seconds to bring the gates up.
+- Each attenuated gate takes its DC from its own node through a
+  subthreshold feed of about 240 GΩ, biased by a PTAT replica, so that at DC
+  gm2 still senses bp and the gm2 and gm3 loop holds the differential DC of
+  bp. Its junction at the gate still faces the substrate (section 7).
 
 6. Capacitance share and centre-frequency spread
 ------------------------------------------------
 
-⟨SHARE⟩
+The integrating capacitance at bp and it is part MIM and part thin-oxide
+gate capacitance. The ``share`` bench (``signoff sim`` on commit ee8ab77,
+extracted core, typical) measures the part of each node's capacitance that
+follows the MIM density between the cap corners, which gives the gate-oxide
+share below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Follows the MIM
+     - Gate oxide and junctions
+   * - bp
+     - 72.0%
+     - 28.0%
+   * - it
+     - 67.8%
+     - 32.2%
+
+With the attenuators, f0 ∝ √(k2·k3)·g/C, so the MIM corner cancels to first
+order, and the simulated spread over the corners and crossings is -6.5% to
++7.4% (section 3). The kit's FET corners used by the sign-off hold the oxide
+thickness and the mobility at their nominal values, so that spread leaves
+both out. A hand estimate adds them. The attenuation ratios rise with the
+oxide thickness as (1 − k), the oxide part of C falls with it, and at an
+inversion coefficient near 6 the pairs' gm/ID falls by 0.4 % for each 1 % of
+thickness, which gives
+
+   d ln f0 / d ln t_ox = ½[(1 − k2) + (1 − k3)] + s_ox − 0.4
+   = 0.755 + 0.30 − 0.4 ≈ +0.66,
+
+   d ln f0 / d ln µ ≈ +0.4.
+
+The kit's discrete FET corner files set the oxide thickness to 0.9635 and
+1.0365 of nominal at ff and ss (up to 1.052 at fs), which moves f0 by ±2.4%
+(up to 3.4%). A mobility spread of ±10%, assumed here and not taken from the
+kit, moves it by ±4%. Added in root-sum-square to the simulated +7.4%, the
+worst case reaches about 8.8%, inside the ±10% window but without margin. A
+linear worst case would exceed it. The resonance tuning loop locked to the
+clock, which is beyond this design, is the remedy.
 
 7. Not met and not built
 ------------------------
 
-⟨OPEN⟩
+The items below are not met or not built. Each stands in
+``signoff/pending``, and the sign-off of the amplifier therefore ends in
+SIGNOFF OPEN. The drawn resonator alone (``signoff/resonator.toml``) ends in
+SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - Row
+     - Best figure
+     - Reason
+   * - ``gate_dc``
+     - 129.1 to 210.8 mV
+     - Each attenuated gate takes its DC through a subthreshold feed whose
+       junction at the gate faces the substrate, so ngspice's gmin (1 pS)
+       outweighs the feed's 0.5 pA and the gate sits about 50 mV under its
+       node at the operating point, and 130 to 210 mV under it 5 ms after
+       power-up. Feeds in wells tied to their nodes with power-up switches
+       met the row on the schematic (0.149 mV), but ngspice's operating point
+       of that circuit does not converge at 0 and 70 °C, and where it does
+       (27 °C) the resonator, centred on the gmin-biased operating point,
+       reads +11.6% of f0. Four attempts are in the failure log.
+   * - ``gain_typ_samples``
+     - 42.42 dB (seed 1)
+     - The same gmin-biased gates put 190 mV of differential DC on bp in
+       that draw, which the output chopper turns into a square wave at the
+       followers. Ahead of the low-pass the draw reads 39.49 dB. The other
+       29 draws give 38.69 to 40.59 dB.
+   * - ``headroom``
+     - -16.3 mV (fast, 0 °C, 1.7 V)
+     - The top device of a CMFB sense string falls below threshold with bp
+       88 mV under its common mode. Six-segment strings clear it (+22.2 mV)
+       but worsened the mismatch draws of ``dcgain``, so they are not taken.
+   * - ``noise_low`` (stretch)
+     - 0.370 µVrms
+     - The regular-VT follower pair, taken for offset and headroom, raised
+       the low-pass share from 0.108 to 0.170 µVrms.
+
+Two planned items were not run in this release. The 300-sample run of
+``offset`` (``make offset-300``) costs about 3 thread-minutes a sample, about
+two hours on 8 cores, and has not been run. The 30-sample row of ``gate_dc``
+is not built, because one run costs about 2.75 thread-minutes.
+
+The simulated operating point of the attenuated gates is set by the
+simulator's gmin and not by the design, so every figure of section 3 that
+depends on the resonator's DC (f0, Q, the gain and its spread) is taken at an
+operating point that silicon would not have. In silicon the junction leakage
+is tens of fA at 70 °C, so the gates would follow their nodes, the tails
+would see the drain voltage they were designed for, and f0 would sit about
+11% higher at typical (the failure log, section 6). This must be resolved
+before the design is used.
 
 8. Verification
 ---------------
 
-⟨VERIFY⟩
+Every row of the specification has a plain ngspice deck in ``benches/``,
+run by ``signoff`` at the three corners, and the project adds rows of its
+own (README, section 5). Three planted faults are caught: half of gm3's
+attenuator MIM units by ``resonance``, gm1's reference built of one unit
+instead of two (which halves G1 and moves the model's gain by 5.6 dB) by
+``gain_typ``, and the n-well wall between the two loops' string p-wells left
+out of the drawn core by LVS. The measurement code has unit tests with known
+answers and garbled inputs (``make test``).
 
 9. Layout
 ---------
 
-⟨LAYOUT⟩
+The resonator core (309.6 × 239.0 µm) is drawn by ``layout/resonator.py``
+with klayout.db. gm2's two slices form a cross-coupled quad and gm3's three
+slices a two-row checkerboard, dummy-ended, and the halves of every
+attenuator and integrating capacitor are interleaved. DRC and LVS pass, and
+the Magic extraction (capacitance only) is simulated in every bench.
+
+.. figure:: resonator_layout.png
+
+   Drawn resonator core (``make layout-plot``).
 
 10. References
 --------------

@@ -36,8 +36,9 @@ signoff/pomrix.toml``); a run that does not exist yet is said so.
      - About 25% of each integrating node planned as thin-oxide gate capacitance (about 20% reached, by area estimate),
        Q is 3.5, the OTAs run in weak to moderate inversion on PTAT bias.
      - ``resonance`` at every corner, and the own row
-       ``resonance_crossings`` at 0 and 70 C at every corner: -14.4% to
-       +13.5% (section 3), missed.
+       ``resonance_crossings`` at 0 and 70 C at every corner: +1.22%,
+       -4.29% and +5.67%, crossings -6.49% to +7.40% (section 3), met.
+       The oxide share became the attenuators' (R12).
    * - R2
      - Noise at slow and 70 C: off tune the signal returns through Re H and
        the noise through abs(H); the low-pass term was underestimated.
@@ -47,7 +48,7 @@ signoff/pomrix.toml``); a run that does not exist yet is said so.
        low-pass term comes from a separate low-pass at the bp common mode.
      - ``noise`` at slow and 70 C, with the chopped and low-pass shares
        printed; the unit test of the folding at 45 degrees
-       (``tests/test_fold.py``) passes. 0.371 µVrms at slow and 70 C, met.
+       (``tests/test_fold.py``) passes. 0.370 µVrms at slow and 70 C, met.
    * - R3
      - gm1 fold headroom at ff, 1.9 V, 70 C with the input at 0 V, and the
        noise of the fold sinks.
@@ -70,46 +71,50 @@ signoff/pomrix.toml``); a run that does not exist yet is said so.
      - Low-pass offset multiplied by I/Gm.
      - serious
      - Divided output, long stacked tails and mirrors.
-     - 20 fixed-seed samples of one follower: 1.5 mV (1 sigma). ``offset``,
-       30 samples at typical: 112 µV, missed.
+     - ``follower_offset``: 2.20 mV differential (1 sigma of 30).
+       ``offset``, 30 samples at typical: 71.2 µV (section 3), met.
    * - R6
      - Charge sharing of the low-pass input at the clock edges acts as extra
        capacitance and conductance at bp.
      - serious
      - At most 50 fF on each bp node from the follower and the chopper.
-     - The ``model`` bench of the extracted resonator on commit 6e1d86e
-       measures 50.2, 55.7 and 50.4 fF on each bp node at typical, slow and
+     - The ``model`` bench of the extracted resonator on commit ee8ab77
+       measures 52.2, 54.9 and 52.6 fF on each bp node at typical, slow and
        fast. The figure holds the follower input and the whole output
        chopper, its bp-side junctions included, so it errs high against the
-       50 fF budget. The edge term adds +0.004, +0.045 and +0.064 dB, and
+       50 fF budget. The edge term adds +0.004, +0.044 and +0.066 dB, and
        the model is within -0.02, +0.14 and -0.13 dB of its own transistor
        ``dcgain`` run (``model_gain``), met. ``make clock-sweep`` on commit
-       184f856 (nine ``dcgain`` runs of the extracted design, the clock
-       period measured on the waveform following fclk) gives, at 7.84, 8.0
-       and 8.16 kHz, 40.03, 40.28 and 40.26 dB at typical (model 39.96,
-       40.26 and 40.29), 38.96, 38.45 and 37.74 dB at slow (model 39.04,
-       38.59 and 37.93) and 39.97, 40.68 and 41.18 dB at fast (model 39.79,
-       40.54 and 41.09). The model follows the clocked gain within 0.2 dB at
-       every step. At typical the clocked gain peaks between 8.0 and
-       8.16 kHz, where the static f0 of 8.10 kHz puts it, and at slow and
-       fast it rises toward the static f0 (7.66 and 8.46 kHz), met.
+       ee8ab77 (nine ``dcgain`` runs of the extracted design) gives, at
+       7.84, 8.0 and 8.16 kHz, 40.04, 40.29 and 40.26 dB at typical (model
+       39.96, 40.26 and 40.29), 38.97, 38.46 and 37.75 dB at slow (model
+       39.05, 38.60 and 37.94) and 39.98, 40.69 and 41.19 dB at fast (model
+       39.81, 40.56 and 41.10). The model follows the clocked gain within
+       0.2 dB at every step, and the clocked gain rises toward the static f0
+       at each corner (8.10, 7.66 and 8.45 kHz), met. The sweep's own run
+       judges the typical-only rows at every step, so ``make clock-sweep``
+       exits non-zero on the supply at fast and on gain_typ at slow and
+       8.16 kHz (37.75 dB); neither is a row at that point.
    * - R7
      - Integrator excess phase raises Q and the in-tune gain.
      - moderate
      - Summed lag under 0.5 degrees; G4 set from the measured Q.
      - Block bench of the loaded OTAs: 0.25 degrees. ``resonance`` at typical
-       gives Q 3.58 and ``dcgain`` 41.06 dB.
+       gives Q 3.24 and ``dcgain`` 40.29 dB.
    * - R8
      - Swing and DC shift at ``it`` for a part with a 3-sigma gm1 offset.
      - moderate
      - G3 = 4·G2.
-     - gm1 offset 0.60 mV (1 sigma, 12 samples of the block). The ``dcgain``
-       run at slow on a test copy with a shifted gm1 device is not built yet.
+     - Own rows ``gain_gm1_offset`` and ``gain_1mv_gm1_offset`` (``dcgain``
+       with 1.8 mV in series with one gm1 input): 38.39 dB and -1.56% at
+       worst (slow), met.
    * - R9
      - Gate loading at bp and its signal dependence.
      - moderate
      - nfet OTA inputs, fixed gate capacitance counted into C.
-     - Extracted core against the schematic: not built yet (pending).
+     - Every bench simulates the extracted core; ``model`` measures 52.2 to
+       54.9 fF of edge load on each bp node, met within the model's gain
+       agreement (R6).
    * - R10
      - Sensitivity of the gain to G2 and G3 compression near f0 = 0.88·fclk.
      - moderate
@@ -129,8 +134,8 @@ signoff/pomrix.toml``); a run that does not exist yet is said so.
      - serious
      - The own row ``resonance_crossings`` runs ``resonance`` at 0 and 70 C
        at every corner. A larger thin-oxide share is still to be designed.
-     - +11.9% at fast and 0 C, -12.2% at slow and 70 C (section 3), missed
-       and listed.
+     - ``resonance_crossings``: +7.40% at fast and 0 C, -6.49% at slow and
+       70 C, met.
    * - S2
      - ``startup`` passes a common-mode loop that settles in the wrong state,
        because it compares each common mode only with its own final value.
@@ -238,73 +243,123 @@ below are those that the resonator covers. Their results come from
      - moderate
      - Loads and tails budgeted; the share is measured.
      - ``noise`` prints vn_resonator_uvrms and vn_gm1_uvrms from each
+The landed design was read again cell by cell and bench by bench, started
+from a fresh clone, and run at crossings and over mismatch draws that the
+locked rows do not name (R20 to R25). One reviewer with only the
+specification and the changed plan then read the gate feeds, the new rows,
+the model and the datasheet (R26 to R30). The results below name the run
+that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - R20
+     - The attenuated gates are biased by ngspice's gmin: each gate sits
+       50.3 mV under its node with the default gmin and 0.18 mV with
+       1e-15, and the seed-1 draw of ``dcgain`` gives +25.4% and 38.27 dB.
+     - serious
+     - Feeds in wells tied to their nodes, with power-up switches. The
+       node-tied circuit met ``gate_dc`` on the schematic (0.149 mV), but
+       its operating point does not converge at 0 and 70 C, and at 27 C,
+       where it does, f0 reads +11.6% because the resonator was centred on
+       the gmin-biased operating point. Not taken.
+     - Open. Own rows ``gate_dc`` and ``loop_low_cm1``/``cm2`` built; four
+       attempts in the failure log (section 6). The seed-1 draw is
+       unchanged (38.27 dB, +25.4% on commit c5e86c5).
+   * - R21
+     - ``make run`` in a fresh clone stops, because the layout key needs
+       the drawn core.
+     - serious
+     - ``run``, ``sim``, ``plots`` and ``clock-sweep`` build the layout
+       first; ``.ci/run`` runs ``make run`` on its clean checkout before
+       ``make check``.
+     - ``.ci/run`` in a clean clone (README, section 7).
+   * - R22
+     - The gain rows hold only at the nominal draw: over 30 samples the
+       1 mV linearity reaches +25.4% and the gain 38.27 to 41.16 dB.
+     - serious
+     - Own rows ``gain_typ_samples`` and ``gain_1mv_samples`` from the
+       ``offset`` bench's levels ahead of the low-pass. The spread was
+       traced: the seed-1 miss comes from the gmin-biased gates through the
+       low-pass (R20); with the gates on their nodes the linearity follows
+       the f0 spread (2.6% at 1 sigma), which needs larger G2 and G3 units.
+     - ``offset`` on commit ee8ab77: gain 38.69 to 42.42 dB, missed by the
+       seed-1 draw and listed; 1 mV linearity -2.32% to +0.76%, met.
+   * - R23
+     - The residual offset is the low-pass's own, with 6% margin (94.2 µV).
+     - moderate
+     - Regular-VT follower pair (3.36 against 5.46 mV·µm), which also cures
+       the follower headroom; the ``follower_offset`` row tightened to the
+       2.4 mV budget line; ``make offset-300``.
+     - ``offset``, 30 samples: 71.2 µV, met with 29% margin.
+       ``follower_offset``: 2.20 mV, met. ``make offset-300`` is built but
+       not run (about two hours on 8 cores).
+   * - R24
+     - Headroom at 0 C and 1.7 V: -16.3 mV (fast, CMFB string top) and
+       -15.3 mV (slow, follower feedback device).
+     - moderate
+     - The follower part is fixed by the regular-VT pair. Six-segment
+       strings gave +22.2 mV but worsened the mismatch draws of ``dcgain``
+       (seed 2 at -46.5%), so they are not taken.
+     - ``headroom``: the low-pass inputs keep at least 85.8 mV; the string
+       reads -16.3 mV at fast, 0 C, 1.7 V, missed and listed (two recorded
+       attempts).
+   * - R25
+     - Documents that disagree with the design: the gain expression, stale
+       rows and plots, a repeated paragraph.
+     - moderate
+     - The README gives (8/π²)·Re H = (8/π²)·(G1/G4)·cos²φ, the repeated
+       paragraph is gone, and the datasheet, README table and plots come
+       from one run.
+     - Read against the sign-off run that the datasheet names.
+   * - R26
+     - The phase-loss term was out by a factor of two in dB.
+     - serious
+     - -20·log10(1 + x²) in ``pomrix/model.py``.
+     - ``tests/test_model.py``: Q = 5 at f0/fclk = 1.1 loses 5.63 dB, Q = 15
+       loses 19.3 dB, equal to 20·log10(Re H/A0), passes.
+   * - R27
+     - The linearity sensitivity to G2 and G3 at the detuned corners was
+       understated.
+     - moderate
+     - Compression and offset of each pair budgeted together against the
+       mismatch rows (R22).
+     - R10 and the mismatch rows (R22).
+   * - R28
+     - After power-up the attenuated gates take seconds to reach their
+       nodes, which no bench saw.
+     - serious
+     - Power-up switches across the feeds, closed by a pulse from the bias
+       cell (2.96 to 3.82 ms over the corners and crossings), built and
+       working in the transient, not taken with the node-tied feeds (R20).
+     - Open. Own row ``gate_dc``: 129.1 to 210.8 mV at every corner and crossing, missed and listed.
+   * - R29
+     - The offset budget left no room for the 30-sample statistic.
+     - moderate
+     - A total sigma of at most 26 µV.
+     - ``offset``: sigma 23.5 µV, \|mean\| + 3 sigma 71.2 µV, met. The
+       300-sample run is not run.
+   * - R30
+     - Thirty ``dcgain`` runs would take CI past 30 minutes.
+     - moderate
+     - The mismatch gain rows come from the ``offset`` bench's samples,
+       which CI runs anyway (about 3 thread-minutes a sample).
+     - CI time in the README, section 7: ``make check`` took 25.5 minutes on 8 cores on commit ee8ab77.
+
+
        device's own density (section 3).
 
 3. Results of the covering runs
 -------------------------------
 
-The figures below come from the sign-off run of the schematic on commit
-f723056 (``signoff run signoff/pomrix.toml`` from ``.ci/run`` in a clean
-clone). Each corner is named as in the specification's limits: typical (tt,
-1.8 V, 27 C), slow (ss, 1.7 V, 0 C, R and C high) and fast (ff, 1.9 V, 70 C,
-R and C low).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - typical
-     - slow
-     - fast
-   * - resonance (f0 error)
-     - within ±10%
-     - -0.92%
-     - -14.4%
-     - +13.5%
-   * - resonance_crossings at 0 C
-     - within ±10%
-     - -2.29%
-     - -14.4%
-     - +11.9%
-   * - resonance_crossings at 70 C
-     - within ±10%
-     - -0.10%
-     - -12.2%
-     - +13.5%
-   * - gain
-     - 34 to 43 dB
-     - 41.06 dB
-     - 33.78 dB
-     - 36.90 dB
-   * - gain_1mv
-     - within ±3%
-     - -62.5%
-     - -52.4%
-     - +4.1%
-   * - noise (slow, 70 C)
-     - at most 0.6 µVrms
-     -
-     - 0.371 µVrms (chopped 0.332, low-pass 0.165)
-     -
-   * - offset (30 samples)
-     - within ±100 µV
-     - 112 µV
-     -
-     -
-   * - startup_cm1, startup_cm2
-     - at most 5 ms
-     - 0.97, 0.75 ms
-     - 1.01, 0.80 ms
-     - 0.88, 0.68 ms
-   * - stability_cm1
-     - at least 45°
-     - 56.1°
-     - 46.1°
-     - 40.9°
-
-R1 and S1 hold: the f0 spread reaches -14.4% and +13.5% at the locked
-corners, and the crossings are no better, so the thin-oxide share and the
-temperature drift of G both need more work. R10 holds far beyond its budget,
-because the weak-inversion OTAs compress at the bp swing of a 1 mV input. S2
-is fixed in the bench. Every row still missed is listed in ``signoff/pending``.
+The figures of the covering runs come from one sign-off run of commit
+ee8ab77 (``signoff run signoff/pomrix.toml`` through ``make check``), with
+the resonator simulated from its extraction. The datasheet
+(``doc/datasheet.rst``, section 3) tables every row at every corner, and
+``signoff/pending`` lists each row still missed with its best figure.

@@ -105,8 +105,13 @@ def offset_values(logs):
     return np.array(values)
 
 
+def sample_number(log):
+    found = re.search(r"sample_(\d+)$", Path(log).parent.name)
+    return int(found.group(1)) if found else 0
+
+
 def offset(output, logs):
-    values = offset_values(logs)
+    values = offset_values(sorted(logs, key=sample_number))
     mean, sigma = float(np.mean(values)), float(np.std(values, ddof=1))
     figure, axis = plt.subplots(figsize=(6, 3.2))
     axis.plot(np.arange(1, len(values) + 1), values, "o", markersize=3)

@@ -30,38 +30,38 @@ to SKY130.
 
 ## Results
 
-The table below gives the figures of `signoff run signoff/pomrix.toml --only
-spec` on commit 7a0b7ea (and the same figures from `.ci/run` in a clean clone on commit fb91c9b), with the resonator simulated from its Magic
-extraction (`build/gds/resonator.gds`, capacitance only) and every other
-block from its schematic. The corners are typical (tt, 1.8 V, 27 C), slow (ss,
-1.7 V, 0 C, R and C high) and fast (ff, 1.9 V, 70 C, R and C low). The noise is
-an estimate from .noise with the choppers static and folding applied, at the
-slow corner and 70 C where the specification states it.
+The table below gives the figures of one sign-off run of commit ee8ab77
+(`signoff run signoff/pomrix.toml` through `make check`), with the resonator
+simulated from its Magic extraction (`build/gds/resonator.gds`, capacitance
+only) and every other block from its schematic. The corners are typical (tt,
+1.8 V, 27 C), slow (ss, 1.7 V, 0 C, R and C high) and fast (ff, 1.9 V, 70 C,
+R and C low). The noise is an estimate from .noise with the choppers static
+and folding applied. The datasheet (`doc/datasheet.rst`) gives every figure
+with its source, the curves, and what is not met.
 
 | Figure | Limit | typical | slow | fast | Status |
 |---|---|---|---|---|---|
-| Demodulated DC gain, 0.1 mV input (gain_typ, gain) | 38 to 42 dB at typical, 34 to 43 dB | 40.28 dB | 38.45 dB | 40.68 dB | met |
-| Gain at 1 mV against 0.1 mV (gain_1mv) | within ±3% | +0.14% | -1.69% | +0.74% | met |
-| Bandpass centre against the 8 kHz clock (resonance) | within ±10% | +1.26% | -4.30% | +5.71% | met |
-| Same at 0 and 70 C (own row resonance_crossings) | within ±10% | +1.93, +0.01% | -4.30, -6.47% | +7.44, +5.71% | met |
-| Q of the bandpass | 3 to 4.5 (design) | 3.24 | 3.27 | 3.19 | met |
-| Input noise, 0.5 to 7 Hz (noise), estimate from .noise | at most 0.6 µVrms at slow, 70 C | | 0.346 µVrms | | met (stretch 0.35 also met) |
-| Residual input offset, \|mean\| + 3 sigma of 30 samples (offset) | within ±100 µV | 94.2 µV | | | met |
-| Supply current, host bias excluded (supply) | at most 1.4 µA | 1.328 µA | 1.184 µA | 1.583 µA | met at typical |
-| bp, it common mode settled after power-up (startup_cm1, cm2) | at most 5 ms | | | 2.64, 2.64 ms (worst) | met |
-| Phase margin, bp and it loops and follower (stability) | at least 45° | 65.5, 73.1, 87.4° | 71.9, 74.1, 87.7° | 56.8, 71.8, 87.0° | met |
-| Transconductor compression at the 1 mV swing (own rows ota_gm2, gm3, gm4) | within ±1% | | -0.53, -0.42, +0.18% (worst) | | met |
-| Gain with a 3-sigma gm1 offset (own rows) | as gain and gain_1mv | | 38.38 dB, -1.64% (worst) | | met |
-| Follower offset and linearity (own rows) | 3 mV (1 sigma); ±0.5% | 2.18 mV | | -0.27% (worst) | met |
-| Headroom at the peak swing (own row headroom) | at least 0 mV | | -15.3 mV (0 C, 1.7 V) | -16.3 mV (0 C, 1.7 V) | missed |
-| Model gain against transistors (model_gain) | within ±0.5 dB | | | | model not built |
+| Demodulated DC gain, 0.1 mV input (gain_typ, gain) | 38 to 42 dB at typical, 34 to 43 dB | 40.29 dB | 38.46 dB | 40.69 dB | met |
+| Gain at 1 mV against 0.1 mV (gain_1mv) | within ±3% | -0.67% | -1.61% | +0.33% | met |
+| Bandpass centre against the 8 kHz clock (resonance) | within ±10% | +1.22% | -4.29% | +5.67% | met |
+| Same at 0 and 70 C (own row resonance_crossings) | within ±10% | +1.92, -0.03% | -4.29, -6.49% | +7.40, +5.67% | met |
+| Input noise, 0.5 to 7 Hz (noise), estimate from .noise | at most 0.6 µVrms at slow, 70 C | | 0.370 µVrms | | met (stretch 0.35 missed) |
+| Residual input offset, \|mean\| + 3 sigma of 30 samples (offset) | within ±100 µV | 71.2 µV | | | met |
+| Supply current, host bias excluded (supply) | at most 1.4 µA | 1.328 µA | 1.183 µA | 1.583 µA | met at typical |
+| bp, it common mode settled after power-up (startup_cm1, cm2) | at most 5 ms | 0.97, 1.29 ms | 1.00, 1.12 ms | 2.64, 2.64 ms | met |
+| Phase margin, bp and it loops and follower (stability) | at least 45° | 65.6, 73.1, 87.5° | 71.8, 74.1, 87.8° | 56.9, 71.8, 87.2° | met |
+| Model gain against transistors (model_gain) | within ±0.5 dB | -0.02 dB | +0.14 dB | -0.13 dB | met |
+| Bridge current for 0.04 g, model (bridge_current, stretch) | at most 1 µA | 0.87 µA | 0.90 µA | 0.95 µA | met |
+| Gain over 30 mismatch samples (own rows gain_typ_samples, gain_1mv_samples) | 38 to 42 dB, within ±3% | 38.69 to 42.42 dB, -2.32 to +0.76% | | | gain missed by one draw |
+| Attenuated gate DC 5 ms after power-up (own row gate_dc) | at most 2 mV | 129.1, 197.2 mV | 131.9, 135.5 mV | 129.4, 210.8 mV | missed |
+| Headroom at the peak swing (own row headroom) | at least 0 mV | | | -16.3 mV (0 C, 1.7 V) | missed |
+| Other own rows (ota, follower, gm1 offset, low-band loop gain) | README, section 5 | | | | met |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. The drawn
 resonator alone (`signoff run signoff/resonator.toml`) ends in `SIGNOFF PASS`:
 DRC, LVS, extraction, its own centre-frequency row and its planted layout
-fault. The amplifier does not yet: the rows still open, and the parts not
-built, are in `signoff/pending` with their best figures and reasons
-(section 7).
+fault. The amplifier ends in `SIGNOFF OPEN`: the rows still open are in
+`signoff/pending` with their best figures and reasons (section 7).
 
 ## 1. Ports
 
@@ -99,13 +99,13 @@ The design values at the typical corner are listed below.
 | G2, G3, G4 | 33, 155 and 21.4 nS after attenuation (`ota` bench, schematic) |
 | Attenuation k = Ca/(Ca + Cb) | 0.12 (gm2), 0.37 (gm3), 0.28 (gm4), 10 µm MIM units over 5 µm nfet_01v8_lvt gate units |
 | Resonator pairs | Krummenacher slices of nfet_01v8_lvt units (W 0.42, L 20 µm, ute -1.18), inversion coefficient about 6, K = 1/6 |
-| Integrating capacitance | 1.46 pF at bp and 1.30 pF at it (schematic); 78% and 74% of it follows the MIM (`share` bench), so the attenuation ratios cancel the MIM corner |
-| Attenuated gate DC | subthreshold nfet feed from the gate's own node, about 240 GΩ, set by a PTAT replica |
+| Integrating capacitance | 1.46 pF at bp and 1.30 pF at it (schematic); 72% and 68% of it follows the MIM on the extracted core (`share` bench, commit ee8ab77), so the attenuation ratios cancel the MIM corner |
+| Attenuated gate DC | subthreshold nfet feed from the gate's own node, about 240 GΩ, set by a PTAT replica (its junction faces the substrate, section 7) |
 | Low-pass | Gm/C = 2π·50 Hz, 49 pF and 15.5 nS per side |
 
 Changes from the published design:
 
-- Q is lowered from 15 to about 3.5, so that the gain tolerates the detuning of
+- Q is lowered from 15 to about 3.3, so that the gain tolerates the detuning of
   an untuned bandpass. The nominal gain is centred near 41 dB.
 - The input pair is folded into cascodes from the start, for output resistance
   at the bandpass node.
@@ -126,7 +126,7 @@ takes of it.
 | `chopper` | four CMOS transmission gates and a local clock buffer, used at the input and output | leakage and edges, under 1 nA |
 | `gm1` | hvt PMOS pair (n-well at VDD), folded into NMOS cascodes, cascoded PMOS output sources, all mirrored from one reference | 640 nA, its 20 nA reference included |
 | `resonator` | gm2 (two slices), gm3 (three slices) and gm4 (`ota_kj`), each behind a MIM attenuator with its DC feeds, triode-string CMFB on bp and it (`cmfb`), MIM and gate-oxide integrating capacitors; drawn (`layout/resonator.py`) | about 0.64 µA with the bias block |
-| `lpf` | two gm-C followers, each a Krummenacher pair with a 6:1 divided output | about 32 nA |
+| `lpf` | two gm-C followers, each a Krummenacher pair of regular-VT nfets with a 6:1 divided output | about 32 nA |
 | `bias` | IBIAS mirror to the reference pins, two common-mode references from replica stacks | included above |
 
 ## 4. Getting started
@@ -152,8 +152,10 @@ Other targets are listed below.
 | `make sim BENCH=noise CORNER=slow AT=temp=70` | one bench at one corner with the project's Python on the PATH |
 | `make layout` | draws `build/gds/resonator.gds` from the resonator's schematic with klayout.db |
 | `make layout-plot` | redraws `doc/resonator_layout.png` |
-| `make clock-sweep CORNER=typ` | dcgain with the clock at 7.84, 8.0 and 8.16 kHz |
-| `make plots` | redraws the datasheet figures in `doc/` |
+| `make clock-sweep` | dcgain with the clock at 7.84, 8.0 and 8.16 kHz at every corner (`CORNER=typ` for one) |
+| `make model-sweep` | the model's gain against G2 and G3 compression at the slow and fast detuning |
+| `make offset-300` | `offset` over 300 mismatch samples at typical, about 3 thread-minutes a sample |
+| `make plots` | redraws the datasheet figures in `doc/` from the run folders of `make check` and `make clock-sweep` |
 
 The project needs these tools, which the machine provides:
 
@@ -167,7 +169,7 @@ The project needs these tools, which the machine provides:
   and matplotlib from `requirements.txt`.
 
 `.ci/run` installs what is missing from Debian's packages, checks that the
-tools are there and runs `make check`.
+tools are there, and runs `make run` and then `make check`.
 
 ## 5. Verification
 
@@ -184,9 +186,10 @@ from the tables the decks write.
 | `dcgain` | transient with ±0.1 mV and ±1 mV steps; the final value of each step is extrapolated from a one-exponential fit of clock-period averages, because the 50 Hz low-pass settles with a 3.2 ms time constant | gain_db, gain_1mv_error_pct, idd_ua |
 | `resonance` | AC with the choppers static and the low-pass attached, bp over the input | f0_error_pct, q, peak_db |
 | `noise` | .noise with the choppers static; bp noise at the first three odd clock harmonics folded to 0.5 to 7 Hz and referred through the demodulated gain, plus the noise of a separate low-pass at the bp common mode | vn_uvrms |
-| `offset` | transient at zero input and at 0.1 mV, 30 fixed-seed mismatch samples | vos_uv |
+| `offset` | transient at zero input, then levels of +0.1, -0.1, +1 and -1 mV, 30 fixed-seed mismatch samples | vos_uv, gain_db, gain_1mv_error_pct |
 | `startup` | 100 µs supply ramp from 0 V after a reference run from the operating point; no figure unless each common mode ends within 50 mV of the reference | cm1_settle_ms, cm2_settle_ms |
-| `loop` | Middlebrook double injection between the resonator's CMO and CMI pins and between one follower's output and feedback pins, which the top cell joins | cm1_pm_deg, cm2_pm_deg, lpf_pm_deg |
+| `loop` | Middlebrook double injection between the resonator's CMO and CMI pins and between one follower's output and feedback pins, which the top cell joins, from 1 mHz | cm1_pm_deg, cm2_pm_deg, lpf_pm_deg |
+| `model` | command bench: AC, noise and block runs of the listed cells at its corner, the equations of `pomrix/model.py`, and its own transistor dcgain run | gain_db, gain_error_db, phase_loss_db, vos_uv, vn_uvrms, bridge_ua_40mg |
 
 The project adds rows of its own, each with its bench, listed below.
 
@@ -199,6 +202,9 @@ The project adds rows of its own, each with its bench, listed below.
 | `follower_offset` | the two followers alone at the bp common mode, 30 mismatch samples | 3 mV differential, 1 sigma |
 | `follower_linearity` | the low-pass driven by the demodulated waveform 42 degrees off tune, 65 against 6.5 mV per side | within ±0.5% |
 | `core_resonance` | `core` in `signoff/resonator.toml`: the extracted resonator alone, a differential current into bp | within ±10% |
+| `gain_typ_samples`, `gain_1mv_samples` | `offset`: the gain ahead of the low-pass on ±0.1 and ±1 mV levels, carried to the output by the followers' DC gain from the same run, 30 mismatch samples | 38 to 42 dB and within ±3%, every sample |
+| `gate_dc` | `gate_dc`: 100 µs supply ramp from 0 V with the clock running, largest \|V(gate) − V(node)\| of the six attenuated gates over eight clock periods from 5 ms after the supply reaches 90%, every corner at 0 and 70 C | at most 2 mV |
+| `loop_low_cm1`, `loop_low_cm2` (and `_crossings`) | `loop`: smallest real part of each common-mode loop gain from 1 mHz to 1 Hz, every corner and at 0 and 70 C | above 0 (no positive feedback) |
 
 `noise` also prints the resonator's and gm1's shares from each device's own
 density, and `offset` splits the offset into the part made before the
@@ -222,41 +228,54 @@ Magic puts 143 to 226 fF of wiring on bp, it and each attenuated gate, which
 moved f0 by -11% at first; the unit counts were re-centred on the extraction.
 The planted layout fault (`tests/faults/string_wells_joined.patch`, the n-well
 wall between the two loops' string p-wells left out) is caught by LVS, and
-the planted circuit fault (`tests/faults/gm3_attenuator_short.patch`, half of
-gm3's attenuator MIM units) by `resonance`.
+the two planted circuit faults by their rows: half of gm3's attenuator MIM
+units (`tests/faults/gm3_attenuator_short.patch`) by `resonance`, and gm1's
+PMOS reference built of one unit instead of two
+(`tests/faults/gm1_reference_single.patch`), which halves G1 and moves the
+model's gain with it, by `gain_typ`.
 
 ![Drawn resonator core](doc/resonator_layout.png)
 
 ## 7. Status
 
-Every locked transistor row is met at every corner, with the resonator
-simulated from its extraction and the other blocks from their schematics.
-The project's own headroom row is missed by up to 16 mV at 0 C and 1.7 V: a
-CMFB sense string leaves triode at fast, and the follower's feedback device
-at slow, because the resonator's common mode sits near 1.15 V at slow. The
-system model, its row and the fault that moves a model figure are not built.
-`signoff/pending` lists each of these with its best figure and reason.
+Every locked row of the specification is met at every corner, the model's
+agreement included, with the resonator simulated from its extraction. Three
+of the project's own rows are missed and stand in `signoff/pending`.
 
-Two weaknesses found under mismatch are recorded in `doc/failures.rst`. The
-attenuated gates take their DC through subthreshold feeds that pass only
-about 0.5 pA, which ngspice's gmin outweighs, so under mismatch bp can carry
-up to about 100 mV of differential DC. The bp common-mode loop now trims one
-gm3 slice as well as gm4, which holds the common mode and brings the offset
-row to 94 µV.
+The serious one is the DC of the attenuated gates. Each gate takes its DC
+through a subthreshold feed whose junction at the gate faces the substrate,
+so ngspice's gmin outweighs the feed and holds each gate about 50 mV under
+its node at the operating point (0.18 mV with gmin = 1e-15), and 130 to
+210 mV under it 5 ms after power-up (`gate_dc`). Under mismatch the same
+effect puts 190 mV of differential DC on bp in the seed-1 draw, which misses
+`gain_typ_samples` by 0.42 dB. Feeds in wells tied to their nodes, with
+power-up switches closed by a pulse from the bias cell, met `gate_dc` on the
+schematic (0.149 mV), but ngspice's operating point of that circuit does not
+converge at 0 and 70 C. Where it converges (27 C) the gates sit on their
+nodes and f0 reads +11.6%, so the resonator is centred on a gmin-biased
+operating point that silicon would not have. The resonator must be
+re-centred once an operating point with the gates on their nodes is found at
+every corner. The third open row is headroom: a CMFB sense string top
+device at fast, 0 C and 1.7 V. The stretch noise row (0.35 µVrms) is missed
+at 0.370 µVrms since the regular-VT follower pair was taken for offset and
+headroom. `doc/failures.rst` records every attempt with its figures.
 
 `doc/failures.rst` keeps the design failures met so far, and
 `doc/design_review.rst` the findings of the design review with the runs that
 cover them.
 
+`make check` took 25.5 minutes on 8 cores on commit ee8ab77, and `.ci/run`
+adds `make run` (about 5 minutes) ahead of it.
+
 ## 8. Figures
 
-The figures were drawn by `make plots` (module `pomrix.plots`) from schematic
-simulations of the first cut with `signoff sim`, before the resonator was
-changed and drawn; they are not redrawn yet.
+The figures are drawn by `make plots` (module `pomrix.plots`) from the run
+folders of the sign-off run of commit ee8ab77 and of `make clock-sweep` on
+the same commit. The datasheet shows all of them.
 
 ![Bandpass response at the three corners](doc/resonance.png)
 
-![Demodulated output for the dcgain steps](doc/dcgain.png)
+![Demodulated gain against the clock, model and transistors](doc/clock.png)
 
 ## 9. References
 
