@@ -350,7 +350,7 @@ that made them.
      - moderate
      - The mismatch gain rows come from the ``offset`` bench's samples,
        which CI runs anyway (about 3 thread-minutes a sample).
-     - CI time in the README, section 7: ``make check`` took 25.5 minutes on 8 cores on commit ee8ab77.
+     - CI time in the README, section 7: ``.ci/run`` in a clean clone of commit 2b3d81d: 1767 s on 8 cores, ``make run`` included.
 
 
        device's own density (section 3).

@@ -264,8 +264,9 @@ headroom. `doc/failures.rst` records every attempt with its figures.
 `doc/design_review.rst` the findings of the design review with the runs that
 cover them.
 
-`make check` took 25.5 minutes on 8 cores on commit ee8ab77, and `.ci/run`
-adds `make run` (about 5 minutes) ahead of it.
+`.ci/run` in a clean clone of commit 2b3d81d, with an empty HOME and a
+read-only copy of the shared documents beside it, was green in 1767 s on 8
+cores (`make run`, then `make check`), with the same figures as above.
 
 ## 8. Figures
 
