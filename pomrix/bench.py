@@ -414,15 +414,19 @@ def share(folder):
 # Power-up (startup)
 # ------------------------------------------------------------------------------
 
+def supply_reached(time, supply):
+    """First time the supply reaches 90% of its final value."""
+    reached = np.nonzero(supply >= 0.9 * supply[-1])[0]
+    if len(reached) == 0:
+        raise WaveError("the supply never reaches 90%")
+    return float(time[reached[0]])
+
+
 def startup(folder):
     steady = read_table(folder / "startup_steady.dat", ["cm1", "cm2"])
     ramp = read_table(folder / "startup_ramp.dat", ["supply", "cm1", "cm2"])
     time = ramp["scale"]
-    supply = ramp["supply"]
-    reached = np.nonzero(supply >= 0.9 * supply[-1])[0]
-    if len(reached) == 0:
-        raise WaveError("the supply never reaches 90%")
-    start = float(time[reached[0]])
+    start = supply_reached(time, ramp["supply"])
     final_from = time[-1] - 8 / CLOCK_HZ
     steady_from = steady["scale"][-1] - 8 / CLOCK_HZ
 
@@ -450,10 +454,7 @@ def gate_dc(folder):
     table = read_table(folder / "gate_dc.dat", ["supply", "clk", *GATE_NODES, *sorted(set(GATE_NODES.values()))])
     time = table["scale"]
     supply = table["supply"]
-    reached = np.nonzero(supply >= 0.9 * supply[-1])[0]
-    if len(reached) == 0:
-        raise WaveError("the supply never reaches 90%")
-    start = float(time[reached[0]])
+    start = supply_reached(time, supply)
 
     edges = rising_edges(time, table["clk"], 0.5 * supply[-1])
     edges = edges[edges >= start + GATE_DC_DELAY_S]

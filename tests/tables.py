@@ -24,3 +24,12 @@ def write_table(path, scale, columns, digits=9):
         table.write(" ".join(names) + "\n")
         for row in rows:
             table.write(" ".join(f"{value:.{digits}e}" for value in row) + "\n")
+
+
+def printed_figures(capsys):
+    """The figures a bench function printed as name = value."""
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        found[name] = float(value)
+    return found

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from pomrix import bench
-from tables import write_table
+from tables import printed_figures as figures, write_table
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 125e-6
@@ -40,14 +40,6 @@ def steps_table(path, gains, levels, offset=0.0, tau=3.2e-3, slew=None):
     clock = np.where((time % PERIOD) < PERIOD / 2, 1.8, 0.0)
     write_table(path, time, {"vin": stimulus, "vout": output + ripple, "clk": clock,
                                "idd": np.full_like(time, -0.8e-6), "vdm": output})
-
-
-def figures(capsys):
-    found = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        found[name] = float(value)
-    return found
 
 
 def test_dcgain_known_answer(tmp_path, capsys):

@@ -8,17 +8,9 @@ import numpy as np
 import pytest
 
 from pomrix import bench
-from tables import write_table
+from tables import printed_figures as figures, write_table
 
 PERIOD = 125e-6
-
-
-def figures(capsys):
-    found = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        found[name] = float(value)
-    return found
 
 
 def gate_table(path, errors, stop=6.3e-3, early=None):

@@ -9,19 +9,11 @@ import numpy as np
 import pytest
 
 from pomrix import bench
-from tables import write_table
+from tables import printed_figures as figures, write_table
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 125e-6
 STEP = 6e-3
-
-
-def figures(capsys):
-    found = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        found[name] = float(value)
-    return found
 
 
 # ------------------------------------------------------------------------------

@@ -13,6 +13,7 @@ from pomrix.measure import fundamental, gain_error_pct
 from pomrix.wave import WaveError
 
 import tables
+from tables import printed_figures as figures
 
 CASES = Path(__file__).parent / "cases"
 FREQUENCY = 8000.0
@@ -43,14 +44,6 @@ def ota_tables(folder, g2=40e-9, g3=150e-9, g4=25e-9, c_bp=1.8e-12, c_it=1.4e-12
         ibp = -sine(0.088 * scale * g3 * squeeze[1], -lag_deg[1])
         iit = -c_it * 0.088 * scale * OMEGA * np.cos(OMEGA * TIME)
         write_table(folder / f"ota_it_{swing}.dat", {"vbd": 0 * vi, "vid": vi, "ibp": ibp, "iit": iit})
-
-
-def figures(capsys):
-    found = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        found[name] = float(value)
-    return found
 
 
 # ------------------------------------------------------------------------------
