@@ -376,10 +376,12 @@ SIGNOFF PASS.
        outweighs the feed's 0.5 pA and the gate sits about 50 mV under its
        node at the operating point, and 130 to 210 mV under it 5 ms after
        power-up. Feeds in wells tied to their nodes with power-up switches
-       met the row on the schematic (0.149 mV), but ngspice's operating point
-       of that circuit does not converge at 0 and 70 °C, and where it does
-       (27 °C) the resonator, centred on the gmin-biased operating point,
-       reads +11.6% of f0. Four attempts are in the failure log.
+       met the row on the schematic (0.149 mV), but ngspice's Newton method
+       fails on that circuit whenever the common mode of gm2's or gm3's gates
+       follows its node, and an operating point from a 5 ms power-up costs
+       about 200 s for each analysis of the whole amplifier. With the gates on
+       their nodes the extracted core reads -9.0% of f0 at typical. Five
+       attempts are in the failure log.
    * - ``gain_typ_samples``
      - 42.42 dB (seed 1)
      - The same gmin-biased gates put 190 mV of differential DC on bp in
@@ -389,8 +391,10 @@ SIGNOFF PASS.
    * - ``headroom``
      - -16.3 mV (fast, 0 °C, 1.7 V)
      - The top device of a CMFB sense string falls below threshold with bp
-       88 mV under its common mode. Six-segment strings clear it (+22.2 mV)
-       but worsened the mismatch draws of ``dcgain``, so they are not taken.
+       88 mV under its common mode. Six-segment strings (+22.2 mV) and
+       seven-segment strings (+4.54 mV) clear it, but each moved a mismatch
+       draw onto the gmin-biased gates' lock (seed 28 of ``offset`` with bp at
+       a rail), so neither is taken; three recorded attempts.
    * - ``noise_low`` (stretch)
      - 0.370 µVrms
      - The regular-VT follower pair, taken for offset and headroom, raised

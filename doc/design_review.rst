@@ -269,8 +269,11 @@ that made them.
        its operating point does not converge at 0 and 70 C, and at 27 C,
        where it does, f0 reads +11.6% because the resonator was centred on
        the gmin-biased operating point. Not taken.
-     - Open. Own rows ``gate_dc`` and ``loop_low_cm1``/``cm2`` built; four
-       attempts in the failure log (section 6). The seed-1 draw is
+     - Open. Own rows ``gate_dc`` and ``loop_low_cm1``/``cm2`` built; five
+       attempts in the failure log (section 6). The fifth found that Newton's
+       method fails whenever the common mode of gm2's or gm3's gates follows
+       its node, and that an operating point from a 5 ms power-up costs about
+       200 s an analysis. The seed-1 draw is
        unchanged (38.27 dB, +25.4% on commit c5e86c5).
    * - R21
      - ``make run`` in a fresh clone stops, because the layout key needs
@@ -306,9 +309,10 @@ that made them.
      - moderate
      - The follower part is fixed by the regular-VT pair. Six-segment
        strings gave +22.2 mV but worsened the mismatch draws of ``dcgain``
-       (seed 2 at -46.5%), so they are not taken.
+       (seed 2 at -46.5%), and seven-segment strings gave +4.54 mV but locked
+       bp on the seed-28 draw of ``offset``, so neither is taken.
      - ``headroom``: the low-pass inputs keep at least 85.8 mV; the string
-       reads -16.3 mV at fast, 0 C, 1.7 V, missed and listed (two recorded
+       reads -16.3 mV at fast, 0 C, 1.7 V, missed and listed (three recorded
        attempts).
    * - R25
      - Documents that disagree with the design: the gain expression, stale

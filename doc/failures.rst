@@ -298,6 +298,46 @@ the power-on pulse: ``gate_dc`` at typical read 3.40 mV (0 C) and 4.15 mV
 (70 C) on the schematic, and resonance at typical read +56% from a failed
 operating point, so it is not taken either.
 
+**Newton's method against gates that follow their nodes.** A fifth attempt
+looked for an operating point of the node-tied circuit that every bench can
+use. Plain ``op`` decks of the resonator and bias cells alone (from the
+``core`` bench's run folders, schematic), with each gate tied to its node by
+1 Ohm in place of its feed, fail at 6 of 9 points (typical, slow and fast at
+0 and 27 C; the three at 70 C converge by source stepping), and the fallback
+ends with bp at 1.34 to 1.47 V and it at 0.74 to 0.82 V. None of these made
+them converge: gmin from 1e-11 to 1e-15, gmin or source stepping alone with up
+to 1000 steps, itl1 = 1000, abstol = 1e-16, the KLU solver, pivrel, and
+nodesets on bp, it and all six gates. The circuit has one state. With the
+common mode of gm3's gates held by a source anywhere from 0.6 to 1.4 V, op
+converges every time and the common mode of it moves only from 1.033 to
+1.061 V, so the path from it through gm3's gates to bp and back through gm2
+has an open-loop gain under 0.3 everywhere and 0.007 at the operating point.
+A 60 ms supply-ramp transient settles within 1 ms at bp 1.0895 V and it
+1.0588 V (typical, 27 C), and returns there from a start with bp at 1.39 V,
+it at 0.795 V and every other node at 0 V. Holding the common mode of gm2's
+gates also converges; holding gm4's does not; a feed that takes one eleventh of its gate's DC from the node and
+the rest from VCM2 converges, and one that takes half does not. Newton's
+method therefore fails wherever the common mode of gm2's or gm3's gates
+follows its node by more than about a tenth, and following the node is what
+``gate_dc`` asks for.
+
+An operating point taken from a 5 ms power-up (``optran 0 0 0 10u 5m 0`` in
+each bench, commit 3992459 on branch ``tied``) reaches that state on the
+resonator and bias cells at typical, slow and fast, with every gate within
+0.2 mV of its node, but on the whole amplifier it costs about 200 s for each
+analysis (the first 0.6 ms of the power-up take 1313 time points), against
+7 s for a ``resonance`` run today, and ngspice repeats it for every ac or
+noise analysis of a deck: the noise bench has eight and the loop bench six.
+With the gates on their nodes, ``resonance`` on the extracted core read
+-9.0% (typical), -13.0% (slow), -6.0% (fast) and -15.3% (slow, 70 C), so the
+core would also need re-centring by about +10% (the +11.6% above came from a
+source-stepped state of the whole amplifier on the schematic; the two have
+not been reconciled). The substrate feeds stay. The row needs either
+transconductors whose output common-mode current holds with their input
+common mode far below its operating point, so that Newton's path has no trap,
+or common-mode loops accurate to about 1.5 mV with each gate's common mode
+taken from VCM.
+
 **Seed-1 draw.** ``signoff sim signoff/pomrix.toml dcgain --corner typ
 --samples 2`` (the command refuses one sample; its first sample runs with
 seed 1) on commit c5e86c5 gives 38.27 dB and +25.4% on the 1 mV linearity
@@ -332,8 +372,24 @@ half oxide units more under gm2 re-centred it to +0.89% (typical), -4.78%
 dcgain at 40.35 dB and +0.14% (typical) and 38.38 dB and -1.63% (slow). But
 the first two mismatch draws of dcgain at typical went from 38.27 dB and
 +25.4% (seed 1) and 40.33 dB and +0.98% (seed 2) to 40.42 dB and +8.10% and
-46.22 dB and -46.5%, so the change is not taken. The string part of the
-row stays open until that is understood.
+46.22 dB and -46.5%, so the change is not taken.
+
+A third attempt took seven segments and half an oxide unit more under gm2 on
+each side (commit 10a524b on branch ``hr7``; ``signoff sim`` of headroom,
+resonance, loop, dcgain and offset, extracted core). The string top then keeps 4.54 mV at fast, 0 C and 1.7 V,
+and headroom is met at all twelve points; resonance reads +1.60% (typical),
+-3.99% (slow) and +6.11% (fast), -6.22% to +7.85% at the crossings; with
+seven segments alone (before the half unit) both common-mode loops kept at
+least 65.9 degrees; and dcgain gives 40.30 dB at typical and -1.52% to
++0.44% at 1 mV over the corners. But the seed-28 draw of ``offset`` locks
+bp against a rail, with the gain at 0.1 mV reading -204, so the locked
+offset row and both mismatch gain rows go unmeasured. The same draw with
+``.option gmin=1e-15`` in a copy of its deck reads 40.61 dB and +0.46% ahead
+of the low-pass: the lock is the gmin-biased gates again (R20), which any
+change of the common-mode loops moves from one draw to another. The other 29
+draws gave -1.70% to +1.19% at 1 mV. The change is not taken, and the row
+stays pending after three recorded attempts; it can be taken up again once
+the gates follow their nodes.
 
 **Gain and linearity spread under mismatch.** The sign-off's 30 samples of
 ``dcgain`` at typical gave 38.27 to 41.16 dB and -2.03% to +25.4%. The offset

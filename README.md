@@ -250,13 +250,17 @@ its node at the operating point (0.18 mV with gmin = 1e-15), and 130 to
 effect puts 190 mV of differential DC on bp in the seed-1 draw, which misses
 `gain_typ_samples` by 0.42 dB. Feeds in wells tied to their nodes, with
 power-up switches closed by a pulse from the bias cell, met `gate_dc` on the
-schematic (0.149 mV), but ngspice's operating point of that circuit does not
-converge at 0 and 70 C. Where it converges (27 C) the gates sit on their
-nodes and f0 reads +11.6%, so the resonator is centred on a gmin-biased
-operating point that silicon would not have. The resonator must be
-re-centred once an operating point with the gates on their nodes is found at
-every corner. The third open row is headroom: a CMFB sense string top
-device at fast, 0 C and 1.7 V. The stretch noise row (0.35 µVrms) is missed
+schematic (0.149 mV), but ngspice's Newton method fails on that circuit
+whenever the common mode of gm2's or gm3's gates follows its node, although
+the circuit has one stable state; an operating point from a 5 ms power-up
+finds it, at about 200 s for each analysis of the whole amplifier. With the
+gates on their nodes the extracted core's f0 reads -9.0% at typical, so the
+resonator is centred on a gmin-biased operating point that silicon would not
+have, and must be re-centred once a feed is found whose operating point
+Newton's method can solve. The third open row is headroom: a CMFB sense
+string top device at fast, 0 C and 1.7 V; shorter strings clear it, but in
+each of the three recorded attempts they moved a mismatch draw onto the
+gmin-biased gates' lock. The stretch noise row (0.35 µVrms) is missed
 at 0.370 µVrms since the regular-VT follower pair was taken for offset and
 headroom. `doc/failures.rst` records every attempt with its figures.
 
