@@ -319,7 +319,14 @@ gates also converges; holding gm4's does not; a feed that takes one eleventh of 
 the rest from VCM2 converges, and one that takes half does not. Newton's
 method therefore fails wherever the common mode of gm2's or gm3's gates
 follows its node by more than about a tenth, and following the node is what
-``gate_dc`` asks for.
+``gate_dc`` asks for. The trap lies in the tails: with ideal 20 nA sources in place
+of the tail units of gm3's three slices, or of gm2's two, the tied circuit
+converges (by source stepping) at typical 27 C, slow 0 C and fast 0 C. At
+the operating point the tails keep about 0.2 V above saturation (their
+drains at 0.32 to 0.35 V), but on Newton's path gm3's tails starve as the
+common mode of it falls while gm2's grow as that of bp rises, and once both
+common-mode loops reach the end of their trim range nothing breaks the
+circle.
 
 An operating point taken from a 5 ms power-up (``optran 0 0 0 10u 5m 0`` in
 each bench, commit 3992459 on branch ``tied``) reaches that state on the
@@ -333,10 +340,10 @@ With the gates on their nodes, ``resonance`` on the extracted core read
 core would also need re-centring by about +10% (the +11.6% above came from a
 source-stepped state of the whole amplifier on the schematic; the two have
 not been reconciled). The substrate feeds stay. The row needs either
-transconductors whose output common-mode current holds with their input
-common mode far below its operating point, so that Newton's path has no trap,
-or common-mode loops accurate to about 1.5 mV with each gate's common mode
-taken from VCM.
+tails in gm2 or gm3 whose current holds over a wide input common mode
+(cascoded tails, about 0.25 V of the 0.32 V they have), so that Newton's path
+has no trap, or common-mode loops accurate to about 1.5 mV with each gate's
+common mode taken from VCM.
 
 **Seed-1 draw.** ``signoff sim signoff/pomrix.toml dcgain --corner typ
 --samples 2`` (the command refuses one sample; its first sample runs with
