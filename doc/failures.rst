@@ -326,7 +326,10 @@ the operating point the tails keep about 0.2 V above saturation (their
 drains at 0.32 to 0.35 V), but on Newton's path gm3's tails starve as the
 common mode of it falls while gm2's grow as that of bp rises, and once both
 common-mode loops reach the end of their trim range nothing breaks the
-circle.
+circle. Cascoded tails in gm2's slices, with the cascode gate held 0.15,
+0.25 or 0.35 V above the tail gate by an ideal source, converge at only 1 to
+4 of 6 points (typical, slow and fast at 0 and 27 C), and some of the failed
+points now end with bp low and it high, so cascodes alone do not remove it.
 
 An operating point taken from a 5 ms power-up (``optran 0 0 0 10u 5m 0`` in
 each bench, commit 3992459 on branch ``tied``) reaches that state on the
@@ -340,10 +343,10 @@ With the gates on their nodes, ``resonance`` on the extracted core read
 core would also need re-centring by about +10% (the +11.6% above came from a
 source-stepped state of the whole amplifier on the schematic; the two have
 not been reconciled). The substrate feeds stay. The row needs either
-tails in gm2 or gm3 whose current holds over a wide input common mode
-(cascoded tails, about 0.25 V of the 0.32 V they have), so that Newton's path
-has no trap, or common-mode loops accurate to about 1.5 mV with each gate's
-common mode taken from VCM.
+transconductors whose output common-mode current holds over a wide input
+common mode, as ideal tail sources do, so that Newton's path has no trap, or
+common-mode loops accurate to about 1.5 mV with each gate's common mode taken
+from VCM.
 
 **Seed-1 draw.** ``signoff sim signoff/pomrix.toml dcgain --corner typ
 --samples 2`` (the command refuses one sample; its first sample runs with
