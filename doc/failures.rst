@@ -327,7 +327,7 @@ drains at 0.32 to 0.35 V), but on Newton's path gm3's tails starve as the
 common mode of it falls while gm2's grow as that of bp rises, and once both
 common-mode loops reach the end of their trim range nothing breaks the
 circle. Cascoded tails in gm2's slices, with the cascode gate held 0.15,
-0.25 or 0.35 V above the tail gate by an ideal source, converge at only 1 to
+0.25 or 0.35 V above the tail gate by an ideal source, converge at only 3 or
 4 of 6 points (typical, slow and fast at 0 and 27 C), and some of the failed
 points now end with bp low and it high, so cascodes alone do not remove it.
 
