@@ -329,7 +329,10 @@ common-mode loops reach the end of their trim range nothing breaks the
 circle. Cascoded tails in gm2's slices, with the cascode gate held 0.15,
 0.25 or 0.35 V above the tail gate by an ideal source, converge at only 3 or
 4 of 6 points (typical, slow and fast at 0 and 27 C), and some of the failed
-points now end with bp low and it high, so cascodes alone do not remove it.
+points now end with bp low and it high, so cascodes alone do not remove it. Nor
+does a wider trim range: with the loops trimming the loads of every slice of
+gm2 and gm3 rather than of one each, the tied circuit converges at 1 of the
+same 6 points.
 
 An operating point taken from a 5 ms power-up (``optran 0 0 0 10u 5m 0`` in
 each bench, commit 3992459 on branch ``tied``) reaches that state on the
