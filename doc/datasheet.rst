@@ -400,10 +400,22 @@ SIGNOFF PASS.
      - The regular-VT follower pair, taken for offset and headroom, raised
        the low-pass share from 0.108 to 0.170 µVrms.
 
-Two planned items were not run in this release. The 300-sample run of
-``offset`` (``make offset-300``) costs about 3 thread-minutes a sample, about
-two hours on 8 cores, and has not been run. The 30-sample row of ``gate_dc``
-is not built, because one run costs about 2.75 thread-minutes.
+The 300-sample run of ``offset`` (``make offset-300`` on commit 2fc16cd,
+schematic with the resonator extracted, 90 minutes on 8 cores, the circuit
+as in the sign-off run) is not met: 6 of the 300 draws give no figure. In
+three (seeds 41, 243 and 277) the gmin-biased gates lock bp against a rail,
+and the gain at 0.1 mV reads negative; in three more (141, 272 and 286) the
+demodulated signal has not settled within a level, one of them (seed 141) at
+-719 µV of offset. The other 294 draws give \|mean\| + 3 sigma = 81.2 µV
+(mean -1.5 µV, sigma 26.6 µV against the 26 µV budget), with three draws
+beyond 100 µV (-192.6, -134.7 and -112.6 µV). Over the same 294 draws the
+gain ahead of the low-pass stays within 38.39 to 40.75 dB, but the output
+gain spreads from 35.3 to 52.0 dB (14 draws outside 38 to 42 dB), because
+the low-pass sees bp's differential DC from the same gates; the 1 mV
+linearity reads -2.77% to +3.86% (one draw beyond ±3%). The row stands in
+``signoff/pending``. The 30-sample row of ``gate_dc`` is not built, because
+one run costs about 2.75 thread-minutes and the row is missed at the nominal
+draw.
 
 The simulated operating point of the attenuated gates is set by the
 simulator's gmin and not by the design, so every figure of section 3 that

@@ -301,8 +301,8 @@ that made them.
        the follower headroom; the ``follower_offset`` row tightened to the
        2.4 mV budget line; ``make offset-300``.
      - ``offset``, 30 samples: 71.2 µV, met with 29% margin.
-       ``follower_offset``: 2.20 mV, met. ``make offset-300`` is built but
-       not run (about two hours on 8 cores).
+       ``follower_offset``: 2.20 mV, met. ``make offset-300``: not met,
+       6 of 300 draws without a figure, 81.2 µV over the other 294 (R29).
    * - R24
      - Headroom at 0 C and 1.7 V: -16.3 mV (fast, CMFB string top) and
        -15.3 mV (slow, follower feedback device).
@@ -347,8 +347,10 @@ that made them.
      - The offset budget left no room for the 30-sample statistic.
      - moderate
      - A total sigma of at most 26 µV.
-     - ``offset``: sigma 23.5 µV, \|mean\| + 3 sigma 71.2 µV, met. The
-       300-sample run is not run.
+     - ``offset``: sigma 23.5 µV, \|mean\| + 3 sigma 71.2 µV, met.
+       ``make offset-300``: 6 of 300 draws give no figure (three lock bp
+       through the gmin-biased gates, three do not settle), so it is not
+       met and listed; the other 294 give 81.2 µV with sigma 26.6 µV.
    * - R30
      - Thirty ``dcgain`` runs would take CI past 30 minutes.
      - moderate

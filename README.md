@@ -240,7 +240,10 @@ model's gain with it, by `gain_typ`.
 
 Every locked row of the specification is met at every corner, the model's
 agreement included, with the resonator simulated from its extraction. Three
-of the project's own rows are missed and stand in `signoff/pending`.
+of the project's own rows are missed and stand in `signoff/pending`, with the
+300-draw run of `offset` (`make offset-300` on commit 2fc16cd): 6 of its 300
+draws give no figure (three lock bp through the gates described next, three
+do not settle), and the other 294 give 81.2 µV, |mean| + 3 sigma.
 
 The serious one is the DC of the attenuated gates. Each gate takes its DC
 through a subthreshold feed whose junction at the gate faces the substrate,
