@@ -356,7 +356,7 @@ that made them.
      - moderate
      - The mismatch gain rows come from the ``offset`` bench's samples,
        which CI runs anyway (about 3 thread-minutes a sample).
-     - CI time in the README, section 7: ``.ci/run`` in a clean clone of commit 2b3d81d: 1767 s on 8 cores, ``make run`` included.
+     - CI time in the README, section 7: ``.ci/run`` in a clean clone of commit 5988406: 1502 s on 8 cores, ``make run`` included.
 
 
        device's own density (section 3).

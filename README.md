@@ -271,8 +271,8 @@ headroom. `doc/failures.rst` records every attempt with its figures.
 `doc/design_review.rst` the findings of the design review with the runs that
 cover them.
 
-`.ci/run` in a clean clone of commit 2b3d81d, with an empty HOME and a
-read-only copy of the shared documents beside it, was green in 1767 s on 8
+`.ci/run` in a clean clone of commit 5988406, with an empty HOME and a
+read-only copy of the shared documents beside it, was green in 1502 s on 8
 cores (`make run`, then `make check`), with the same figures as above.
 
 ## 8. Figures
