@@ -209,8 +209,9 @@ analysis.
      - at least 0 mV
      -
      -
-     - -16.3 mV (0 °C, 1.7 V)
-     - ``headroom``; every other point at least 20 mV; missed
+     - -16.3 mV (0 °C, 1.7 V), -9.3 mV (0 °C, 1.9 V)
+     - ``headroom``; every point at typical and slow and at fast, 70 °C at
+       least 23.2 mV; missed
    * - Transconductor compression at the 1 mV swing (gm2, gm3, gm4)
      - within ±1%
      - -0.47, -0.36, +0.17%
@@ -380,7 +381,7 @@ SIGNOFF PASS.
        fails on that circuit whenever the common mode of gm2's or gm3's gates
        follows its node, and an operating point from a 5 ms power-up costs
        about 200 s for each analysis of the whole amplifier. With the gates on
-       their nodes the extracted core reads -9.0% of f0 at typical. Five
+       their nodes ``resonance`` reads -9.0% at typical (core extracted). Five
        attempts are in the failure log.
    * - ``gain_typ_samples``
      - 42.42 dB (seed 1)
@@ -392,9 +393,10 @@ SIGNOFF PASS.
      - -16.3 mV (fast, 0 °C, 1.7 V)
      - The top device of a CMFB sense string falls below threshold with bp
        88 mV under its common mode. Six-segment strings (+22.2 mV) and
-       seven-segment strings (+4.54 mV) clear it, but each moved a mismatch
-       draw onto the gmin-biased gates' lock (seed 28 of ``offset`` with bp at
-       a rail), so neither is taken; three recorded attempts.
+       seven-segment strings (+4.54 mV) clear it, but each worsened a
+       mismatch draw (seed 2 of ``dcgain`` at -46.5%; seed 28 of ``offset``
+       with bp at a rail, which gmin = 1e-15 removes), so neither is taken;
+       three recorded attempts. The same string misses at 1.9 V (-9.3 mV).
    * - ``noise_low`` (stretch)
      - 0.370 µVrms
      - The regular-VT follower pair, taken for offset and headroom, raised

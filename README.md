@@ -54,7 +54,7 @@ with its source, the curves, and what is not met.
 | Bridge current for 0.04 g, model (bridge_current, stretch) | at most 1 µA | 0.87 µA | 0.90 µA | 0.95 µA | met |
 | Gain over 30 mismatch samples (own rows gain_typ_samples, gain_1mv_samples) | 38 to 42 dB, within ±3% | 38.69 to 42.42 dB, -2.32 to +0.76% | | | gain missed by one draw |
 | Attenuated gate DC 5 ms after power-up (own row gate_dc) | at most 2 mV | 129.1, 197.2 mV | 131.9, 135.5 mV | 129.4, 210.8 mV | missed |
-| Headroom at the peak swing (own row headroom) | at least 0 mV | | | -16.3 mV (0 C, 1.7 V) | missed |
+| Headroom at the peak swing (own row headroom) | at least 0 mV | | | -16.3 mV (0 C, 1.7 V), -9.3 mV (0 C, 1.9 V) | missed |
 | Other own rows (ota, follower, gm1 offset, low-band loop gain) | README, section 5 | | | | met |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. The drawn
@@ -257,13 +257,14 @@ schematic (0.149 mV), but ngspice's Newton method fails on that circuit
 whenever the common mode of gm2's or gm3's gates follows its node, although
 the circuit has one stable state; an operating point from a 5 ms power-up
 finds it, at about 200 s for each analysis of the whole amplifier. With the
-gates on their nodes the extracted core's f0 reads -9.0% at typical, so the
+gates on their nodes `resonance` reads -9.0% at typical (core extracted), so the
 resonator is centred on a gmin-biased operating point that silicon would not
 have, and must be re-centred once a feed is found whose operating point
 Newton's method can solve. The third open row is headroom: a CMFB sense
-string top device at fast, 0 C and 1.7 V; shorter strings clear it, but in
-each of the three recorded attempts they moved a mismatch draw onto the
-gmin-biased gates' lock. The stretch noise row (0.35 µVrms) is missed
+string top device at fast and 0 C (-16.3 mV at 1.7 V, -9.3 mV at 1.9 V);
+strings of six and of seven segments clear it, but each worsened a mismatch
+draw (six: seed 2 of `dcgain` at -46.5%; seven: seed 28 of `offset` locks
+bp at a rail, which gmin = 1e-15 removes). The stretch noise row (0.35 µVrms) is missed
 at 0.370 µVrms since the regular-VT follower pair was taken for offset and
 headroom. `doc/failures.rst` records every attempt with its figures.
 
