@@ -301,38 +301,38 @@ operating point, so it is not taken either.
 **Newton's method against gates that follow their nodes.** A fifth attempt
 looked for an operating point of the node-tied circuit that every bench can
 use. Plain ``op`` decks of the resonator and bias cells alone (from the
-``core`` bench's run folders, schematic), with each gate tied to its node by
-1 Ohm in place of its feed, fail at 6 of 9 points (typical, slow and fast at
-0 and 27 C; the three at 70 C converge by source stepping), and the fallback
+``core`` bench's run folders, schematic), with each gate tied to its node by 1
+Ohm in place of its feed, fail at 6 of 9 points (typical, slow and fast at 0
+and 27 C; the three at 70 C converge by source stepping), and the fallback
 ends with bp at 1.34 to 1.47 V and it at 0.74 to 0.82 V. None of these made
 them converge: gmin from 1e-11 to 1e-15, gmin or source stepping alone with up
 to 1000 steps, itl1 = 1000, abstol = 1e-16, the KLU solver, pivrel, and
-nodesets on bp, it and all six gates. The circuit has one state. With the
-common mode of gm3's gates held by a source anywhere from 0.6 to 1.4 V, op
-converges every time and the common mode of it moves only from 1.033 to
-1.061 V, so the path from it through gm3's gates to bp and back through gm2
-has an open-loop gain under 0.3 everywhere and 0.007 at the operating point.
-A 60 ms supply-ramp transient settles within 1 ms at bp 1.0895 V and it
-1.0588 V (typical, 27 C), and returns there from a start with bp at 1.39 V,
-it at 0.795 V and every other node at 0 V. Holding the common mode of gm2's
-gates also converges; holding gm4's does not; a feed that takes one eleventh of its gate's DC from the node and
-the rest from VCM2 converges, and one that takes half does not. Newton's
-method therefore fails wherever the common mode of gm2's or gm3's gates
-follows its node by more than about a tenth, and following the node is what
-``gate_dc`` asks for. The trap lies in the tails: with ideal 20 nA sources in place
-of the tail units of gm3's three slices, or of gm2's two, the tied circuit
-converges (by source stepping) at typical 27 C, slow 0 C and fast 0 C. At
-the operating point the tails keep about 0.2 V above saturation (their
-drains at 0.32 to 0.35 V), but on Newton's path gm3's tails starve as the
-common mode of it falls while gm2's grow as that of bp rises, and once both
-common-mode loops reach the end of their trim range nothing breaks the
-circle. Cascoded tails in gm2's slices, with the cascode gate held 0.15,
-0.25 or 0.35 V above the tail gate by an ideal source, converge at only 3 or
-4 of 6 points (typical, slow and fast at 0 and 27 C), and some of the failed
-points now end with bp low and it high, so cascodes alone do not remove it. Nor
-does a wider trim range: with the loops trimming the loads of every slice of
-gm2 and gm3 rather than of one each, the tied circuit converges at 1 of the
-same 6 points.
+nodesets on bp, it and all six gates. Over the range probed the circuit has
+one state. With the common mode of gm3's gates held by a source anywhere from
+0.6 to 1.4 V, op converges every time and the common mode of it moves only
+from 1.033 to 1.061 V, so the path from it through gm3's gates to bp and back
+through gm2 has an open-loop gain of at most 0.32 over that range and 0.007 at
+the operating point. A 60 ms supply-ramp transient settles within 1 ms at bp
+1.0895 V and it 1.0588 V (typical, 27 C), and returns there from a start with
+bp at 1.39 V, it at 0.795 V and every other node at 0 V. Holding the common
+mode of gm2's gates also converges; holding gm4's does not; a feed that takes
+one eleventh of its gate's DC from the node and the rest from VCM2 converges,
+and one that takes half does not. Newton's method therefore fails wherever the
+common mode of gm2's or gm3's gates follows its node by more than about a
+tenth, and following the node is what ``gate_dc`` asks for. The trap lies in
+the tails: with ideal 20 nA sources in place of the tail units of gm3's three
+slices, or of gm2's two, the tied circuit converges (by source stepping) at
+typical 27 C, slow 0 C and fast 0 C. At the operating point the tails keep
+about 0.2 V above saturation (their drains at 0.32 to 0.35 V), but on Newton's
+path gm3's tails starve as the common mode of it falls while gm2's grow as
+that of bp rises, and once both common-mode loops reach the end of their trim
+range nothing breaks the circle. Cascoded tails in gm2's slices, with the
+cascode gate held 0.15, 0.25 or 0.35 V above the tail gate by an ideal source,
+converge at only 3 or 4 of 6 points (typical, slow and fast at 0 and 27 C),
+and some of the failed points now end with bp low and it high, so cascodes
+alone do not remove it. Nor does a wider trim range: with the loops trimming
+the loads of every slice of gm2 and gm3 rather than of one each, the tied
+circuit converges at 1 of the same 6 points.
 
 An operating point taken from a 5 ms power-up (``optran 0 0 0 10u 5m 0`` in
 each bench, commit 3992459 on branch ``tied``) reaches that state on the
@@ -389,20 +389,20 @@ the first two mismatch draws of dcgain at typical went from 38.27 dB and
 
 A third attempt took seven segments and half an oxide unit more under gm2 on
 each side (commit 10a524b on branch ``hr7``; ``signoff sim`` of headroom,
-resonance, loop, dcgain and offset, extracted core). The string top then keeps 4.54 mV at fast, 0 C and 1.7 V,
-and headroom is met at all twelve points; resonance reads +1.60% (typical),
--3.99% (slow) and +6.11% (fast), -6.22% to +7.85% at the crossings; with
-seven segments alone (before the half unit) both common-mode loops kept at
-least 65.9 degrees; and dcgain gives 40.30 dB at typical and -1.52% to
-+0.44% at 1 mV over the corners. But the seed-28 draw of ``offset`` locks
-bp against a rail, with the gain at 0.1 mV reading -204, so the locked
-offset row and both mismatch gain rows go unmeasured. The same draw with
-``.option gmin=1e-15`` in a copy of its deck reads 40.61 dB and +0.46% ahead
-of the low-pass: the lock is the gmin-biased gates again (R20), which any
-change of the common-mode loops moves from one draw to another. The other 29
-draws gave -1.70% to +1.19% at 1 mV. The change is not taken, and the row
-stays pending after three recorded attempts; it can be taken up again once
-the gates follow their nodes.
+resonance, loop, dcgain and offset, extracted core). The string top then keeps
+4.54 mV at fast, 0 C and 1.7 V, and headroom is met at all twelve points;
+resonance reads +1.60% (typical), -3.99% (slow) and +6.11% (fast), -6.22% to
++7.85% at the crossings; with seven segments alone (before the half unit) both
+common-mode loops kept at least 65.9 degrees; and dcgain gives 40.30 dB at
+typical and -1.52% to +0.44% at 1 mV over the corners. But the seed-28 draw of
+``offset`` locks bp against a rail, with the gain at 0.1 mV reading -204, so
+the locked offset row and both mismatch gain rows go unmeasured. The same draw
+with ``.option gmin=1e-15`` in a copy of its deck reads 40.61 dB and +0.46%
+ahead of the low-pass: the lock is the gmin-biased gates again (R20), which
+any change of the common-mode loops moves from one draw to another. The other
+29 draws gave -1.70% to +1.19% at 1 mV. The change is not taken, and the row
+stays pending after three recorded attempts; it can be taken up again once the
+gates follow their nodes.
 
 **Gain and linearity spread under mismatch.** The sign-off's 30 samples of
 ``dcgain`` at typical gave 38.27 to 41.16 dB and -2.03% to +25.4%. The offset
