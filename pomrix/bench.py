@@ -468,14 +468,46 @@ def gate_dc(folder):
     for gate, node in GATE_NODES.items():
         difference = table[gate] - table[node]
         errors[gate] = integral(time, difference, first, last) / (last - first)
-    worst = max(errors, key=lambda gate: abs(errors[gate]))
-    report("gate_dc_mv", 1e3 * abs(errors[worst]), 4)
-    report("gate_dc_signed_mv", 1e3 * errors[worst], 4)
+    report_worst_gate("gate_dc", errors)
+
+
+def report_worst_gate(name, errors):
+    """Print the largest gate error in mV, as a magnitude and with its sign."""
+    worst = worst_magnitude(errors.values())
+    report(f"{name}_mv", 1e3 * abs(worst), 4)
+    report(f"{name}_signed_mv", 1e3 * worst, 4)
+
+
+# ------------------------------------------------------------------------------
+# Attenuated gates at the operating point (gate_op)
+# ------------------------------------------------------------------------------
+
+def operating_point_solved(folder):
+    """Stop unless the deck's ngspice log shows a DC operating point.
+
+    ngspice falls back to a transient operating point when every stepping
+    method fails, and that state is not the circuit's DC solution.
+    """
+    log = folder / "run.log"
+    if not log.is_file():
+        raise WaveError(f"{log}: no ngspice log to show how the operating point was found")
+    if "transient op" in log.read_text(errors="replace").lower():
+        raise WaveError(f"{log}: the operating point fell back to a transient one")
+
+
+def gate_op(folder):
+    operating_point_solved(folder)
+    table = read_table(folder / "gate_op.dat", [*GATE_NODES, *sorted(set(GATE_NODES.values()))])
+    if len(table["scale"]) != 1:
+        raise WaveError(f"gate_op.dat holds {len(table['scale'])} operating points, not one")
+    errors = {gate: float(table[gate][0] - table[node][0]) for gate, node in GATE_NODES.items()}
+    report_worst_gate("gate_op", errors)
 
 
 BENCHES = {"dcgain": dcgain, "offset": offset, "follower_offset": follower_offset,
            "follower_linearity": follower_linearity, "resonance": resonance, "loop": loop,
-           "noise": noise, "startup": startup, "ota": ota, "share": share, "gate_dc": gate_dc}
+           "noise": noise, "startup": startup, "ota": ota, "share": share, "gate_dc": gate_dc,
+           "gate_op": gate_op}
 
 
 def main(argv):
