@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES     := dcgain resonance noise startup loop
 
-.PHONY: run check test signoff pending plots sim clock-sweep model-sweep offset-300 layout layout-plot venv clean
+.PHONY: run check test signoff pending plots sim clock-sweep model-sweep offset-300 passives layout layout-plot venv clean
 
 # main job: the amplifier at the typical corner, every bench in one run; a
 # missed row makes the status non-zero
@@ -60,6 +60,18 @@ offset-300: venv layout
 	@mkdir -p build
 	signoff sim signoff/pomrix.toml offset --corner typ --samples 300 -j $(JOBS) | tee build/offset-300.txt \
 	  | grep -E '^(offset typ|row )'
+
+# resonance and gain with the kit's resistors and capacitors against the
+# transistor corners (ss with R and C low, ff with R and C high) at 0 and
+# 70 C. The two corners live in their own configuration, which CI does not
+# run. signoff sim holds the typical-only rows (gain_typ, supply) to these
+# corners as well, so a miss of those two says nothing.
+PASSIVE_CORNERS := slow_rc_low,fast_rc_high
+PASSIVES_OUT    ?= build/signoff/passives
+passives: venv layout
+	@mkdir -p $(dir $(PASSIVES_OUT))
+	signoff sim sim/passives.toml resonance dcgain --corner $(PASSIVE_CORNERS) --at temp=0,70 -j $(JOBS) \
+	  --out $(PASSIVES_OUT) 2>&1 | tee $(PASSIVES_OUT).log
 
 # datasheet figures, committed in doc/, drawn from the run folders of the
 # last sign-off run (make check) and of make clock-sweep
