@@ -243,6 +243,8 @@ below are those that the resonator covers. Their results come from
      - moderate
      - Loads and tails budgeted; the share is measured.
      - ``noise`` prints vn_resonator_uvrms and vn_gm1_uvrms from each
+       device's own density (section 3).
+
 The landed design was read again cell by cell and bench by bench, started
 from a fresh clone, and run at crossings and over mismatch draws that the
 locked rows do not name (R20 to R25). One reviewer with only the
@@ -357,9 +359,6 @@ that made them.
      - The mismatch gain rows come from the ``offset`` bench's samples,
        which CI runs anyway (about 3 thread-minutes a sample).
      - CI time in the README, section 7: ``.ci/run`` in a clean clone of commit 5988406: 1502 s on 8 cores, ``make run`` included.
-
-
-       device's own density (section 3).
 
 3. Results of the covering runs
 -------------------------------
