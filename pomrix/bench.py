@@ -19,7 +19,7 @@ import numpy as np
 
 from . import fold
 from .measure import (bandpass_figures, fundamental, gain_error_pct, integral, middlebrook, period_means,
-                      phase_margin, plateaus, rising_edges, settled_value, settling_time)
+                      common_mode_margin, phase_margin, plateaus, rising_edges, settled_value, settling_time)
 from .wave import WaveError, read_columns, read_table
 
 CLOCK_HZ = 8000.0
@@ -215,28 +215,19 @@ def resonance(folder):
     report("phase_clock_deg", math.degrees(at_clock), 3)
 
 
-LOW_BAND_HZ = (1e-3, 1.0)      # feed poles of the common-mode loops
-
-
-def low_band_real_min(frequency, ratio, band=LOW_BAND_HZ):
-    """Smallest real part of a return ratio within band, negative feedback positive."""
-    if frequency[0] > band[0] * (1 + 1e-6) or frequency[-1] < band[1]:
-        raise WaveError(f"the sweep from {frequency[0]:g} to {frequency[-1]:g} Hz does not cover "
-                        f"{band[0]:g} to {band[1]:g} Hz")
-    inside = (frequency >= band[0] * (1 - 1e-6)) & (frequency <= band[1] * (1 + 1e-6))
-    return float(np.min(ratio[inside].real))
-
-
 def loop(folder):
     for name in ("cm1", "cm2", "lpf"):
         table = read_table(folder / f"loop_{name}.dat", ["tv", "ti"])
         ratio = middlebrook(table["tv"], table["ti"])
-        crossover, margin = phase_margin(table["scale"], ratio)
+        if name == "lpf":
+            crossover, margin = phase_margin(table["scale"], ratio)
+        else:
+            crossover, margin, slow = common_mode_margin(table["scale"], ratio)
         report(f"{name}_pm_deg", margin, 4)
         report(f"{name}_ugf_hz", crossover, 4)
-        if name != "lpf":
-            report(f"{name}_lf_re_min", low_band_real_min(table["scale"], ratio), 4)
-
+        if name != "lpf" and slow is not None:
+            report(f"{name}_slow_pole_hz", slow, 4)
+            report(f"{name}_slow_pole_decades", math.log10(crossover / slow), 4)
 
 NOISE_SHARES = {"resonator": ".xres.", "gm1": ".xgm1."}
 

@@ -137,16 +137,67 @@ def phase_margin(frequency, loop_gain):
     T is positive and above one at the low end of the sweep for a negative
     feedback loop; the margin is 180 degrees plus the phase of T at |T| = 1.
     """
+    index = _crossover_index(loop_gain)
+    if loop_gain[0].real <= 0:
+        raise WaveError("the loop gain is not positive at the start of the sweep (positive feedback)")
+    return _margin_at(frequency, loop_gain, index, reference=0)
+
+
+def common_mode_margin(frequency, loop_gain):
+    """Crossover, phase margin and slow right-half-plane pole of a common-mode loop.
+
+    Where T is negative at the low end, the opened circuit holds a slow pole
+    in the right half plane, and the Nyquist plot starts on the negative real
+    axis beyond -1. The pole turns the phase by 180 degrees towards the
+    mid-band, so the slow pole is taken where Re T last turns from negative
+    to positive below the crossover, half way in phase. With a zero above the
+    pole, as |T| falling from the low end to the mid-band shows, that point
+    lies between the two and above the pole. Where T starts positive there is
+    no such pole, and the plain margin is returned with the pole as None.
+
+    Returns (crossover, margin, slow pole or None), frequencies in Hz.
+    """
+    index = _crossover_index(loop_gain)
+    if loop_gain[0].real > 0:
+        return (*_margin_at(frequency, loop_gain, index, reference=0), None)
+
+    real = loop_gain.real[:index]
+    rising = np.nonzero((real[:-1] <= 0) & (real[1:] > 0))[0]
+    if len(rising) == 0:
+        raise WaveError("the loop gain starts negative and stays in the left half plane up to the crossover")
+    last = rising[-1]
+    cosine = real[last:last + 2] / np.abs(loop_gain[last:last + 2])
+    share = cosine[0] / (cosine[0] - cosine[1])
+    x0, x1 = math.log(frequency[last]), math.log(frequency[last + 1])
+    slow = math.exp(x0 + share * (x1 - x0))
+    if math.exp(np.interp(math.log(slow), [x0, x1], np.log(np.abs(loop_gain[last:last + 2])))) >= abs(loop_gain[0]):
+        raise WaveError("the loop gain does not fall across the slow pole, so its zero lies below it")
+    return (*_margin_at(frequency, loop_gain, index, reference=last + 1), slow)
+
+
+def _crossover_index(loop_gain):
+    """First point below |T| = 1, after a start above it and with no return."""
     magnitude = np.abs(loop_gain)
     if magnitude[0] <= 1:
         raise WaveError("the loop gain is below one at the start of the sweep")
-    if loop_gain[0].real <= 0:
-        raise WaveError("the loop gain is not positive at the start of the sweep (positive feedback)")
-    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     below = np.nonzero(magnitude < 1)[0]
     if len(below) == 0:
         raise WaveError("the loop gain stays above one within the sweep")
     index = below[0]
+    if np.any(magnitude[index:] >= 1):
+        raise WaveError("the loop gain crosses one more than once")
+    return index
+
+
+def _margin_at(frequency, loop_gain, index, reference):
+    """(crossover, margin) at the point where |T| falls through one.
+
+    The unwrapped phase is shifted by whole turns so that it lies within
+    +-180 degrees at the reference point, where Re T is positive.
+    """
+    magnitude = np.abs(loop_gain)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    phase -= 360.0 * round(phase[reference] / 360.0)
     x0, x1 = math.log(frequency[index - 1]), math.log(frequency[index])
     y0, y1 = math.log(magnitude[index - 1]), math.log(magnitude[index])
     share = -y0 / (y1 - y0)

@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# test_gate_dc.py  gate DC after power-up and low-band loop gain
+# test_gate_dc.py  gate DC after power-up
 #------------------------------------------------------------------------------
 
 import math
@@ -55,48 +55,3 @@ def test_gate_dc_missing_gate_fails(tmp_path):
     (tmp_path / "gate_dc.dat").write_text("time supply clk bpp bpn itp itn g2p g2n\n0 0 0 1 1 1 1 1 1\n")
     assert bench.main(["bench", "gate_dc", str(tmp_path)]) == 1
 
-
-# ------------------------------------------------------------------------------
-# Low band of the common-mode loops
-# ------------------------------------------------------------------------------
-
-FREQUENCY = np.logspace(-3, 8, 441)
-
-
-def test_low_band_real_part_of_a_single_pole():
-    ratio = 1000 / (1 + 1j * FREQUENCY / 10.0)
-    expected = 1000 / (1 + (1 / 10.0) ** 2)
-    assert bench.low_band_real_min(FREQUENCY, ratio) == pytest.approx(expected, rel=1e-6)
-
-
-def test_low_band_sees_positive_feedback_in_either_half():
-    for dip in (0.01, 0.5):
-        ratio = 1000 / (1 + 1j * FREQUENCY / 10.0) - 2000 * np.exp(-np.log(FREQUENCY / dip) ** 2 / 0.1)
-        assert bench.low_band_real_min(FREQUENCY, ratio) < -900
-
-
-def test_low_band_needs_the_whole_band():
-    ratio = np.ones_like(FREQUENCY, dtype=complex)
-    with pytest.raises(bench.WaveError):
-        bench.low_band_real_min(FREQUENCY[FREQUENCY > 0.01], ratio[FREQUENCY > 0.01])
-    with pytest.raises(bench.WaveError):
-        bench.low_band_real_min(FREQUENCY[FREQUENCY < 0.5], ratio[FREQUENCY < 0.5])
-
-
-def loop_table(path, ratio):
-    """A loop table whose current ratio is so large that T equals the voltage ratio."""
-    with open(path, "w") as table:
-        table.write("frequency tv tv ti ti\n")
-        for f, value in zip(FREQUENCY, ratio):
-            table.write(f"{f:.9e} {value.real:.9e} {value.imag:.9e} 1e15 0\n")
-
-
-def test_loop_reports_the_low_band_of_each_common_mode_loop(tmp_path, capsys):
-    loop_table(tmp_path / "loop_cm1.dat", 1e4 / (1 + 1j * FREQUENCY / 0.1) / (1 + 1j * FREQUENCY / 1e5))
-    loop_table(tmp_path / "loop_cm2.dat", 2e3 / (1 + 1j * FREQUENCY / 1.0) / (1 + 1j * FREQUENCY / 1e5))
-    loop_table(tmp_path / "loop_lpf.dat", 1e3 / (1 + 1j * FREQUENCY / 10.0) / (1 + 1j * FREQUENCY / 1e5))
-    assert bench.main(["bench", "loop", str(tmp_path)]) == 0
-    found = figures(capsys)
-    assert found["cm1_lf_re_min"] == pytest.approx(1e4 / (1 + 100), rel=1e-3)
-    assert found["cm2_lf_re_min"] == pytest.approx(2e3 / 2, rel=1e-3)
-    assert "lpf_lf_re_min" not in found
