@@ -464,9 +464,43 @@ def gate_dc(folder):
     report("gate_dc_signed_mv", 1e3 * errors[worst], 4)
 
 
+# ------------------------------------------------------------------------------
+# Kicked common modes (kick)
+# ------------------------------------------------------------------------------
+
+KICK_NODES = ("g2p", "g2n", "g4p", "g4n", "g3p", "g3n", "bpp", "bpn", "itp", "itn")
+KICK_V = 0.020
+KICK_START_TOLERANCE_V = 1e-3
+KICK_READ_S = 1.0
+KICK_END_S = 1.5
+
+
+def kick(folder):
+    point = read_table(folder / "kick_op.dat", KICK_NODES)
+    if len(point["g2p"]) != 1:
+        raise WaveError(f"kick_op.dat holds {len(point['g2p'])} operating points, not one")
+
+    worst = {KICK_READ_S: 0.0, KICK_END_S: 0.0}
+    for run, sign in (("up", 1), ("down", -1)):
+        table = read_table(folder / f"kick_{run}.dat", KICK_NODES)
+        time = table["scale"]
+        if time[0] != 0 or time[-1] < KICK_END_S * (1 - 1e-9):
+            raise WaveError(f"kick_{run}.dat runs from {time[0]:g} to {time[-1]:g} s, not 0 to {KICK_END_S:g} s")
+        for node in KICK_NODES:
+            distance = table[node] - point[node][0]
+            if abs(distance[0] - sign * KICK_V) > KICK_START_TOLERANCE_V:
+                raise WaveError(f"{node} starts {1e3 * distance[0]:.3g} mV from its operating point in "
+                                f"kick_{run}.dat, not {1e3 * sign * KICK_V:+g} mV")
+            for moment in worst:
+                worst[moment] = max(worst[moment], abs(float(np.interp(moment, time, distance))))
+
+    report("kick_mv", 1e3 * worst[KICK_READ_S], 4)
+    report("kick_end_mv", 1e3 * worst[KICK_END_S], 4)
+
+
 BENCHES = {"dcgain": dcgain, "offset": offset, "follower_offset": follower_offset,
            "follower_linearity": follower_linearity, "resonance": resonance, "loop": loop,
-           "noise": noise, "startup": startup, "ota": ota, "share": share, "gate_dc": gate_dc}
+           "noise": noise, "startup": startup, "ota": ota, "share": share, "gate_dc": gate_dc, "kick": kick}
 
 
 def main(argv):
