@@ -61,5 +61,7 @@ ac dec 40 0.01 10meg
 let ti = (1 + i(vlpf)) / (-i(vlpf))
 let tv = ac5.tv
 wrdata loop_lpf.dat tv ti
+
+rusage totalcputime
 .endc
 .end
