@@ -202,6 +202,31 @@ plateau, which starts 200 mV away, and the exponential fit from there left
 68 µV rms and read the final value 1.4% high. ``dcgain`` now fits from 3 ms,
 with 2.8 µV rms, and reads 40.282 dB and -0.59% on the same tables.
 
+**Low-band loop rows on an opened circuit that is unstable.** At gmin =
+1e-15 the attenuated gates sit on their nodes at DC, and gm3's gate common
+mode closes a slow positive loop from it through bp and gm2 back to it. The
+circuit opened at the it break then holds a right-half-plane pole, its loop
+gain starts negative (-952 at 1 mHz at typical, -591 at fast), and the loop
+post stopped at typical and fast, leaving the three locked stability rows
+unmeasured there. At slow the slow loop stays below one (+1410 at 1 mHz), and
+the bp break shows no such pole at any corner. The loop post now reads each
+margin at the crossover, and where the loop gain starts negative it takes the
+slow pole where Re T last turns positive below the crossover. ``signoff sim``
+of loop at the three corners and at 0 and 70 C (extracted core) gives 53.2 to
+69.4 degrees for the bp loop, 65.2 to 74.5 degrees for the it loop and 87.2 to
+87.8 degrees for the follower, with the slow pole at 0.58 to 1.15 Hz, 4.06 to
+4.28 decades below the crossover.
+
+The low-band rows are replaced by the ``kick`` bench, which moves all six
+attenuated gates and both nodes of bp and it by +20 mV and by -20 mV from the
+operating point through ``.ic``, with the clock static. At the same nine
+points every node was within 0.016 mV of its operating point 1 s after the
+kick and within 0.0033 mV after 1.5 s. With trapezoidal steps of 10 ms the
+waveforms rang about the decay and the -20 mV run at fast and 0 C stalled, so
+the deck integrates by Gear's method. In that run the it loop sits at its
+limit while the nodes are held, and the release moves it by up to 0.87 V for
+a few microseconds. All ten nodes are back within 1 mV after 0.30 s.
+
 6. Amplifier
 ------------
 
