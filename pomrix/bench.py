@@ -221,13 +221,15 @@ def loop(folder):
         ratio = middlebrook(table["tv"], table["ti"])
         if name == "lpf":
             crossover, margin = phase_margin(table["scale"], ratio)
+            slow = None
         else:
             crossover, margin, slow = common_mode_margin(table["scale"], ratio)
         report(f"{name}_pm_deg", margin, 4)
         report(f"{name}_ugf_hz", crossover, 4)
-        if name != "lpf" and slow is not None:
+        if slow is not None:
             report(f"{name}_slow_pole_hz", slow, 4)
             report(f"{name}_slow_pole_decades", math.log10(crossover / slow), 4)
+
 
 NOISE_SHARES = {"resonator": ".xres.", "gm1": ".xgm1."}
 
