@@ -19,7 +19,7 @@ import numpy as np
 
 from . import fold
 from .measure import (bandpass_figures, fundamental, gain_error_pct, integral, middlebrook, period_means,
-                      phase_margin, plateaus, rising_edges, settled_value, settling_time)
+                      common_mode_margin, phase_margin, plateaus, rising_edges, settled_value, settling_time)
 from .wave import WaveError, read_columns, read_table
 
 CLOCK_HZ = 8000.0
@@ -215,27 +215,20 @@ def resonance(folder):
     report("phase_clock_deg", math.degrees(at_clock), 3)
 
 
-LOW_BAND_HZ = (1e-3, 1.0)      # feed poles of the common-mode loops
-
-
-def low_band_real_min(frequency, ratio, band=LOW_BAND_HZ):
-    """Smallest real part of a return ratio within band, negative feedback positive."""
-    if frequency[0] > band[0] * (1 + 1e-6) or frequency[-1] < band[1]:
-        raise WaveError(f"the sweep from {frequency[0]:g} to {frequency[-1]:g} Hz does not cover "
-                        f"{band[0]:g} to {band[1]:g} Hz")
-    inside = (frequency >= band[0] * (1 - 1e-6)) & (frequency <= band[1] * (1 + 1e-6))
-    return float(np.min(ratio[inside].real))
-
-
 def loop(folder):
     for name in ("cm1", "cm2", "lpf"):
         table = read_table(folder / f"loop_{name}.dat", ["tv", "ti"])
         ratio = middlebrook(table["tv"], table["ti"])
-        crossover, margin = phase_margin(table["scale"], ratio)
+        if name == "lpf":
+            crossover, margin = phase_margin(table["scale"], ratio)
+            slow = None
+        else:
+            crossover, margin, slow = common_mode_margin(table["scale"], ratio)
         report(f"{name}_pm_deg", margin, 4)
         report(f"{name}_ugf_hz", crossover, 4)
-        if name != "lpf":
-            report(f"{name}_lf_re_min", low_band_real_min(table["scale"], ratio), 4)
+        if slow is not None:
+            report(f"{name}_slow_pole_hz", slow, 4)
+            report(f"{name}_slow_pole_decades", math.log10(crossover / slow), 4)
 
 
 NOISE_SHARES = {"resonator": ".xres.", "gm1": ".xgm1."}
@@ -504,10 +497,44 @@ def gate_op(folder):
     report_worst_gate("gate_op", errors)
 
 
+# ------------------------------------------------------------------------------
+# Kicked common modes (kick)
+# ------------------------------------------------------------------------------
+
+KICK_NODES = ("g2p", "g2n", "g4p", "g4n", "g3p", "g3n", "bpp", "bpn", "itp", "itn")
+KICK_V = 0.020
+KICK_START_TOLERANCE_V = 1e-3
+KICK_READ_S = 1.0
+KICK_END_S = 1.5
+
+
+def kick(folder):
+    point = read_table(folder / "kick_op.dat", KICK_NODES)
+    if len(point["g2p"]) != 1:
+        raise WaveError(f"kick_op.dat holds {len(point['g2p'])} operating points, not one")
+
+    worst = {KICK_READ_S: 0.0, KICK_END_S: 0.0}
+    for run, sign in (("up", 1), ("down", -1)):
+        table = read_table(folder / f"kick_{run}.dat", KICK_NODES)
+        time = table["scale"]
+        if time[0] != 0 or time[-1] < KICK_END_S * (1 - 1e-9):
+            raise WaveError(f"kick_{run}.dat runs from {time[0]:g} to {time[-1]:g} s, not 0 to {KICK_END_S:g} s")
+        for node in KICK_NODES:
+            distance = table[node] - point[node][0]
+            if abs(distance[0] - sign * KICK_V) > KICK_START_TOLERANCE_V:
+                raise WaveError(f"{node} starts {1e3 * distance[0]:.3g} mV from its operating point in "
+                                f"kick_{run}.dat, not {1e3 * sign * KICK_V:+g} mV")
+            for moment in worst:
+                worst[moment] = max(worst[moment], abs(float(np.interp(moment, time, distance))))
+
+    report("kick_mv", 1e3 * worst[KICK_READ_S], 4)
+    report("kick_end_mv", 1e3 * worst[KICK_END_S], 4)
+
+
 BENCHES = {"dcgain": dcgain, "offset": offset, "follower_offset": follower_offset,
            "follower_linearity": follower_linearity, "resonance": resonance, "loop": loop,
            "noise": noise, "startup": startup, "ota": ota, "share": share, "gate_dc": gate_dc,
-           "gate_op": gate_op}
+           "gate_op": gate_op, "kick": kick}
 
 
 def main(argv):
