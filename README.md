@@ -154,7 +154,8 @@ Other targets are listed below.
 | `make layout-plot` | redraws `doc/resonator_layout.png` |
 | `make clock-sweep` | dcgain with the clock at 7.84, 8.0 and 8.16 kHz at every corner (`CORNER=typ` for one) |
 | `make model-sweep` | the model's gain against G2 and G3 compression at the slow and fast detuning |
-| `make offset-300` | `offset` over 300 mismatch samples at typical, about 3 thread-minutes a sample |
+| `make offset-300` | `offset` over 300 mismatch samples at typical |
+| `make passives` | `resonance` and `dcgain` at ss with R and C low and ff with R and C high, at 0 and 70 C (`sim/passives.toml`, outside CI) |
 | `make plots` | redraws the datasheet figures in `doc/` from the run folders of `make check` and `make clock-sweep` |
 
 The project needs these tools, which the machine provides:
@@ -179,7 +180,11 @@ Each row of the specification has a plain ngspice deck in `benches/`, run by
 the bridge is four 3.5 kΩ resistors fed by a 10 µA current source, the clock
 has 20 ns edges through 1 kΩ, IBIAS is a PTAT source with 1 GΩ in parallel,
 and each output carries 0.216 pF. The figures are measured by `pomrix.bench`
-from the tables the decks write.
+from the tables the decks write. Every configuration runs ngspice with
+gmin = 1e-15 (`[spice] options`), because silicon has no gmin and the default
+of 1 pS across every junction outweighs the attenuators' feeds, which pass
+under 1 pA. At the default every attenuated gate sits about 50 mV under its
+node, a state that only the simulator holds.
 
 | Bench | Analysis | Figures |
 |---|---|---|
@@ -188,7 +193,7 @@ from the tables the decks write.
 | `noise` | .noise with the choppers static; bp noise at the first three odd clock harmonics folded to 0.5 to 7 Hz and referred through the demodulated gain, plus the noise of a separate low-pass at the bp common mode | vn_uvrms |
 | `offset` | transient at zero input, then levels of +0.1, -0.1, +1 and -1 mV, 30 fixed-seed mismatch samples | vos_uv, gain_db, gain_1mv_error_pct |
 | `startup` | 100 µs supply ramp from 0 V after a reference run from the operating point; no figure unless each common mode ends within 50 mV of the reference | cm1_settle_ms, cm2_settle_ms |
-| `loop` | Middlebrook double injection between the resonator's CMO and CMI pins and between one follower's output and feedback pins, which the top cell joins, from 1 mHz | cm1_pm_deg, cm2_pm_deg, lpf_pm_deg |
+| `loop` | Middlebrook double injection between the resonator's CMO and CMI pins and between one follower's output and feedback pins, which the top cell joins, from 1 mHz; each margin is read at the crossover, and where the opened loop starts negative (a right-half-plane pole) the highest frequency below the crossover at which Re T turns positive is taken as the slow pole | cm1_pm_deg, cm2_pm_deg, lpf_pm_deg, cm2_slow_pole_decades |
 | `model` | command bench: AC, noise and block runs of the listed cells at its corner, the equations of `pomrix/model.py`, and its own transistor dcgain run | gain_db, gain_error_db, phase_loss_db, vos_uv, vn_uvrms, bridge_ua_40mg |
 
 The project adds rows of its own, each with its bench, listed below.
@@ -199,12 +204,15 @@ The project adds rows of its own, each with its bench, listed below.
 | `ota_gm2`, `ota_gm3`, `ota_gm4` | `ota`: each loaded transconductor driven through its attenuator at the peak swing of a 1 mV input, fundamental against 1/100 of the swing | within ±1% |
 | `headroom` | `headroom`: operating points with bp at CM ± 88 mV and it at CM ± 74 mV, bridge common mode 0 and 50 mV, smallest saturation, triode or switch margin of the devices on bp and it; every corner at 0 and 70 C and 1.7 and 1.9 V | at least 0 mV |
 | `gain_gm1_offset`, `gain_1mv_gm1_offset` | `dcgain_gm1_offset`: the dcgain steps with 1.8 mV (3 sigma) in series with one gm1 input | as gain and gain_1mv |
-| `follower_offset` | the two followers alone at the bp common mode, 30 mismatch samples | 3 mV differential, 1 sigma |
+| `follower_offset` | the two followers alone at the bp common mode, 30 mismatch samples | 2.4 mV differential, 1 sigma |
 | `follower_linearity` | the low-pass driven by the demodulated waveform 42 degrees off tune, 65 against 6.5 mV per side | within ±0.5% |
 | `core_resonance` | `core` in `signoff/resonator.toml`: the extracted resonator alone, a differential current into bp | within ±10% |
 | `gain_typ_samples`, `gain_1mv_samples` | `offset`: the gain ahead of the low-pass on ±0.1 and ±1 mV levels, carried to the output by the followers' DC gain from the same run, 30 mismatch samples | 38 to 42 dB and within ±3%, every sample |
 | `gate_dc` | `gate_dc`: 100 µs supply ramp from 0 V with the clock running, largest \|V(gate) − V(node)\| of the six attenuated gates over eight clock periods from 5 ms after the supply reaches 90%, every corner at 0 and 70 C | at most 2 mV |
-| `loop_low_cm1`, `loop_low_cm2` (and `_crossings`) | `loop`: smallest real part of each common-mode loop gain from 1 mHz to 1 Hz, every corner and at 0 and 70 C | above 0 (no positive feedback) |
+| `gate_op`, `gate_op_crossings` | `gate_op`: operating point with the clock static, largest \|V(gate) − V(node)\| of the six attenuated gates where the feeds alone hold them; no figure if ngspice fell back to a transient operating point; every corner, and at 0 and 70 C | at most 2 mV |
+| `kick`, `kick_crossings` | `kick`: transient from the operating point with the clock static, every attenuated gate and both nodes of bp and it moved by +20 mV in one run and −20 mV in another through `.ic`, largest distance of the ten from the operating point 1 s after the kick; every corner, and at 0 and 70 C | at most 1 mV |
+| `slow_pole_cm2`, `slow_pole_cm2_crossings` | `loop`: the it loop's slow right-half-plane pole below its crossover, at typical and fast (at slow and in the bp loop the opened loop starts positive and has none) | at least 2 decades |
+| `resonance_passives` | `resonance` in `signoff/passives.toml`, at ss with R and C low and ff with R and C high, the two pairings that the sign-off corners leave out, at 0 and 70 C | within ±10% |
 
 `noise` also prints the resonator's and gm1's shares from each device's own
 density, and `offset` splits the offset into the part made before the
