@@ -241,7 +241,7 @@ def loop(folder):
 NOISE_SHARES = {"resonator": ".xres.", "gm1": ".xgm1."}
 
 
-def noise_spectra(folder):
+def noise_spectra(folder, shares=NOISE_SHARES):
     """Baseband densities of one noise run, as the demodulated output sees them.
 
     Returns the baseband frequencies, the chopped density of the whole
@@ -256,7 +256,7 @@ def noise_spectra(folder):
 
     baseband = None
     lower, upper = [], []
-    parts = {name: ([], []) for name in NOISE_SHARES}
+    parts = {name: ([], []) for name in shares}
     for k in harmonics:
         frequency, columns = read_columns(folder / f"noise_k{k}.dat")
         devices = fold.device_densities(columns)
@@ -267,7 +267,7 @@ def noise_spectra(folder):
         elif len(points) != len(baseband) or np.max(np.abs(points - baseband)) > 1e-6:
             raise WaveError(f"noise_k{k}.dat is not on the same offsets as noise_k1.dat")
         densities = {"total": columns["onoise_spectrum"] ** 2}
-        densities.update({name: fold.share(devices, marker) for name, marker in NOISE_SHARES.items()})
+        densities.update({name: fold.share(devices, marker) for name, marker in shares.items()})
         for name, density in densities.items():
             below = np.interp(k * CLOCK_HZ - baseband, frequency, density)
             above = density[offsets > 0]
@@ -300,6 +300,30 @@ def noise(folder):
     report("vn_lowpass_uvrms", 1e6 * fold.input_noise(baseband, 0 * chopped, lowpass, gain, lowpass_gain), 4)
     for name, part in spectra["parts"].items():
         report(f"vn_{name}_uvrms", 1e6 * fold.input_noise(baseband, part, silent, gain, lowpass_gain), 4)
+
+
+INJECTION = "rinj"
+
+
+def noise_bp(folder):
+    """vn_uvrms with a baseband noise injected at bp, and that noise read at the output."""
+    spectra = noise_spectra(folder, dict(NOISE_SHARES, injection=INJECTION))
+    baseband, chopped, lowpass = spectra["baseband"], spectra["chopped"], spectra["lowpass"]
+    gain, lowpass_gain = spectra["gain"], spectra["lowpass_gain"]
+    injected = spectra["parts"]["injection"]
+
+    counted = fold.input_noise(baseband, chopped, lowpass, gain, lowpass_gain)
+    without = fold.input_noise(baseband, chopped - injected, lowpass, gain, lowpass_gain)
+    report("vn_uvrms", 1e6 * counted, 4)
+    report("vn_change_pct", 100 * (counted / without - 1), 3)
+
+    frequency, columns = read_columns(folder / "noise_out.dat")
+    density = fold.share(fold.device_densities(columns), INJECTION)
+    inside = (frequency >= baseband[0] - 1e-9) & (frequency <= baseband[-1] + 1e-9)
+    if np.count_nonzero(inside) < 2 or abs(frequency[inside][-1] - baseband[-1]) > 1e-6:
+        raise WaveError("noise_out.dat does not cover the baseband of the noise tables")
+    static = math.sqrt(np.trapezoid(density[inside], frequency[inside])) / (gain * lowpass_gain)
+    report("bp_baseband_uvrms", 1e6 * static, 4)
 
 
 # ------------------------------------------------------------------------------
@@ -475,7 +499,7 @@ def gate_dc(folder):
 
 BENCHES = {"dcgain": dcgain, "offset": offset, "follower_offset": follower_offset,
            "follower_linearity": follower_linearity, "resonance": resonance, "loop": loop,
-           "noise": noise, "startup": startup, "ota": ota, "share": share, "gate_dc": gate_dc}
+           "noise": noise, "noise_bp": noise_bp, "startup": startup, "ota": ota, "share": share, "gate_dc": gate_dc}
 
 
 def main(argv):
