@@ -31,6 +31,9 @@ STEP_RESOLUTION_V = 1e-7      # input plateaus are multiples of 0.1 mV
 FRONT_SKIP_S = 1e-3
 FRONT_PERIODS = 8
 FRONT_DRIFT = 2e-3            # largest change between the halves of a level
+# The offset bench's steps are small and never slew. From 1.25 ms on, a fit
+# over 2 ms reads its output levels within 17 uV of a fit from 3 ms.
+OFFSET_SKIP_S = 1.25e-3
 
 
 def report(name, value, digits=5):
@@ -41,7 +44,7 @@ def report(name, value, digits=5):
 # Demodulated steps (dcgain, offset)
 # ------------------------------------------------------------------------------
 
-def step_finals(folder, table_name):
+def step_finals(folder, table_name, skip=SETTLE_SKIP_S):
     """Settled differential output for each input plateau, and the run's tables."""
     table = read_table(folder / table_name, ["vin", "vout", "clk", "idd"])
     time = table["scale"]
@@ -52,8 +55,8 @@ def step_finals(folder, table_name):
         raise WaveError(f"{len(edges)} clock edges found; is the clock running?")
 
     finals = {}
-    for start, stop, value in plateaus(time, stimulus, shortest=SETTLE_SKIP_S + SETTLE_PERIODS_S):
-        inside = edges[(edges >= start + SETTLE_SKIP_S) & (edges <= stop)]
+    for start, stop, value in plateaus(time, stimulus, shortest=skip + SETTLE_PERIODS_S):
+        inside = edges[(edges >= start + skip) & (edges <= stop)]
         middles, means = period_means(time, table["vout"], inside)
         final, tau, rms = settled_value(middles, means)
         finals[round(value / STEP_RESOLUTION_V)] = (final, tau, rms, middles, inside)
@@ -119,9 +122,18 @@ def level_at(levels, volts):
     return levels[key]
 
 
+def clock_edges(table):
+    level = 0.5 * (np.max(table["clk"]) + np.min(table["clk"]))
+    edges = rising_edges(table["scale"], table["clk"], level)
+    if len(edges) < 10:
+        raise WaveError(f"{len(edges)} clock edges found; is the clock running?")
+    return edges
+
+
 def offset(folder):
-    finals, table, edges = step_finals(folder, "offset.dat")
+    finals, table, edges = step_finals(folder, "offset.dat", skip=OFFSET_SKIP_S)
     zero, _, _, _, zero_edges = plateau_at(finals, 0.0)
+    _, _, _, _, small_edges = plateau_at(finals, 1e-4)
     output_step = final_at(finals, 1e-4) - zero
     gain = output_step / 1e-4
     if gain <= 0:
@@ -138,9 +150,19 @@ def offset(folder):
     report("vos_front_uv", 1e6 * front)
     report("vos_lowpass_uv", 1e6 * (total - front))
 
-    # Gain from the short levels ahead of the low-pass, carried to the output
-    # by the followers' DC gain that the 0.1 mV step gives in this run
+    # supply on the settled 0.1 mV level, as dcgain takes it
+    _, supply = period_means(table["scale"], -table["idd"], small_edges)
+    report("idd_ua", 1e6 * float(np.mean(supply)))
+
+    # Gain from the levels ahead of the low-pass, carried to the output by
+    # the followers' DC gain that the 0.1 mV step gives in this run. The
+    # negative levels come from a second run.
+    minus = read_table(folder / "offset_minus.dat", ["vin", "clk", "vdm"])
     levels = front_levels(table, edges)
+    negative = front_levels(minus, clock_edges(minus))
+    if any(volts >= 0 for volts in negative):
+        raise WaveError("offset_minus.dat holds a level that is not negative")
+    levels.update(negative)
     fronts = {volts: (level_at(levels, volts) - level_at(levels, -volts)) / (2 * volts) for volts in (1e-4, 1e-3)}
     if fronts[1e-4] <= 0:
         raise WaveError(f"gain at 0.1 mV ahead of the low-pass is {fronts[1e-4]:g}, not positive")

@@ -68,18 +68,18 @@ def test_dcgain_missing_plateau_fails(tmp_path):
     assert bench.main(["bench", "dcgain", str(tmp_path)]) == 1
 
 
-OFFSET_LEVELS = [(0.0, 5e-3), (1e-4, 6e-3), (-1e-4, 2.25e-3), (1e-3, 2.25e-3), (-1e-3, 2.25e-3)]
+OFFSET_LEVELS = [(0.0, 3.25e-3), (1e-4, 3.25e-3), (1e-3, 2.25e-3)]
+MINUS_LEVELS = [(0.0, 0.1e-3), (-1e-4, 2.25e-3), (-1e-3, 2.25e-3)]
 
 
-def offset_table(path, gains, lowpass=0.998, front_offset=1e-3, output_offset=4.5e-3, drift=0.0,
-                 levels=OFFSET_LEVELS):
-    """Demodulated levels ahead of a first-order low-pass, as the offset bench runs them.
+def offset_run(levels, gains, lowpass, front_offset, output_offset, drift, supply):
+    """One run of input levels ahead of a first-order low-pass, from the operating point.
 
     drift adds a slow ramp to the 1 mV levels, as a resonator that has not
     settled would show.
     """
-    step = 2e-6
-    time = np.arange(0, sum(length for _, length in levels), step)
+    step = 2.5e-6
+    time = step * np.arange(round(sum(length for _, length in levels) / step))
     stimulus = np.zeros_like(time)
     front = np.zeros_like(time)
     start = 0.0
@@ -100,13 +100,24 @@ def offset_table(path, gains, lowpass=0.998, front_offset=1e-3, output_offset=4.
         value = output_offset + lowpass * sample + (value - output_offset - lowpass * sample) * decay
         output[index] = value
     ripple = 0.002 * np.sin(4 * math.pi * time / PERIOD)
-    clock = np.where((time % PERIOD) < PERIOD / 2, 1.8, 0.0)
-    write_table(path, time, {"vin": stimulus, "vout": output + ripple, "clk": clock,
-                               "idd": np.full_like(time, -0.8e-6), "vdm": front + 40 * ripple})
+    per_period = round(PERIOD / step)
+    clock = np.where(np.arange(len(time)) % per_period < per_period // 2, 1.8, 0.0)
+    idd = np.where(stimulus == 1e-4, -supply, -2 * supply)
+    return {"time": time, "vin": stimulus, "vout": output + ripple, "clk": clock, "idd": idd,
+            "vdm": front + 40 * ripple}
+
+
+def offset_table(folder, gains, lowpass=0.998, front_offset=1e-3, output_offset=4.5e-3, drift=0.0,
+                 levels=OFFSET_LEVELS, minus=MINUS_LEVELS, supply=0.8e-6):
+    """Both runs of the offset bench: zero and the positive levels, then the negative ones."""
+    for name, run, columns in (("offset.dat", levels, ["vin", "vout", "clk", "idd", "vdm"]),
+                               ("offset_minus.dat", minus, ["vin", "clk", "vdm"])):
+        waves = offset_run(run, gains, lowpass, front_offset, output_offset, drift, supply)
+        write_table(folder / name, waves["time"], {column: waves[column] for column in columns})
 
 
 def test_offset_known_answer(tmp_path, capsys):
-    offset_table(tmp_path / "offset.dat", {1e-4: 100.0, 1e-3: 99.0})
+    offset_table(tmp_path, {1e-4: 100.0, 1e-3: 99.0})
     assert bench.main(["bench", "offset", str(tmp_path)]) == 0
     found = figures(capsys)
     assert found["vos_uv"] == pytest.approx(1e6 * (0.998e-3 + 4.5e-3) / 99.8, rel=2e-3)
@@ -115,22 +126,23 @@ def test_offset_known_answer(tmp_path, capsys):
     assert found["front_gain_db"] == pytest.approx(40.0, abs=0.002)
     assert found["gain_1mv_error_pct"] == pytest.approx(-1.0, abs=0.02)
     assert found["lowpass_gain"] == pytest.approx(0.998, abs=5e-4)
+    assert found["idd_ua"] == pytest.approx(0.8, rel=1e-4)
 
 
 def test_offset_gain_rises_at_one_millivolt(tmp_path, capsys):
-    offset_table(tmp_path / "offset.dat", {1e-4: 99.0, 1e-3: 100.0})
+    offset_table(tmp_path, {1e-4: 99.0, 1e-3: 100.0})
     assert bench.main(["bench", "offset", str(tmp_path)]) == 0
     assert figures(capsys)["gain_1mv_error_pct"] == pytest.approx(100 * (100 / 99 - 1), abs=0.02)
 
 
 def test_offset_inverted_front_fails(tmp_path, capsys):
-    offset_table(tmp_path / "offset.dat", {1e-4: -100.0, 1e-3: -99.0}, lowpass=-0.998)
+    offset_table(tmp_path, {1e-4: -100.0, 1e-3: -99.0}, lowpass=-0.998)
     assert bench.main(["bench", "offset", str(tmp_path)]) == 1
     assert "gain_db" not in capsys.readouterr().out
 
 
 def test_offset_low_pass_gain_carries_into_the_gain(tmp_path, capsys):
-    offset_table(tmp_path / "offset.dat", {1e-4: 100.0, 1e-3: 99.0}, lowpass=0.5)
+    offset_table(tmp_path, {1e-4: 100.0, 1e-3: 99.0}, lowpass=0.5)
     assert bench.main(["bench", "offset", str(tmp_path)]) == 0
     found = figures(capsys)
     assert found["gain_db"] == pytest.approx(20 * math.log10(50.0), abs=0.005)
@@ -138,15 +150,35 @@ def test_offset_low_pass_gain_carries_into_the_gain(tmp_path, capsys):
 
 
 def test_offset_unsettled_level_fails(tmp_path, capsys):
-    offset_table(tmp_path / "offset.dat", {1e-4: 100.0, 1e-3: 99.0}, drift=0.5)
+    offset_table(tmp_path, {1e-4: 100.0, 1e-3: 99.0}, drift=0.5)
     assert bench.main(["bench", "offset", str(tmp_path)]) == 1
     assert "gain_1mv_error_pct" not in capsys.readouterr().out
 
 
-def test_offset_missing_level_fails(tmp_path, capsys):
-    offset_table(tmp_path / "offset.dat", {1e-4: 100.0, 1e-3: 99.0}, levels=OFFSET_LEVELS[:4])
+@pytest.mark.parametrize("cut", [{"levels": OFFSET_LEVELS[:2]}, {"minus": MINUS_LEVELS[:2]}])
+def test_offset_missing_level_fails(tmp_path, cut, capsys):
+    offset_table(tmp_path, {1e-4: 100.0, 1e-3: 99.0}, **cut)
     assert bench.main(["bench", "offset", str(tmp_path)]) == 1
     assert "gain_1mv_error_pct" not in capsys.readouterr().out
+
+
+def test_offset_without_negative_run_fails(tmp_path, capsys):
+    offset_table(tmp_path, {1e-4: 100.0, 1e-3: 99.0})
+    (tmp_path / "offset_minus.dat").unlink()
+    assert bench.main(["bench", "offset", str(tmp_path)]) == 1
+    assert "gain_db" not in capsys.readouterr().out
+
+
+def test_offset_positive_level_in_the_negative_run_fails(tmp_path, capsys):
+    offset_table(tmp_path, {1e-4: 100.0, 1e-3: 99.0}, minus=[(0.0, 0.1e-3), (1e-4, 2.25e-3), (-1e-3, 2.25e-3)])
+    assert bench.main(["bench", "offset", str(tmp_path)]) == 1
+    assert "gain_db" not in capsys.readouterr().out
+
+
+def test_offset_supply_is_read_on_the_small_level(tmp_path, capsys):
+    offset_table(tmp_path, {1e-4: 100.0, 1e-3: 99.0}, supply=1.3e-6)
+    assert bench.main(["bench", "offset", str(tmp_path)]) == 0
+    assert figures(capsys)["idd_ua"] == pytest.approx(1.3, rel=1e-4)
 
 
 def test_offset_without_front_column_fails(tmp_path, capsys):

@@ -13,33 +13,45 @@ from tables import printed_figures as figures, write_table
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 125e-6
-STEP = 6e-3
+SAMPLE = 2.5e-6
+STEP = 3.25e-3
+SHORT = 2.25e-3
 
 
 # ------------------------------------------------------------------------------
 # Offset split
 # ------------------------------------------------------------------------------
 
-def offset_table(path, gain, front, lowpass, tau=3.2e-3, with_demodulated=True):
-    """Zero input, 0.1 mV, then short levels; the demodulated signal carries the front part."""
-    short = 2.25e-3
-    time = np.arange(0, 2 * STEP + 3 * short, 2e-6)
-    level = np.select([time < STEP, time < 2 * STEP, time < 2 * STEP + short, time < 2 * STEP + 2 * short],
-                      [0.0, 1e-4, -1e-4, 1e-3], -1e-3)
+def clock_wave(time):
+    per_period = round(PERIOD / SAMPLE)
+    return np.where(np.arange(len(time)) % per_period < per_period // 2, 1.8, 0.0)
+
+
+def offset_table(folder, gain, front, lowpass, tau=3.2e-3, with_demodulated=True):
+    """Zero input, 0.1 mV and 1 mV, then the negative levels in a second run.
+
+    The demodulated signal carries the front part of the offset.
+    """
+    time = SAMPLE * np.arange(round((2 * STEP + SHORT) / SAMPLE))
+    level = np.select([time < STEP, time < 2 * STEP], [0.0, 1e-4], 1e-3)
     demodulated = front + gain * level + 0.05 * np.sin(2 * math.pi * time / PERIOD)
     target = front + lowpass + gain * level
     output = np.where(time < STEP, target, target + (front + lowpass - target) * np.exp(-(time - STEP) / tau))
-    clock = np.where((time % PERIOD) < PERIOD / 2, 1.8, 0.0)
-    columns = {"vin": level, "vout": output + 0.002 * np.sin(4 * math.pi * time / PERIOD), "clk": clock,
-               "idd": np.full_like(time, -0.8e-6)}
+    columns = {"vin": level, "vout": output + 0.002 * np.sin(4 * math.pi * time / PERIOD),
+               "clk": clock_wave(time), "idd": np.full_like(time, -0.8e-6)}
     if with_demodulated:
         columns["vdm"] = demodulated
-    write_table(path, time, columns)
+    write_table(folder / "offset.dat", time, columns)
+
+    time = SAMPLE * np.arange(round((0.1e-3 + 2 * SHORT) / SAMPLE))
+    level = np.select([time < 0.1e-3, time < 0.1e-3 + SHORT], [0.0, -1e-4], -1e-3)
+    demodulated = front + gain * level + 0.05 * np.sin(2 * math.pi * time / PERIOD)
+    write_table(folder / "offset_minus.dat", time, {"vin": level, "clk": clock_wave(time), "vdm": demodulated})
 
 
 @pytest.mark.parametrize("front, lowpass", [(1.1e-3, -3.3e-3), (-3.3e-3, 1.1e-3)])
 def test_offset_split_known_answer(tmp_path, capsys, front, lowpass):
-    offset_table(tmp_path / "offset.dat", 110.0, front, lowpass)
+    offset_table(tmp_path, 110.0, front, lowpass)
     assert bench.main(["bench", "offset", str(tmp_path)]) == 0
     found = figures(capsys)
     assert found["vos_front_uv"] == pytest.approx(1e6 * front / 110.0, abs=0.05)
@@ -48,7 +60,7 @@ def test_offset_split_known_answer(tmp_path, capsys, front, lowpass):
 
 
 def test_offset_without_demodulated_signal_fails(tmp_path, capsys):
-    offset_table(tmp_path / "offset.dat", 110.0, 1e-3, 1e-3, with_demodulated=False)
+    offset_table(tmp_path, 110.0, 1e-3, 1e-3, with_demodulated=False)
     assert bench.main(["bench", "offset", str(tmp_path)]) == 1
     assert "vos_front_uv" not in capsys.readouterr().out
 
