@@ -5,7 +5,10 @@
 
 Usage: python3 -m pomrix.bench BENCH [FOLDER]
 FOLDER defaults to $SIGNOFF_DIR, else the current folder. A figure that
-cannot be measured is not printed, and the command exits with status 1.
+cannot be measured is not printed, and the command exits with status 1. The
+offset bench's gain figures are the exception: a front level that has not
+settled leaves out only the figures built on it, with the reason on stderr,
+so that its row reads not measured while the offset and supply still stand.
 """
 
 import math
@@ -31,6 +34,9 @@ STEP_RESOLUTION_V = 1e-7      # input plateaus are multiples of 0.1 mV
 FRONT_SKIP_S = 1e-3
 FRONT_PERIODS = 8
 FRONT_DRIFT = 2e-3            # largest change between the halves of a level
+# The offset bench's steps are small and never slew. From 1.25 ms on, a fit
+# over 2 ms reads its output levels within 17 uV of a fit from 3 ms.
+OFFSET_SKIP_S = 1.25e-3
 
 
 def report(name, value, digits=5):
@@ -41,7 +47,7 @@ def report(name, value, digits=5):
 # Demodulated steps (dcgain, offset)
 # ------------------------------------------------------------------------------
 
-def step_finals(folder, table_name):
+def step_finals(folder, table_name, skip=SETTLE_SKIP_S):
     """Settled differential output for each input plateau, and the run's tables."""
     table = read_table(folder / table_name, ["vin", "vout", "clk", "idd"])
     time = table["scale"]
@@ -52,8 +58,8 @@ def step_finals(folder, table_name):
         raise WaveError(f"{len(edges)} clock edges found; is the clock running?")
 
     finals = {}
-    for start, stop, value in plateaus(time, stimulus, shortest=SETTLE_SKIP_S + SETTLE_PERIODS_S):
-        inside = edges[(edges >= start + SETTLE_SKIP_S) & (edges <= stop)]
+    for start, stop, value in plateaus(time, stimulus, shortest=skip + SETTLE_PERIODS_S):
+        inside = edges[(edges >= start + skip) & (edges <= stop)]
         middles, means = period_means(time, table["vout"], inside)
         final, tau, rms = settled_value(middles, means)
         finals[round(value / STEP_RESOLUTION_V)] = (final, tau, rms, middles, inside)
@@ -90,14 +96,15 @@ def dcgain(folder):
 
 
 def front_levels(table, edges):
-    """Mean demodulated signal ahead of the low-pass on each input level.
+    """Mean demodulated signal ahead of the low-pass on each input level, and
+    the reason for each level that has not settled.
 
     The first FRONT_SKIP_S of each level is dropped, because besides the
     resonator's 0.14 ms there is a slower tail that still leaves 0.03% at 1 ms.
     """
     time = table["scale"]
     stimulus = np.round(table["vin"] / STEP_RESOLUTION_V) * STEP_RESOLUTION_V
-    levels = {}
+    levels, unsettled = {}, {}
     for start, stop, value in plateaus(time, stimulus, shortest=FRONT_SKIP_S):
         inside = edges[(edges >= start + FRONT_SKIP_S) & (edges <= stop)]
         if len(inside) < FRONT_PERIODS + 1:
@@ -105,11 +112,13 @@ def front_levels(table, edges):
         _, means = period_means(time, table["vdm"], inside)
         half = len(means) // 2
         early, late = float(np.mean(means[:half])), float(np.mean(means[half:]))
+        key = round(value / STEP_RESOLUTION_V)
         if value != 0 and abs(late - early) > FRONT_DRIFT * abs(late):
-            raise WaveError(f"the demodulated signal at {value * 1e3:g} mV still moves by "
-                            f"{100 * (late / early - 1):.3g}% across its level")
-        levels[round(value / STEP_RESOLUTION_V)] = float(np.mean(means))
-    return levels
+            unsettled[key] = (f"the demodulated signal at {value * 1e3:g} mV still moves by "
+                              f"{100 * (late / early - 1):.3g}% across its level")
+            continue
+        levels[key] = float(np.mean(means))
+    return levels, unsettled
 
 
 def level_at(levels, volts):
@@ -119,9 +128,18 @@ def level_at(levels, volts):
     return levels[key]
 
 
+def clock_edges(table):
+    level = 0.5 * (np.max(table["clk"]) + np.min(table["clk"]))
+    edges = rising_edges(table["scale"], table["clk"], level)
+    if len(edges) < 10:
+        raise WaveError(f"{len(edges)} clock edges found; is the clock running?")
+    return edges
+
+
 def offset(folder):
-    finals, table, edges = step_finals(folder, "offset.dat")
+    finals, table, edges = step_finals(folder, "offset.dat", skip=OFFSET_SKIP_S)
     zero, _, _, _, zero_edges = plateau_at(finals, 0.0)
+    _, _, _, _, small_edges = plateau_at(finals, 1e-4)
     output_step = final_at(finals, 1e-4) - zero
     gain = output_step / 1e-4
     if gain <= 0:
@@ -138,18 +156,50 @@ def offset(folder):
     report("vos_front_uv", 1e6 * front)
     report("vos_lowpass_uv", 1e6 * (total - front))
 
-    # Gain from the short levels ahead of the low-pass, carried to the output
-    # by the followers' DC gain that the 0.1 mV step gives in this run
-    levels = front_levels(table, edges)
-    fronts = {volts: (level_at(levels, volts) - level_at(levels, -volts)) / (2 * volts) for volts in (1e-4, 1e-3)}
+    # supply on the settled 0.1 mV level, as dcgain takes it
+    _, supply = period_means(table["scale"], -table["idd"], small_edges)
+    report("idd_ua", 1e6 * float(np.mean(supply)))
+
+    # Gain from the levels ahead of the low-pass, carried to the output by
+    # the followers' DC gain that the 0.1 mV step gives in this run. The
+    # negative levels come from a second run.
+    minus = read_table(folder / "offset_minus.dat", ["vin", "clk", "vdm"])
+    levels, unsettled = front_levels(table, edges)
+    negative, unsettled_negative = front_levels(minus, clock_edges(minus))
+    if any(key >= 0 for key in [*negative, *unsettled_negative]):
+        raise WaveError("offset_minus.dat holds a level that is not negative")
+    levels.update(negative)
+    unsettled.update(unsettled_negative)
+
+    # The offset and the supply stand on the output levels alone, so a front
+    # level that has not settled leaves out only the gain figures built on it.
+    # Their rows then read not measured for this run.
+    fronts = {}
+    for volts in (1e-4, 1e-3):
+        keys = [round(sign * volts / STEP_RESOLUTION_V) for sign in (1, -1)]
+        reasons = [unsettled[key] for key in keys if key in unsettled]
+        if reasons:
+            not_measured("gain_db" if volts == 1e-4 else "gain_1mv_error_pct", reasons[0])
+            continue
+        fronts[volts] = (level_at(levels, volts) - level_at(levels, -volts)) / (2 * volts)
+    if 1e-4 not in fronts:
+        if 1e-3 in fronts:
+            not_measured("gain_1mv_error_pct", "the gain at 0.1 mV it is taken against was not measured")
+        report("output_gain_db", 20 * math.log10(gain))
+        return
     if fronts[1e-4] <= 0:
         raise WaveError(f"gain at 0.1 mV ahead of the low-pass is {fronts[1e-4]:g}, not positive")
     lowpass = output_step / (level_at(levels, 1e-4) - float(np.mean(means)))
     report("gain_db", 20 * math.log10(fronts[1e-4] * lowpass))
-    report("gain_1mv_error_pct", 100 * (fronts[1e-3] / fronts[1e-4] - 1))
     report("front_gain_db", 20 * math.log10(fronts[1e-4]))
     report("lowpass_gain", lowpass)
+    if 1e-3 in fronts:
+        report("gain_1mv_error_pct", 100 * (fronts[1e-3] / fronts[1e-4] - 1))
     report("output_gain_db", 20 * math.log10(gain))
+
+
+def not_measured(name, reason):
+    print(f"pomrix.bench: {name} not measured: {reason}", file=sys.stderr)
 
 
 # ------------------------------------------------------------------------------
@@ -234,7 +284,7 @@ def loop(folder):
 NOISE_SHARES = {"resonator": ".xres.", "gm1": ".xgm1."}
 
 
-def noise_spectra(folder):
+def noise_spectra(folder, shares=NOISE_SHARES):
     """Baseband densities of one noise run, as the demodulated output sees them.
 
     Returns the baseband frequencies, the chopped density of the whole
@@ -249,7 +299,7 @@ def noise_spectra(folder):
 
     baseband = None
     lower, upper = [], []
-    parts = {name: ([], []) for name in NOISE_SHARES}
+    parts = {name: ([], []) for name in shares}
     for k in harmonics:
         frequency, columns = read_columns(folder / f"noise_k{k}.dat")
         devices = fold.device_densities(columns)
@@ -260,7 +310,7 @@ def noise_spectra(folder):
         elif len(points) != len(baseband) or np.max(np.abs(points - baseband)) > 1e-6:
             raise WaveError(f"noise_k{k}.dat is not on the same offsets as noise_k1.dat")
         densities = {"total": columns["onoise_spectrum"] ** 2}
-        densities.update({name: fold.share(devices, marker) for name, marker in NOISE_SHARES.items()})
+        densities.update({name: fold.share(devices, marker) for name, marker in shares.items()})
         for name, density in densities.items():
             below = np.interp(k * CLOCK_HZ - baseband, frequency, density)
             above = density[offsets > 0]
@@ -293,6 +343,30 @@ def noise(folder):
     report("vn_lowpass_uvrms", 1e6 * fold.input_noise(baseband, 0 * chopped, lowpass, gain, lowpass_gain), 4)
     for name, part in spectra["parts"].items():
         report(f"vn_{name}_uvrms", 1e6 * fold.input_noise(baseband, part, silent, gain, lowpass_gain), 4)
+
+
+INJECTION = "rinj"
+
+
+def noise_bp(folder):
+    """vn_uvrms with a baseband noise injected at bp, and that noise read at the output."""
+    spectra = noise_spectra(folder, dict(NOISE_SHARES, injection=INJECTION))
+    baseband, chopped, lowpass = spectra["baseband"], spectra["chopped"], spectra["lowpass"]
+    gain, lowpass_gain = spectra["gain"], spectra["lowpass_gain"]
+    injected = spectra["parts"]["injection"]
+
+    counted = fold.input_noise(baseband, chopped, lowpass, gain, lowpass_gain)
+    without = fold.input_noise(baseband, chopped - injected, lowpass, gain, lowpass_gain)
+    report("vn_uvrms", 1e6 * counted, 4)
+    report("vn_change_pct", 100 * (counted / without - 1), 3)
+
+    frequency, columns = read_columns(folder / "noise_out.dat")
+    density = fold.share(fold.device_densities(columns), INJECTION)
+    inside = (frequency >= baseband[0] - 1e-9) & (frequency <= baseband[-1] + 1e-9)
+    if np.count_nonzero(inside) < 2 or abs(frequency[inside][-1] - baseband[-1]) > 1e-6:
+        raise WaveError("noise_out.dat does not cover the baseband of the noise tables")
+    static = math.sqrt(np.trapezoid(density[inside], frequency[inside])) / (gain * lowpass_gain)
+    report("bp_baseband_uvrms", 1e6 * static, 4)
 
 
 # ------------------------------------------------------------------------------
@@ -533,8 +607,8 @@ def kick(folder):
 
 BENCHES = {"dcgain": dcgain, "offset": offset, "follower_offset": follower_offset,
            "follower_linearity": follower_linearity, "resonance": resonance, "loop": loop,
-           "noise": noise, "startup": startup, "ota": ota, "share": share, "gate_dc": gate_dc,
-           "gate_op": gate_op, "kick": kick}
+           "noise": noise, "noise_bp": noise_bp, "startup": startup, "ota": ota, "share": share,
+           "gate_dc": gate_dc, "gate_op": gate_op, "kick": kick}
 
 
 def main(argv):
