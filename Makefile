@@ -12,7 +12,7 @@ PYTHON      := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES     := dcgain resonance noise startup loop kick gate_op
+BENCHES     := dcgain resonance noise startup loop kick
 
 .PHONY: run check test signoff pending plots sim clock-sweep model-sweep offset-300 passives layout layout-plot venv clean
 

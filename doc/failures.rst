@@ -367,8 +367,8 @@ analysis (the first 0.6 ms of the power-up take 1313 time points), against
 7 s for a ``resonance`` run today, and ngspice repeats it for every ac or
 noise analysis of a deck: the noise bench has eight and the loop bench six.
 With the gates on their nodes, ``resonance`` on the extracted core read
--9.0% (typical), -13.0% (slow), -6.0% (fast) and -15.3% (slow, 70 C), so the
-core would also need re-centring by about +10% (the +11.6% above came from a
+-9.0% (typical), -13.0% (slow), -6.0% (fast) and -15.3% (slow, 70 C) for the
+node-tied circuit from that power-up state, so that circuit would also need re-centring by about +10% (the +11.6% above came from a
 source-stepped state of the whole amplifier on the schematic; the two have
 not been reconciled). The substrate feeds stay. The row needs either
 transconductors whose output common-mode current holds over a wide input
@@ -462,3 +462,52 @@ G2 and G3, with about four times their area) would bring the linearity
 sigma to about 0.6% and the seed-21 draw to about -2.6%. Halving c2 + c3
 would do the same at a cost in supply current. Nothing in the low-pass sets
 this spread.
+
+**The operating point at gmin = 1e-15.** Each paragraph above that judges
+the substrate feeds was run with ngspice's default gmin, which holds every
+attenuated gate about 50 mV under its node. Both configurations now run at
+gmin = 1e-15. The landed circuit then converges by gmin stepping at every
+corner and temperature, every gate sits within 0.21 mV of its node at 0 and
+27 C, and the resonance stays centred: ``signoff sim`` of resonance on the
+extracted core reads +1.0% at typical, so the re-centring that the node-tied
+runs above called for does not apply to this circuit. The -9.0% and +11.6%
+above belong to the node-tied variants in their own states. At 70 C the
+feeds' junction leakage to the substrate flows through the feed, and the
+``gate_op`` bench (operating point, clock static) puts every gate 4.34 mV
+(fast), 4.88 mV (typical) and 5.33 mV (slow) under its node, gm3's gates
+lowest. The same nine points read 44.6 to 59.7 mV at gmin = 1e-12, so at
+the default it is the simulator that holds the gates. ``gate_op`` and
+``gate_op_crossings`` stay listed until a feed holds its gate within 2 mV
+at 70 C. The earlier finding of positive feedback below 1 Hz at gmin =
+1e-15 (section 6, DC feeds against gmin) read the loop gain of an opened
+circuit with a right-half-plane pole (section 5), and the kicked transients
+show the closed circuit stable.
+
+**Shorter offset levels and a draw that does not settle.** The ``offset``
+deck took about 205 thread-seconds a sample at gmin = 1e-15. It now fits the
+output's zero and 0.1 mV levels from 1.25 ms of 3.25 ms and runs the -0.1 and
+-1 mV levels in a second transient from the operating point, 9867 time
+points against 13083 on the seed-2 draw. Starting the negative levels afresh
+also removes a fault of the old order: on the seed-105 draw the reversal of
+the bp envelope from +1 to -1 mV kicked gm2's and gm4's gates by -30 mV, and
+the feeds pulled them back over milliseconds, so the -1 mV level drifted. On
+the seed-4 draw, one of the sign-off's 30, no level length settles at 1 mV:
+the bp common mode rings near 5.5 kHz at about 14 mV, in a pattern locked to
+every third clock period, the common mode of gm2's gates is still falling
+3 ms into the level, and the demodulated -1 mV level moves by 0.297% across
+its halves against the 0.2% that the post accepts. The old deck read that
+draw within its drift limit by the timing of its levels alone. The post now
+leaves out only the gain figures of a level that has not settled, so the
+offset, the supply and the 0.1 mV gain of that draw still stand, and
+``gain_1mv_samples`` reads not measured there and stays listed.
+
+**Bandpass centre with R and C against the FET corners.** The sign-off
+corners pair R and C high with ss and low with ff. ``make passives`` runs
+the two other pairings at 0 and 70 C (extracted core, gmin = 1e-15): f0
+reads -6.21% and -8.52% at ss with R and C low, and +9.21% and +7.29% at ff
+with R and C high. The centre rises with the MIM density, about 2% above the
+ff corner with C low, so the attenuators cancel slightly more than the MIM
+term. ff with R and C high at 0 C keeps only 0.79% of the ±10% window, so
+that point is now an own row (``resonance_passives`` in
+``signoff/passives.toml``). Gain and 1 mV linearity stay inside their rows
+there (36.18 to 40.01 dB, -2.01% to +1.51%).
