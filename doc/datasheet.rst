@@ -101,8 +101,9 @@ is simulated within them.
 3. Electrical characteristics
 -----------------------------
 
-The figures below come from one sign-off run of commit ee8ab77
-(``signoff run signoff/pomrix.toml`` through ``make check``), with the
+The figures below come from the sign-off run that ``.ci/run`` made on a
+clean clone of commit 5cd0135 (``signoff run signoff/pomrix.toml`` through
+``make check``), at gmin = 1e-15, with the
 resonator simulated from its Magic extraction (capacitance only) and the
 other blocks from their schematics, unless a row names the model. Typical is
 tt, 1.8 V, 27 °C, slow is ss, 1.7 V, 0 °C with R and C high, and fast is ff,
@@ -123,101 +124,130 @@ analysis.
      - Source and notes
    * - Demodulated DC gain, 0.1 mV input
      - 38 to 42 dB (typ), 34 to 43 dB
-     - 40.29 dB
-     - 38.46 dB
+     - 40.38 dB
+     - 38.70 dB
      - 40.69 dB
      - ``dcgain``, extracted core
    * - Gain over 30 mismatch samples
      - 38 to 42 dB, every sample
-     - 38.69 to 42.42 dB
+     - 38.66 to 40.78 dB
      -
      -
-     - ``offset`` levels; missed by the seed-1 draw (section 7)
+     - ``offset`` levels
    * - Gain at 1 mV against 0.1 mV
      - within ±3%
-     - -0.67%
-     - -1.61%
-     - +0.33%
+     - -0.52%
+     - -1.76%
+     - +0.25%
      - ``dcgain``, extracted core
    * - Same over 30 mismatch samples
      - within ±3%
-     - -2.32% to +0.76%
+     - -2.98% to +0.83%
      -
      -
-     - ``offset`` levels, ahead of the low-pass
+     - ``offset`` levels, ahead of the low-pass; 29 draws, the seed-4 draw not settled (section 7)
    * - Bandpass centre against the clock
      - within ±10%
-     - +1.22%
-     - -4.29%
-     - +5.67%
+     - +1.00%
+     - -4.33%
+     - +5.36%
      - ``resonance``, choppers static
    * - Same at the crossings (0 °C, 70 °C)
      - within ±10%
-     - +1.92%, -0.03%
-     - -4.29%, -6.49%
-     - +7.40%, +5.67%
+     - +1.82%, -0.30%
+     - -4.33%, -6.71%
+     - +7.21%, +5.36%
      - ``resonance`` at both temperatures
+   * - Same with R and C low at ss and high at ff (0 °C, 70 °C)
+     - within ±10%
+     -
+     - -6.21%, -8.52%
+     - +9.21%, +7.29%
+     - ``resonance`` in ``signoff/passives.toml``
    * - Quality factor Q
      - 3 to 4.5 (design)
-     - 3.24
-     - 3.27
-     - 3.19
+     - 3.29
+     - 3.33
+     - 3.20
      - ``resonance``
    * - Input noise, 0.5 to 7 Hz
      - at most 0.6 µVrms (slow, 70 °C)
-     - 0.342 µVrms (model)
-     - 0.370 µVrms
-     - 0.373 µVrms (model)
-     - ``noise`` at slow and 70 °C (chopped 0.329, low-pass 0.170); the model at its own corners
+     -
+     - 0.373 µVrms
+     -
+     - ``noise`` at slow and 70 °C, estimate from .noise
+   * - Baseband noise injected at bp, change of the input noise
+     - at most 1%
+     -
+     - +0.016%
+     -
+     - ``noise_bp`` at slow and 70 °C; the same injection reads 7.86 µVrms at the static output
    * - Residual input offset, \|mean\| + 3 sigma
      - at most 100 µV
-     - 71.2 µV
+     - 66.7 µV
      -
      -
      - ``offset``, 30 fixed-seed samples
    * - Supply current, host bias excluded
      - at most 1.4 µA (typ)
-     - 1.328 µA
-     - 1.183 µA
-     - 1.583 µA
+     - 1.331 µA
+     -
+     -
      - ``dcgain``
+   * - Same over 30 mismatch samples
+     - at most 1.4 µA
+     - 1.249 to 1.395 µA
+     -
+     -
+     - ``offset``
    * - Common-mode settling after power-up (bp, it)
      - at most 5 ms
-     - 0.97, 1.29 ms
-     - 1.00, 1.12 ms
-     - 2.64, 2.64 ms
+     - 0.97, 1.31 ms
+     - 1.00, 1.13 ms
+     - 2.63, 2.64 ms
      - ``startup``
    * - Phase margin (bp loop, it loop, follower)
      - at least 45°
-     - 65.6, 73.1, 87.5°
-     - 71.8, 74.1, 87.8°
-     - 56.9, 71.8, 87.2°
+     - 62.8, 70.8, 87.5°
+     - 69.4, 71.8, 87.8°
+     - 53.2, 69.2, 87.2°
      - ``loop``
-   * - Low-band loop gain, 1 mHz to 1 Hz (bp, it)
-     - real part above 0
-     - 177, 260
-     - 116, 154
-     - 180, 367
-     - ``loop``; at least 116 and 145 at the crossings
-   * - Attenuated gate DC 5 ms after power-up
+   * - Slow right-half-plane pole of the opened it loop below its crossover
+     - at least 2 decades
+     - 4.26
+     - none
+     - 4.06
+     - ``loop``; 4.06 to 4.28 at the crossings
+   * - Return 1 s after a 20 mV kick of the gates, bp and it
+     - at most 1 mV
+     - 0.003 mV
+     - 0.015 mV
+     - 0.001 mV
+     - ``kick``; at most 0.015 mV at the crossings
+   * - Attenuated gate DC at the operating point (0 °C, 70 °C)
      - at most 2 mV
-     - 129.1, 197.2 mV
-     - 131.9, 135.5 mV
-     - 129.4, 210.8 mV
-     - ``gate_dc`` at 0 and 70 °C; missed (section 7)
+     - 0.15, 4.88 mV
+     - 0.18, 5.33 mV
+     - 0.12, 4.34 mV
+     - ``gate_op``; missed at 70 °C (section 7)
+   * - Attenuated gate DC 5 ms after power-up (0 °C, 70 °C)
+     - at most 2 mV
+     - 125.4, 193.5 mV
+     - 129.1, 132.2 mV
+     - 125.7, 206.8 mV
+     - ``gate_dc``; missed (section 7)
    * - Headroom at the peak swing
      - at least 0 mV
      -
      -
-     - -16.3 mV (0 °C, 1.7 V), -9.3 mV (0 °C, 1.9 V)
-     - ``headroom``; every point at typical and slow and at fast, 70 °C at
-       least 23.2 mV; missed
+     - -27.1 mV (0 °C, 1.7 V), -20.5 mV (0 °C, 1.9 V)
+     - ``headroom``; every other point at least 12.7 mV; missed
    * - Transconductor compression at the 1 mV swing (gm2, gm3, gm4)
      - within ±1%
-     - -0.47, -0.36, +0.17%
-     - -0.53, -0.42, +0.18%
-     - -0.37, -0.31, +0.12%
-     - ``ota``
+     -
+     - -0.30, -0.29, +0.54%
+     -
+     - ``ota``, worst corner (slow)
    * - Follower offset, 1 sigma of 30 samples
      - at most 2.4 mV
      - 2.20 mV
@@ -226,15 +256,15 @@ analysis.
      - ``follower_offset``
    * - Model gain against transistors
      - within ±0.5 dB
-     - -0.02 dB
-     - +0.14 dB
-     - -0.13 dB
+     - -0.01 dB
+     - -0.01 dB
+     - +0.01 dB
      - ``model`` against its own ``dcgain`` run
    * - Bridge current for 0.04 g at unit SNR
      - at most 1 µA (stretch)
      - 0.87 µA
      - 0.90 µA
-     - 0.95 µA
+     - 0.94 µA
      - model
 
 
@@ -242,8 +272,10 @@ analysis.
 -----------------------------
 
 The curves below are drawn by ``make plots`` (module ``pomrix.plots``)
-from the run folders of the sign-off run of section 3 and of ``make
-clock-sweep`` on the same commit. Each plot names its source at its foot.
+from the run folders of the sign-off run of commit ee8ab77, at the default
+gmin, and of ``make clock-sweep`` on the same commit; they have not been
+redrawn at gmin = 1e-15, where the figures of section 3 moved by at most
+0.24 dB and 0.4% of f0. Each plot names its source at its foot.
 
 .. figure:: resonance.png
 
@@ -334,8 +366,12 @@ share below.
      - 32.2%
 
 With the attenuators, f0 ∝ √(k2·k3)·g/C, so the MIM corner cancels to first
-order, and the simulated spread over the corners and crossings is -6.5% to
-+7.4% (section 3). The kit's FET corners used by the sign-off hold the oxide
+order, and the simulated spread over the corners and crossings is -6.7% to +7.2%
+(section 3). The kit's R and C corners are independent of its FET corners,
+and at the two pairings that the sign-off corners leave out (``make
+passives`` and ``signoff/passives.toml``, extracted core) f0 reads -6.21% and
+-8.52% at ss with R and C low (0 and 70 °C) and +9.21% and +7.29% at ff with
+R and C high, so the centre rises slightly with the MIM density. The kit's FET corners used by the sign-off hold the oxide
 thickness and the mobility at their nominal values, so that spread leaves
 both out. A hand estimate adds them. The attenuation ratios rise with the
 oxide thickness as (1 − k), the oxide part of C falls with it, and at an
@@ -350,9 +386,10 @@ thickness, which gives
 The kit's discrete FET corner files set the oxide thickness to 0.9635 and
 1.0365 of nominal at ff and ss (up to 1.052 at fs), which moves f0 by ±2.4%
 (up to 3.4%). A mobility spread of ±10%, assumed here and not taken from the
-kit, moves it by ±4%. Added in root-sum-square to the simulated +7.4%, the
-worst case reaches about 8.8%, inside the ±10% window but without margin. A
-linear worst case would exceed it. The resonance tuning loop locked to the
+kit, moves it by ±4%. Added in root-sum-square to the simulated +7.4% of the
+sign-off corners, the worst case reaches about 8.8%, and to the +9.21% of ff
+with R and C high at 0 °C about 10.3%, just outside the ±10% window. A
+linear worst case would exceed it further. The resonance tuning loop locked to the
 clock, which is beyond this design, is the remedy.
 
 7. Not met and not built
@@ -360,8 +397,9 @@ clock, which is beyond this design, is the remedy.
 
 The items below are not met or not built. Each stands in
 ``signoff/pending``, and the sign-off of the amplifier therefore ends in
-SIGNOFF OPEN. The drawn resonator alone (``signoff/resonator.toml``) ends in
-SIGNOFF PASS.
+SIGNOFF OPEN. The drawn resonator alone (``signoff/resonator.toml``) and the
+bandpass centre at the R and C pairings (``signoff/passives.toml``) end in
+SIGNOFF PASS. Every figure is taken at gmin = 1e-15.
 
 .. list-table::
    :header-rows: 1
@@ -370,63 +408,39 @@ SIGNOFF PASS.
    * - Row
      - Best figure
      - Reason
-   * - ``gate_dc``
-     - 129.1 to 210.8 mV
+   * - ``gate_op``, ``gate_op_crossings``
+     - 4.34 to 5.33 mV at 70 °C
      - Each attenuated gate takes its DC through a subthreshold feed whose
-       junction at the gate faces the substrate, so ngspice's gmin (1 pS)
-       outweighs the feed's 0.5 pA and the gate sits about 50 mV under its
-       node at the operating point, and 130 to 210 mV under it 5 ms after
-       power-up. Feeds in wells tied to their nodes with power-up switches
-       met the row on the schematic (0.149 mV), but ngspice's Newton method
-       fails on that circuit whenever the common mode of gm2's or gm3's gates
-       follows its node, and an operating point from a 5 ms power-up costs
-       about 200 s for each analysis of the whole amplifier. With the gates on
-       their nodes ``resonance`` reads -9.0% at typical (core extracted). Five
-       attempts are in the failure log.
-   * - ``gain_typ_samples``
-     - 42.42 dB (seed 1)
-     - The same gmin-biased gates put 190 mV of differential DC on bp in
-       that draw, which the output chopper turns into a square wave at the
-       followers. Ahead of the low-pass the draw reads 39.49 dB. The other
-       29 draws give 38.69 to 40.59 dB.
+       junction at the gate faces the substrate. At 70 °C that junction's
+       leakage flows through the feed and holds every gate under its node.
+       At 0 and 27 °C the gates sit within 0.21 mV of their nodes.
+   * - ``gate_dc``
+     - 125.4 to 206.8 mV
+     - The feeds need seconds to lift the gates after the supply ramp. The
+       power-on path (a switch across each feed, closed by a pulse from the
+       bias cell on a supply condition) is not built, nor are the 50 ms ramp
+       and the 1 ms dip to 1.2 V that ``gate_dc`` must then also pass.
    * - ``headroom``
-     - -16.3 mV (fast, 0 °C, 1.7 V)
+     - -27.1 mV (fast, 0 °C, 1.7 V)
      - The top device of a CMFB sense string falls below threshold with bp
-       88 mV under its common mode. Six-segment strings (+22.2 mV) and
-       seven-segment strings (+4.54 mV) clear it, but each worsened a
-       mismatch draw (seed 2 of ``dcgain`` at -46.5%; seed 28 of ``offset``
-       with bp at a rail, which gmin = 1e-15 removes), so neither is taken;
-       three recorded attempts. The same string misses at 1.9 V (-9.3 mV).
+       88 mV under its common mode (-20.5 mV at 1.9 V). Every other point
+       keeps at least 12.7 mV.
+   * - ``gain_1mv_samples``
+     - not measured on one of 30 draws
+     - On the seed-4 draw the bp common mode rings near 5.5 kHz at the 1 mV
+       swing, and the demodulated ±1 mV levels do not settle. The other 29
+       draws read -2.98% to +0.83%, and the error follows the f0 spread, which
+       needs larger G2 and G3 units.
    * - ``noise_low`` (stretch)
-     - 0.370 µVrms
+     - 0.373 µVrms
      - The regular-VT follower pair, taken for offset and headroom, raised
        the low-pass share from 0.108 to 0.170 µVrms.
 
-The 300-sample run of ``offset`` (``make offset-300`` on commit 2fc16cd,
-schematic with the resonator extracted, 90 minutes on 8 cores, the circuit
-as in the sign-off run) is not met: 6 of the 300 draws give no figure. In
-three (seeds 41, 243 and 277) the gmin-biased gates lock bp against a rail,
-and the gain at 0.1 mV reads negative; in three more (141, 272 and 286) the
-demodulated signal has not settled within a level, one of them (seed 141) at
--719 µV of offset. The other 294 draws give \|mean\| + 3 sigma = 81.2 µV
-(mean -1.5 µV, sigma 26.6 µV against the 26 µV budget), with three draws
-beyond 100 µV (-192.6, -134.7 and -112.6 µV). Over the same 294 draws the
-gain ahead of the low-pass stays within 38.39 to 40.75 dB, but the output
-gain spreads from 35.3 to 52.0 dB (14 draws outside 38 to 42 dB), because
-the low-pass sees bp's differential DC from the same gates; the 1 mV
-linearity reads -2.77% to +3.86% (one draw beyond ±3%). The row stands in
-``signoff/pending``. The 30-sample row of ``gate_dc`` is not built, because
-one run costs about 2.75 thread-minutes and the row is missed at the nominal
-draw.
-
-The simulated operating point of the attenuated gates is set by the
-simulator's gmin and not by the design, so every figure of section 3 that
-depends on the resonator's DC (f0, Q, the gain and its spread) is taken at an
-operating point that silicon would not have. In silicon the junction leakage
-is tens of fA at 70 °C, so the gates would follow their nodes, the tails
-would see the drain voltage they were designed for, and f0 would sit about
-11% higher at typical (the failure log, section 6). This must be resolved
-before the design is used.
+The 300-draw run of ``offset`` (``make offset-300``) has not been run at
+gmin = 1e-15 on the present offset deck. Its last run, at the default gmin
+on commit 2fc16cd, gave no figure on 6 of 300 draws, three of them locked
+through the gmin-biased gates, and 81.2 µV over the other 294. It stays in
+``signoff/pending``.
 
 8. Verification
 ---------------

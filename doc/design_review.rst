@@ -250,7 +250,7 @@ from a fresh clone, and run at crossings and over mismatch draws that the
 locked rows do not name (R20 to R25). One reviewer with only the
 specification and the changed plan then read the gate feeds, the new rows,
 the model and the datasheet (R26 to R30). The results below name the run
-that made them.
+that made them, at the default gmin.
 
 .. list-table::
    :header-rows: 1
@@ -360,6 +360,135 @@ that made them.
        which CI runs anyway (about 3 thread-minutes a sample).
      - CI time in the README, section 7: ``.ci/run`` in a clean clone of commit 5988406: 1502 s on 8 cores, ``make run`` included.
 
+The landed design was then run again with one change, gmin = 1e-15 in a
+copy of its configuration, and read against the physical operating point
+(R31 to R35). One reviewer with only the specification and the changed plan
+read the gate feeds, the power-on path, the stability proof and the noise
+bench (R36 to R40). The results below name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - R31
+     - Every bench started from the simulator's operating point: with the
+       default gmin every attenuated gate sat about 50 mV under its node,
+       and the resonator was centred, and the mismatch and headroom rows
+       read, on that state.
+     - serious
+     - Both configurations set ``[spice] options = "gmin=1e-15"``, with the
+       reason beside it. The documents are corrected to the runs at that
+       gmin.
+     - The sign-off run in ``.ci/run`` on a clean clone of commit 5cd0135,
+       at gmin 1e-15: every locked row met at every corner (gain 40.38 /
+       38.70 / 40.69 dB, resonance +1.00 / -4.33 / +5.36%, crossings -6.71%
+       to +7.21%, offset 66.7 µV, supply 1.331 µA). ``gate_op`` at gmin
+       1e-12 reads 44.6 to 59.7 mV against 0.12 to 5.33 mV at 1e-15.
+       README, datasheet and failure log corrected to that run.
+   * - R32
+     - At gmin 1e-15 the ``loop`` post stopped at typical and fast ("the loop
+       gain is not positive at the start of the sweep"), so the locked
+       stability rows got no value. gm3's gate common mode closes a slow
+       positive loop inside the resonator, and the circuit opened at a CMO
+       or CMI break has a right-half-plane pole.
+     - serious
+     - Stability below 1 Hz is shown by kicked transients (own rows
+       ``kick`` and ``kick_crossings``), which replace the four
+       ``loop_low`` rows.
+     - ``loop`` in the same run: margins 53.2 to 69.4° (bp), 69.2 to
+       71.8° (it), 87.2 to 87.8° (follower), met. ``kick`` at every corner
+       and crossing: at most 0.015 mV 1 s after the kick, met. Only the it
+       break at typical and fast starts negative (-591 to -1435 at 1 mHz);
+       the it break at slow and the bp break start positive, which the plan
+       and this finding did not expect (listed in ``signoff/pending``).
+   * - R33
+     - The gates need seconds after power-up (``gate_dc`` 125 to 207 mV), and
+       at 70 C the feeds' junction leakage holds them 4 to 5 mV under their
+       nodes at the operating point.
+     - serious
+     - Power-on switches and a feed that holds its gate at 70 C belong to
+       a later change of the circuit. Here the gates' DC is measured at
+       the operating point (``gate_op``) as well as after the ramp.
+     - Open. ``gate_dc``: 125.4 to 206.8 mV; ``gate_op``: 0.12 to 0.21 mV
+       at 0 and 27 C, 4.34 to 5.33 mV at 70 C. Both missed and listed.
+   * - R34
+     - The 1 mV linearity over mismatch follows the f0 spread: one of the 30
+       draws misses ±3%, and 7 of 298 draws of a 300-draw run.
+     - moderate
+     - Larger units for G2 and G3, or c2 + c3 halved, in a later change of the
+       circuit. The supply is also judged on every draw (own row
+       ``supply_samples``).
+     - ``offset`` in the same run: gain 38.66 to 40.78 dB and supply
+       1.249 to 1.395 µA over the 30 draws, met; 1 mV linearity -2.98% to
+       +0.83% on 29 draws, and the seed-4 draw does not settle at 1 mV (the
+       bp common mode rings near 5.5 kHz), so ``gain_1mv_samples`` reads not
+       measured and is listed. The 300-draw run was not made at gmin 1e-15
+       on the present deck and stays listed.
+   * - R35
+     - CI took 31 minutes, 43% of its thread time in the 30 ``offset``
+       samples.
+     - moderate
+     - The ``offset`` output levels are fitted from 1.25 ms of 3.25 ms,
+       and the negative levels run in a second transient from the
+       operating point (9867 time points against 13083). ``kick`` runs with
+       the clock static and Gear integration (about 12 s a run).
+     - ``.ci/run`` in a clean clone of commit 5cd0135, empty HOME: green
+       in 1637 s on 8 cores, ``make run`` included.
+   * - R36
+     - ``gate_dc`` reads the power-on switch, not the feed, so a feed drawn
+       open would pass.
+     - serious
+     - Own rows ``gate_op`` and ``gate_op_crossings``: the gates against
+       their nodes at the operating point, where the feeds alone hold them.
+     - Open. ``gate_op`` and ``gate_op_crossings`` built: 4.34 to 5.33 mV
+       at 70 C, missed and listed.
+   * - R37
+     - A 240 GΩ feed on 3 pF would leave 5 mV of a 20 mV kick after 1 s,
+       and a weaker or stronger feed trades the kick against the 70 C
+       leakage.
+     - moderate
+     - Both sides are measured: ``kick`` for the recovery and ``gate_op``
+       for the leakage. The feed itself changes in a later change of the
+       circuit.
+     - ``kick``: every node within 0.015 mV of the operating point 1 s
+       after the kick at every corner and crossing, met, so the feed's
+       recovery is far faster than 240 GΩ on 3 pF. ``gate_op`` at 70 C as
+       in R36.
+   * - R38
+     - The feeds' kT/C at bp (about 71 µVrms in 0.5 to 7 Hz) would read
+       0.74 µVrms at the input if the noise bench took the whole circuit's
+       baseband output, although the output chopper moves it to 8 kHz.
+     - moderate
+     - The unchopped line stays from a separate low-pass at the bp common
+       mode, and a test injects a known baseband noise at bp.
+     - Own rows ``noise_bp_left_out`` and ``noise_bp_injected`` (bench
+       ``noise_bp`` at slow and 70 C): an injection that reads 7.86 µVrms
+       at the static baseband output moves the noise figure by 0.016%, met.
+   * - R39
+     - The only breaks on the extracted cell cut the CMFB but never the slow
+       loop, so a rule that opens loops only where the opened circuit is
+       stable would leave the stability rows unmeasured.
+     - serious
+     - ``loop`` keeps its double injection at the joined pins, reads each
+       margin at the crossover and checks that the slow pole lies at least
+       two decades below it (own rows).
+     - ``loop`` as in R32; ``slow_pole_cm2`` and its crossings row: the
+       slow pole 4.06 to 4.28 decades below the crossover at typical and
+       fast, met.
+   * - R40
+     - A power-on pulse timed from wake-up misses a 50 ms ramp or a dip.
+     - moderate
+     - A pulse released on a supply condition and re-armed below it, in a later change of the
+       circuit.
+     - Not built. ``gate_dc`` with the slow ramp and the dip comes with the
+       power-on path, and the row is listed in ``signoff/pending``.
+
+
 3. Results of the covering runs
 -------------------------------
 
@@ -368,3 +497,6 @@ ee8ab77 (``signoff run signoff/pomrix.toml`` through ``make check``), with
 the resonator simulated from its extraction. The datasheet
 (``doc/datasheet.rst``, section 3) tables every row at every corner, and
 ``signoff/pending`` lists each row still missed with its best figure.
+The results of R31 to R40 come from the sign-off run that ``.ci/run`` made
+on a clean clone of commit 5cd0135 at gmin = 1e-15, unless a row names
+another run.

@@ -30,37 +30,44 @@ to SKY130.
 
 ## Results
 
-The table below gives the figures of one sign-off run of commit ee8ab77
-(`signoff run signoff/pomrix.toml` through `make check`), with the resonator
-simulated from its Magic extraction (`build/gds/resonator.gds`, capacitance
-only) and every other block from its schematic. The corners are typical (tt,
-1.8 V, 27 C), slow (ss, 1.7 V, 0 C, R and C high) and fast (ff, 1.9 V, 70 C,
-R and C low). The noise is an estimate from .noise with the choppers static
-and folding applied. The datasheet (`doc/datasheet.rst`) gives every figure
-with its source, the curves, and what is not met.
+The table below gives the figures of the sign-off run that `.ci/run` made
+on a clean clone of commit 5cd0135 (`signoff run signoff/pomrix.toml` through
+`make check`), at gmin = 1e-15, with the resonator simulated from its Magic
+extraction (`build/gds/resonator.gds`, capacitance only) and every other
+block from its schematic. The corners are typical (tt, 1.8 V, 27 C), slow
+(ss, 1.7 V, 0 C, R and C high) and fast (ff, 1.9 V, 70 C, R and C low). The
+noise is an estimate from .noise with the choppers static and folding
+applied. The datasheet (`doc/datasheet.rst`) gives every figure with its
+source, the curves, and what is not met.
 
 | Figure | Limit | typical | slow | fast | Status |
 |---|---|---|---|---|---|
-| Demodulated DC gain, 0.1 mV input (gain_typ, gain) | 38 to 42 dB at typical, 34 to 43 dB | 40.29 dB | 38.46 dB | 40.69 dB | met |
-| Gain at 1 mV against 0.1 mV (gain_1mv) | within ±3% | -0.67% | -1.61% | +0.33% | met |
-| Bandpass centre against the 8 kHz clock (resonance) | within ±10% | +1.22% | -4.29% | +5.67% | met |
-| Same at 0 and 70 C (own row resonance_crossings) | within ±10% | +1.92, -0.03% | -4.29, -6.49% | +7.40, +5.67% | met |
-| Input noise, 0.5 to 7 Hz (noise), estimate from .noise | at most 0.6 µVrms at slow, 70 C | | 0.370 µVrms | | met (stretch 0.35 missed) |
-| Residual input offset, \|mean\| + 3 sigma of 30 samples (offset) | within ±100 µV | 71.2 µV | | | met |
-| Supply current, host bias excluded (supply) | at most 1.4 µA | 1.328 µA | 1.183 µA | 1.583 µA | met at typical |
-| bp, it common mode settled after power-up (startup_cm1, cm2) | at most 5 ms | 0.97, 1.29 ms | 1.00, 1.12 ms | 2.64, 2.64 ms | met |
-| Phase margin, bp and it loops and follower (stability) | at least 45° | 65.6, 73.1, 87.5° | 71.8, 74.1, 87.8° | 56.9, 71.8, 87.2° | met |
-| Model gain against transistors (model_gain) | within ±0.5 dB | -0.02 dB | +0.14 dB | -0.13 dB | met |
-| Bridge current for 0.04 g, model (bridge_current, stretch) | at most 1 µA | 0.87 µA | 0.90 µA | 0.95 µA | met |
-| Gain over 30 mismatch samples (own rows gain_typ_samples, gain_1mv_samples) | 38 to 42 dB, within ±3% | 38.69 to 42.42 dB, -2.32 to +0.76% | | | gain missed by one draw |
-| Attenuated gate DC 5 ms after power-up (own row gate_dc) | at most 2 mV | 129.1, 197.2 mV | 131.9, 135.5 mV | 129.4, 210.8 mV | missed |
-| Headroom at the peak swing (own row headroom) | at least 0 mV | | | -16.3 mV (0 C, 1.7 V), -9.3 mV (0 C, 1.9 V) | missed |
-| Other own rows (ota, follower, gm1 offset, low-band loop gain) | README, section 5 | | | | met |
+| Demodulated DC gain, 0.1 mV input (gain_typ, gain) | 38 to 42 dB at typical, 34 to 43 dB | 40.38 dB | 38.70 dB | 40.69 dB | met |
+| Gain at 1 mV against 0.1 mV (gain_1mv) | within ±3% | -0.52% | -1.76% | +0.25% | met |
+| Bandpass centre against the 8 kHz clock (resonance) | within ±10% | +1.00% | -4.33% | +5.36% | met |
+| Same at 0 and 70 C (own row resonance_crossings) | within ±10% | +1.82, -0.30% | -4.33, -6.71% | +7.21, +5.36% | met |
+| Same with R and C low at ss, high at ff, 0 and 70 C (own row resonance_passives) | within ±10% | | -6.21, -8.52% | +9.21, +7.29% | met |
+| Input noise, 0.5 to 7 Hz (noise), estimate from .noise | at most 0.6 µVrms at slow, 70 C | | 0.373 µVrms | | met (stretch 0.35 missed) |
+| Residual input offset, \|mean\| + 3 sigma of 30 samples (offset) | within ±100 µV | 66.7 µV | | | met |
+| Supply current, host bias excluded (supply) | at most 1.4 µA | 1.331 µA | | | met |
+| bp, it common mode settled after power-up (startup_cm1, cm2) | at most 5 ms | 0.97, 1.31 ms | 1.00, 1.13 ms | 2.63, 2.64 ms | met |
+| Phase margin, bp and it loops and follower (stability) | at least 45° | 62.8, 70.8, 87.5° | 69.4, 71.8, 87.8° | 53.2, 69.2, 87.2° | met |
+| Model gain against transistors (model_gain) | within ±0.5 dB | -0.01 dB | -0.01 dB | +0.01 dB | met |
+| Bridge current for 0.04 g, model (bridge_current, stretch) | at most 1 µA | 0.87 µA | 0.90 µA | 0.94 µA | met |
+| Gain and supply over 30 mismatch samples (own rows gain_typ_samples, supply_samples) | 38 to 42 dB, at most 1.4 µA | 38.66 to 40.78 dB, 1.249 to 1.395 µA | | | met |
+| 1 mV linearity over 30 mismatch samples (own row gain_1mv_samples) | within ±3% | -2.98 to +0.83% on 29 draws | | | not measured on one draw |
+| Return 1 s after a 20 mV kick of gates, bp and it (own rows kick) | at most 1 mV | 0.003 mV | 0.015 mV | 0.001 mV | met |
+| Attenuated gate DC at the operating point, 0 and 70 C (own rows gate_op) | at most 2 mV | 0.15, 4.88 mV | 0.18, 5.33 mV | 0.12, 4.34 mV | missed at 70 C |
+| Attenuated gate DC 5 ms after power-up, 0 and 70 C (own row gate_dc) | at most 2 mV | 125.4, 193.5 mV | 129.1, 132.2 mV | 125.7, 206.8 mV | missed |
+| Headroom at the peak swing (own row headroom) | at least 0 mV | | | -27.1 mV (0 C, 1.7 V), -20.5 mV (0 C, 1.9 V) | missed |
+| Other own rows (ota, follower, gm1 offset, slow pole, noise injection) | README, section 5 | | | | met |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. The drawn
 resonator alone (`signoff run signoff/resonator.toml`) ends in `SIGNOFF PASS`:
 DRC, LVS, extraction, its own centre-frequency row and its planted layout
-fault. The amplifier ends in `SIGNOFF OPEN`: the rows still open are in
+fault. So does the bandpass centre at the R and C pairings
+(`signoff/passives.toml`). The amplifier ends in `SIGNOFF OPEN`, 29 of 34
+rows met and both planted circuit faults caught: the rows still open are in
 `signoff/pending` with their best figures and reasons (section 7).
 
 ## 1. Ports
@@ -135,7 +142,7 @@ Two commands do all the set-up on a fresh machine, in a clone of this
 repository:
 
 ```
-make run      # the amplifier at the typical corner: dcgain, resonance, noise, startup and loop
+make run      # the amplifier at the typical corner: dcgain, resonance, noise, startup, loop and kick
 make check    # unit tests, the drawn core, signoff run on every configuration in signoff/, then signoff/pending
 ```
 
@@ -246,49 +253,56 @@ model's gain with it, by `gain_typ`.
 
 ## 7. Status
 
-Every locked row of the specification is met at every corner, the model's
-agreement included, with the resonator simulated from its extraction. Three
-of the project's own rows are missed and stand in `signoff/pending`, with the
-300-draw run of `offset` (`make offset-300` on commit 2fc16cd): 6 of its 300
-draws give no figure (three lock bp through the gates described next, three
-do not settle), and the other 294 give 81.2 µV, |mean| + 3 sigma.
+Every locked row of the specification is met at every corner, the stability
+rows and the model's agreement included, with the resonator simulated from
+its extraction and every configuration at gmin = 1e-15. The rows that stand
+in `signoff/pending` are the project's own, and they all come from the
+attenuated gates' DC feeds, the CMFB sense strings and the 1 mV linearity
+under mismatch.
 
-The serious one is the DC of the attenuated gates. Each gate takes its DC
-through a subthreshold feed whose junction at the gate faces the substrate,
-so ngspice's gmin outweighs the feed and holds each gate about 50 mV under
-its node at the operating point (0.18 mV with gmin = 1e-15), and 130 to
-210 mV under it 5 ms after power-up (`gate_dc`). Under mismatch the same
-effect puts 190 mV of differential DC on bp in the seed-1 draw, which misses
-`gain_typ_samples` by 0.42 dB. Feeds in wells tied to their nodes, with
-power-up switches closed by a pulse from the bias cell, met `gate_dc` on the
-schematic (0.149 mV), but ngspice's Newton method fails on that circuit
-whenever the common mode of gm2's or gm3's gates follows its node, although
-the circuit has one stable state; an operating point from a 5 ms power-up
-finds it, at about 200 s for each analysis of the whole amplifier. With the
-gates on their nodes `resonance` reads -9.0% at typical (core extracted), so the
-resonator is centred on a gmin-biased operating point that silicon would not
-have, and must be re-centred once a feed is found whose operating point
-Newton's method can solve. The third open row is headroom: a CMFB sense
-string top device at fast and 0 C (-16.3 mV at 1.7 V, -9.3 mV at 1.9 V);
-strings of six and of seven segments clear it, but each worsened a mismatch
-draw (six: seed 2 of `dcgain` at -46.5%; seven: seed 28 of `offset` locks
-bp at a rail, which gmin = 1e-15 removes). The stretch noise row (0.35 µVrms) is missed
-at 0.370 µVrms since the regular-VT follower pair was taken for offset and
-headroom. `doc/failures.rst` records every attempt with its figures.
+At the operating point every attenuated gate sits within 0.21 mV of its node
+at 0 and 27 C, but at 70 C the feeds' junction leakage to the substrate flows
+through the feed and holds every gate 4.3 to 5.3 mV under its node
+(`gate_op_crossings`, and `gate_op` at fast). After the supply ramp the feeds
+need seconds to lift the gates, so `gate_dc` reads 125 to 207 mV 5 ms after the
+supply reaches 90%. Both wait for a feed that holds its gate at 70 C and for
+the power-on path of the plan (a switch across each feed, closed by a pulse
+from the bias cell), which is not built and is listed. The closed common-mode
+loops are stable below 1 Hz: every gate and both nodes of bp and it return to
+within 0.016 mV of the operating point 1 s after a 20 mV kick at every corner
+and crossing.
+
+`headroom` misses at fast and 0 C (-27.1 mV at 1.7 V, -20.5 mV at 1.9 V),
+where the top device of a CMFB sense string falls below threshold with bp
+88 mV under its common mode. The earlier attempts ran at the default gmin,
+so none of them counts at the physical operating point.
+
+Over the 30 mismatch samples at typical the gain and the supply are met on
+every draw (38.66 to 40.78 dB and at most 1.395 µA). The 1 mV linearity
+reads -2.98% to +0.83% on 29 draws, following the f0 spread, and on the seed-4
+draw its ±1 mV levels do not settle (the bp common mode rings near 5.5 kHz
+at that swing), so `gain_1mv_samples` reads not measured and is listed.
+The 300-draw run of `offset` (`make offset-300`) has not been run at
+gmin = 1e-15 on the present offset deck; its last run, at the default gmin on
+commit 2fc16cd, gave no figure on 6 of 300 draws, and it stays listed.
+
+`doc/failures.rst` records every attempt with its figures.
 
 `doc/failures.rst` keeps the design failures met so far, and
 `doc/design_review.rst` the findings of the design review with the runs that
 cover them.
 
-`.ci/run` in a clean clone of commit 5988406, with an empty HOME and a
-read-only copy of the shared documents beside it, was green in 1502 s on 8
-cores (`make run`, then `make check`), with the same figures as above.
+`.ci/run` in a clean clone of commit 5cd0135, with an empty HOME and a
+read-only copy of the shared documents beside it, was green in 1637 s on 8
+cores (`make run`, then `make check`), with the figures above.
 
 ## 8. Figures
 
 The figures are drawn by `make plots` (module `pomrix.plots`) from the run
 folders of the sign-off run of commit ee8ab77 and of `make clock-sweep` on
-the same commit. The datasheet shows all of them.
+the same commit, both at the default gmin. They have not been redrawn at
+gmin = 1e-15, where the figures of the results table moved by at most
+0.24 dB and 0.4% of f0. The datasheet shows all of them.
 
 ![Bandpass response at the three corners](doc/resonance.png)
 
