@@ -5,16 +5,18 @@
 * Eight series triode devices, one gate. The gate-to-channel capacitance feeds
 * the output common mode forward into the sense node with the wrong sign,
 * which sets a right-half-plane zero, so the string is no longer than the
-* loop gain needs.
+* loop gain needs. The top device is lvt because its source and body bias
+* stand highest, and a regular device there falls below threshold at fast
+* and 0 C with bp at its low peak.
 .subckt cmfb_string TOP G VSS
-x1    TOP   G     n1    VSS  sky130_fd_pr__nfet_01v8  w=0.42      l=16  ad=0.122          as=0.122          pd=1.42               ps=1.42               $ triode segment, long for high R
-x2    n1    G     n2    VSS  sky130_fd_pr__nfet_01v8  w=0.42      l=16  ad=0.122          as=0.122          pd=1.42               ps=1.42
-x3    n2    G     n3    VSS  sky130_fd_pr__nfet_01v8  w=0.42      l=16  ad=0.122          as=0.122          pd=1.42               ps=1.42
-x4    n3    G     n4    VSS  sky130_fd_pr__nfet_01v8  w=0.42      l=16  ad=0.122          as=0.122          pd=1.42               ps=1.42
-x5    n4    G     n5    VSS  sky130_fd_pr__nfet_01v8  w=0.42      l=16  ad=0.122          as=0.122          pd=1.42               ps=1.42
-x6    n5    G     n6    VSS  sky130_fd_pr__nfet_01v8  w=0.42      l=16  ad=0.122          as=0.122          pd=1.42               ps=1.42
-x7    n6    G     n7    VSS  sky130_fd_pr__nfet_01v8  w=0.42      l=16  ad=0.122          as=0.122          pd=1.42               ps=1.42
-x8    n7    G     VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.42      l=16  ad=0.122          as=0.122          pd=1.42               ps=1.42
+x1    TOP   G     n1    VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=16  ad=0.122          as=0.122          pd=1.42               ps=1.42               $ lvt top, on at the low peak
+x2    n1    G     n2    VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=16  ad=0.122          as=0.122          pd=1.42               ps=1.42               $ triode segment, long for high R
+x3    n2    G     n3    VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=16  ad=0.122          as=0.122          pd=1.42               ps=1.42
+x4    n3    G     n4    VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=16  ad=0.122          as=0.122          pd=1.42               ps=1.42
+x5    n4    G     n5    VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=16  ad=0.122          as=0.122          pd=1.42               ps=1.42
+x6    n5    G     n6    VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=16  ad=0.122          as=0.122          pd=1.42               ps=1.42
+x7    n6    G     n7    VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=16  ad=0.122          as=0.122          pd=1.42               ps=1.42
+x8    n7    G     VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=16  ad=0.122          as=0.122          pd=1.42               ps=1.42
 .ends cmfb_string
 
 * CMO is a low-impedance diode node. Its current falls as the sensed

@@ -250,7 +250,15 @@ def load(name):
 
 
 def string(cmfb, name):
-    return tuple(f"{cmfb}.{name}.x{k}" for k in range(1, 9))
+    """The lvt top device alone, then the regular segments on one diffusion."""
+    return [f"{cmfb}.{name}.x1", tuple(f"{cmfb}.{name}.x{k}" for k in range(2, 9))]
+
+
+def strings(cmfb, sense, ref, node, vcm):
+    """Row of a sense and a reference string on their loop's own p-well."""
+    return ("nfet", [*string(cmfb, sense), *string(cmfb, ref)],
+            channel(f"{cmfb}.sense", node, f"{cmfb}.{sense}.n1", f"{cmfb}.ref", f"{cmfb}.{ref}.n1", vcm),
+            f"{cmfb}.sb")
 
 
 def feed(name):
@@ -321,14 +329,10 @@ def floorplan(group):
         ("nfet", [name for ota in gm3 for name in unit(ota, 7, 9, 10, 8)], "above"),
 
         # common-mode sense and reference strings, on p-wells of their own
-        ("nfet", [string("xcm1", "xtp"), string("xcm1", "xr1")], c("xcm1.sense", "BPP", "xcm1.ref", "VCM1"),
-                 "xcm1.sb"),
-        ("nfet", [string("xcm1", "xtn"), string("xcm1", "xr2")], c("xcm1.sense", "BPN", "xcm1.ref", "VCM1"),
-                 "xcm1.sb"),
-        ("nfet", [string("xcm2", "xtp"), string("xcm2", "xr1")], c("xcm2.sense", "ITP", "xcm2.ref", "VCM2"),
-                 "xcm2.sb"),
-        ("nfet", [string("xcm2", "xtn"), string("xcm2", "xr2")], c("xcm2.sense", "ITN", "xcm2.ref", "VCM2"),
-                 "xcm2.sb"),
+        strings("xcm1", "xtp", "xr1", "BPP", "VCM1"),
+        strings("xcm1", "xtn", "xr2", "BPN", "VCM1"),
+        strings("xcm2", "xtp", "xr1", "ITP", "VCM2"),
+        strings("xcm2", "xtn", "xr2", "ITN", "VCM2"),
 
         # loads, trims and PMOS references
         ("pfet", [load(f"{ota}.x{k}") for ota in gm3 for k in (11, 13, 14, 12)],
