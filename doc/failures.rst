@@ -511,3 +511,31 @@ term. ff with R and C high at 0 C keeps only 0.79% of the ±10% window, so
 that point is now an own row (``resonance_passives`` in
 ``signoff/passives.toml``). Gain and 1 mV linearity stay inside their rows
 there (36.18 to 40.01 dB, -2.01% to +1.51%).
+
+**Sense string top at gmin = 1e-15.** The -27.1 mV that ``headroom`` read at
+fast, 0 C and 1.7 V on the extracted core (commit 1967bc2) lies 24.2 mV below
+the device's own margin. Magic named the top device's drain and source the
+other way round, and the bench takes VGS to the terminal named source, which
+was then the sense node one segment above the channel's low end. The
+schematic reads -2.92 mV at the same point (``signoff sim`` of headroom with
+``--schematic``, run build/headroom/base_sch). Two changes of
+``cells/cmfb.spice`` were run on the schematic of that commit and not
+committed. Seven segments gave 12.86 mV there (build/headroom/seg7_sch) and
+took the it loop's gain at 1 mHz at fast, 0 C from -639 to -428 against 381 at
+10 Hz (build/headroom/base_loop, seg7_loop), and with an eighth of the strings'
+gate area gone from bp and it they would move f0 up. A floor of four diodes in
+place of two, with eight segments, gave at least 36.76 mV at all twelve
+points (build/headroom/floor4_sch12), but it halved the common-mode loop
+gains. The opened it loop at fast, 0 C then rose from 269 at 1 mHz to 322 at
+the slow pole, so the loop post could not place that pole and
+``slow_pole_cm2_crossings`` had no figure there (build/headroom/floor4_loop).
+Each gain of margin at the string top costs sense gain, because the top device
+near threshold gives most of it. The top device of every string is now an
+nfet_01v8_lvt of the same size, drawn apart from the segments below it so
+that the extraction names its drain on the sense node (commit aa24c72). On the
+extracted core the strings keep at least 79.77 mV and the row 47.02 mV, at the
+output chopper, at fast, 0 C and 1.7 V (build/headroom/lvt8_ext12). Both loops
+keep at least 56.78 degrees and the it loop's slow pole at least 3.95 decades
+below its crossover (lvt8_ext_loop), ``kick`` reads at most 0.0133 mV
+(lvt8_ext_kick), and the resonance reads +0.95%, -4.31% and +5.20%, -6.70% to
++7.00% at the crossings (lvt8_ext_res).
