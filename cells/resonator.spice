@@ -4,7 +4,7 @@
 
 * The common-mode loops close outside the cell: each CMO pin drives the CMI pin
 * of its loop in the top cell, so the loop bench can open them on this cell.
-.subckt resonator VDD VSS BPP BPN IBP IBN VCM1 VCM2 CMO1 CMI1 CMO2 CMI2
+.subckt resonator VDD VSS BPP BPN IBP IBN VCM1 VCM2 CMO1 CMI1 CMO2 CMI2 PON
 
 *------------------------------------------------------------------------------
 * Bias
@@ -41,9 +41,9 @@ xb3   IBP   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29
 xb4   IBP   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit diode, 2.5 nA
 
 * Gates of the attenuators' DC feeds. The wide replica at 2.5 nA sets each
-* feed near 0.1 pA per UT at VDS = 0, about 240 GOhm, within 7% from 0 to
-* 70 C. The narrow feed units sit in another bin than the replica, so the
-* W/L ratio sets the level only roughly.
+* feed near 1 pA per UT at VDS = 0, 25 to 40 GOhm over the corners and within
+* 12% from 0 to 70 C. The narrow feed units sit in another bin than the
+* replica, so the W/L ratio sets the level only roughly.
 xf1   vr1   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit source, 2.5 nA
 xr11  vr1   vr1   VCM1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
 xr12  vr1   vr1   VCM1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053
@@ -102,7 +102,8 @@ xog2p11  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=
 xog2p12  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog2p13  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog2p14  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
-xdg2p   BPP  g2p  vr1  VSS  dc_feed
+xdg2p   BPP  g2p  vr1  VDD  VSS  dc_feed
+xsg2p   BPP  PON  g2p  VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ power-on switch, minimum diffusions
 xag2n1  BPN  g2n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag2n2  BPN  g2n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xog2n1  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
@@ -119,7 +120,8 @@ xog2n11  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=
 xog2n12  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog2n13  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog2n14  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
-xdg2n   BPN  g2n  vr1  VSS  dc_feed
+xdg2n   BPN  g2n  vr1  VDD  VSS  dc_feed
+xsg2n   BPN  PON  g2n  VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ power-on switch, minimum diffusions
 
 * gm4, 5 MIM over 12 oxide units a side
 xag4p1  BPP  g4p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
@@ -139,7 +141,8 @@ xog4p9  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1
 xog4p10  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog4p11  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog4p12  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
-xdg4p   BPP  g4p  vr1  VSS  dc_feed
+xdg4p   BPP  g4p  vr1  VDD  VSS  dc_feed
+xsg4p   BPP  PON  g4p  VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ power-on switch, minimum diffusions
 xag4n1  BPN  g4n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag4n2  BPN  g4n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag4n3  BPN  g4n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
@@ -157,7 +160,8 @@ xog4n9  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1
 xog4n10  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog4n11  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog4n12  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
-xdg4n   BPN  g4n  vr1  VSS  dc_feed
+xdg4n   BPN  g4n  vr1  VDD  VSS  dc_feed
+xsg4n   BPN  PON  g4n  VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ power-on switch, minimum diffusions
 
 * gm3, 6 MIM over 7 oxide units a side
 xag3p1  ITP  g3p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
@@ -173,7 +177,8 @@ xog3p4  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1
 xog3p5  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog3p6  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog3p7  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
-xdg3p   ITP  g3p  vr2  VSS  dc_feed
+xdg3p   ITP  g3p  vr2  VDD  VSS  dc_feed
+xsg3p   ITP  PON  g3p  VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ power-on switch, minimum diffusions
 xag3n1  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag3n2  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag3n3  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
@@ -187,7 +192,8 @@ xog3n4  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1
 xog3n5  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog3n6  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog3n7  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
-xdg3n   ITN  g3n  vr2  VSS  dc_feed
+xdg3n   ITN  g3n  vr2  VDD  VSS  dc_feed
+xsg3n   ITN  PON  g3n  VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ power-on switch, minimum diffusions
 
 *------------------------------------------------------------------------------
 * Integrating capacitance
