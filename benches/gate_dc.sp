@@ -14,11 +14,14 @@ vsig    inp  midp  0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(clk) v(xdut.bpp) v(xdut.bpn) v(xdut.xres.itp) v(xdut.xres.itn)
+save v(vdd) v(clk) v(xdut.pon) v(xdut.xbias.det) v(xdut.xbias.tim) v(xdut.bpp) v(xdut.bpn) v(xdut.xres.itp) v(xdut.xres.itn)
 + v(xdut.xres.g2p) v(xdut.xres.g2n) v(xdut.xres.g4p) v(xdut.xres.g4n) v(xdut.xres.g3p) v(xdut.xres.g3n)
 tran 1u 6.3m 0 5u
 let supply = v(vdd)
 let clk    = v(clk)
+let pon    = v(xdut.pon)
+let det    = v(xdut.xbias.det)
+let timer  = v(xdut.xbias.tim)
 let bpp    = v(xdut.bpp)
 let bpn    = v(xdut.bpn)
 let itp    = v(xdut.xres.itp)
@@ -29,6 +32,6 @@ let g4p    = v(xdut.xres.g4p)
 let g4n    = v(xdut.xres.g4n)
 let g3p    = v(xdut.xres.g3p)
 let g3n    = v(xdut.xres.g3n)
-wrdata gate_dc.dat supply clk bpp bpn itp itn g2p g2n g4p g4n g3p g3n
+wrdata gate_dc.dat supply clk pon det timer bpp bpn itp itn g2p g2n g4p g4n g3p g3n
 .endc
 .end

@@ -13,6 +13,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
+let supply = v(vdd)
+let pon    = v(xdut.pon)
 let bpp    = v(xdut.bpp)
 let bpn    = v(xdut.bpn)
 let itp    = v(xdut.xres.itp)
@@ -23,6 +25,6 @@ let g4p    = v(xdut.xres.g4p)
 let g4n    = v(xdut.xres.g4n)
 let g3p    = v(xdut.xres.g3p)
 let g3n    = v(xdut.xres.g3n)
-wrdata gate_op.dat bpp bpn itp itn g2p g2n g4p g4n g3p g3n
+wrdata gate_op.dat supply pon bpp bpn itp itn g2p g2n g4p g4n g3p g3n
 .endc
 .end

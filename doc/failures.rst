@@ -511,3 +511,15 @@ term. ff with R and C high at 0 C keeps only 0.79% of the ±10% window, so
 that point is now an own row (``resonance_passives`` in
 ``signoff/passives.toml``). Gain and 1 mV linearity stay inside their rows
 there (36.18 to 40.01 dB, -2.01% to +1.51%).
+
+**Power-on timer that charged upwards.** The first power-on pulse with
+substrate switches charged its timer capacitor from VDD through an eighth of
+a mirror unit and released PON when the capacitor crossed an inverter. Its
+only DC state was the right one (timer at VDD, PON low), yet gate_op at fast,
+0 C fell back to a transient operating point (``signoff sim`` of gate_op at
+fast with both crossings on the schematic, commit 80c8692). Gmin stepping
+pulls every high-impedance node towards VSS, so the timer sat low during the
+search, PON rose and the six switches tied the gates to their nodes, which
+is the trap of the node-tied feeds above. The same deck converged by dynamic
+gmin stepping with the switches' gates on VSS. The timer now starts at VDD
+and discharges, so every node of the pulse rests at VSS with PON low.

@@ -538,6 +538,44 @@ def gate_dc(folder):
     report_worst_gate("gate_dc", errors)
 
 
+def supply_recovered(time, supply):
+    """Last time the supply rises through 90% of its final value."""
+    level = 0.9 * supply[-1]
+    below = np.nonzero(supply < level)[0]
+    if len(below) == 0:
+        raise WaveError("the supply never falls below 90% of its final value")
+    if below[-1] == len(supply) - 1:
+        raise WaveError("the supply ends below 90% of its final value")
+    return float(time[below[-1] + 1])
+
+
+def gate_dc_static(folder, name):
+    """Gates against their nodes over 1 ms from 5 ms after the supply recovers.
+
+    The clock is static in these decks, so the window is a span of time.
+    """
+    table = read_table(folder / f"{name}.dat", ["supply", *GATE_NODES, *sorted(set(GATE_NODES.values()))])
+    time = table["scale"]
+    first = supply_recovered(time, table["supply"]) + GATE_DC_DELAY_S
+    last = first + GATE_DC_SPAN_S
+    if time[-1] < last:
+        raise WaveError(f"{name}.dat ends {1e3 * (last - time[-1]):.3g} ms before its window does")
+
+    errors = {}
+    for gate, node in GATE_NODES.items():
+        difference = table[gate] - table[node]
+        errors[gate] = integral(time, difference, first, last) / (last - first)
+    report_worst_gate(name, errors)
+
+
+def gate_dc_ramp(folder):
+    gate_dc_static(folder, "gate_dc_ramp")
+
+
+def gate_dc_dip(folder):
+    gate_dc_static(folder, "gate_dc_dip")
+
+
 def report_worst_gate(name, errors):
     """Print the largest gate error in mV, as a magnitude and with its sign."""
     worst = worst_magnitude(errors.values())
@@ -564,9 +602,15 @@ def operating_point_solved(folder):
 
 def gate_op(folder):
     operating_point_solved(folder)
-    table = read_table(folder / "gate_op.dat", [*GATE_NODES, *sorted(set(GATE_NODES.values()))])
+    table = read_table(folder / "gate_op.dat", ["pon", *GATE_NODES, *sorted(set(GATE_NODES.values()))])
     if len(table["scale"]) != 1:
         raise WaveError(f"gate_op.dat holds {len(table['scale'])} operating points, not one")
+    # The figure belongs to the feeds only while the power-on switches are
+    # open. wrdata writes the supply, the deck's first vector, as the scale.
+    supply = table["scale"][0]
+    if table["pon"][0] > 0.1 * supply:
+        raise WaveError(f"PON sits at {table['pon'][0]:.3g} V at the operating point, so the switches "
+                        f"hold the gates")
     errors = {gate: float(table[gate][0] - table[node][0]) for gate, node in GATE_NODES.items()}
     report_worst_gate("gate_op", errors)
 
@@ -608,7 +652,8 @@ def kick(folder):
 BENCHES = {"dcgain": dcgain, "offset": offset, "follower_offset": follower_offset,
            "follower_linearity": follower_linearity, "resonance": resonance, "loop": loop,
            "noise": noise, "noise_bp": noise_bp, "startup": startup, "ota": ota, "share": share,
-           "gate_dc": gate_dc, "gate_op": gate_op, "kick": kick}
+           "gate_dc": gate_dc, "gate_dc_ramp": gate_dc_ramp, "gate_dc_dip": gate_dc_dip,
+           "gate_op": gate_op, "kick": kick}
 
 
 def main(argv):

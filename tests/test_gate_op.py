@@ -19,9 +19,9 @@ No. of Data Rows : 1
 """
 
 
-def op_run(folder, errors, rows=1, log=SOLVED_LOG):
-    """An op table as wrdata writes it (first node as the scale), and its log."""
-    columns = {"brt": 0.035, **NODES}
+def op_run(folder, errors, rows=1, log=SOLVED_LOG, pon=0.0):
+    """An op table as wrdata writes it (first vector as the scale), and its log."""
+    columns = {"supply": 1.8, "pon": pon, **NODES}
     for gate, node in bench.GATE_NODES.items():
         columns[gate] = NODES[node] + errors.get(gate, 0.0)
     row = " ".join(f"{value:.10e}" for value in columns.values())
@@ -100,3 +100,19 @@ def test_gate_op_transient_fallback_fails(tmp_path, capsys):
 def test_gate_op_without_a_log_fails(tmp_path):
     op_run(tmp_path, {"g2p": -1e-3}, log=None)
     assert bench.main(["bench", "gate_op", str(tmp_path)]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Power-on switches
+# ------------------------------------------------------------------------------
+
+def test_gate_op_with_pon_high_fails(tmp_path, capsys):
+    op_run(tmp_path, {"g2p": -0.1e-3}, pon=1.8)
+    assert bench.main(["bench", "gate_op", str(tmp_path)]) == 1
+    assert "gate_op_mv" not in capsys.readouterr().out
+
+
+def test_gate_op_with_pon_low_reads(tmp_path, capsys):
+    op_run(tmp_path, {"g2p": -0.1e-3}, pon=2e-9)
+    assert bench.main(["bench", "gate_op", str(tmp_path)]) == 0
+    assert figures(capsys)["gate_op_mv"] == pytest.approx(0.1, abs=1e-4)
