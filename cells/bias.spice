@@ -25,7 +25,9 @@ x12     n11 TOP S   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.12
 
 * Each mirror device is two w=4 l=16 halves in series, the W/L of the w=2
 * l=16 unit at four times its area. Every block shares this mirror's
-* mismatch, so its area sets much of the supply and f0 spread.
+* mismatch, so its area sets much of the supply and f0 spread. The sink into
+* the PMOS diode and the diode itself are single devices that every PMOS
+* source copies, so each is four w=8 l=16 quarters, sixteen unit areas.
 
 * input diode, five units for 50 nA
 xdn1a   IBIAS IBIAS dn1m VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ IC 0.2, long for matching
@@ -46,12 +48,16 @@ xsg1ba  IBP_GM1 IBIAS sg1bm VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16
 xsg1bb  sg1bm IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ second half
 xsresa  IBP_RES IBIAS sresm VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 nA
 xsresb  sresm IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ second half
-xspma   pgate IBIAS spmm VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 10 nA into the PMOS diode
-xspmb   spmm IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ second half
+xspma   pgate IBIAS spm1 VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ 10 nA into the PMOS diode, 16 unit areas
+xspmb   spm1 IBIAS spm2 VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ quarter of the device
+xspmc   spm2 IBIAS spm3 VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ quarter of the device
+xspmd   spm3 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ quarter of the device
 
 * PMOS diode and sources
-xdpa    pgate pgate dpm VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ unit, IC 0.7
-xdpb    dpm pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ second half
+xdpa    pgate pgate dp1 VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ unit, IC 0.7, 16 unit areas
+xdpb    dp1 pgate dp2 VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ quarter of the device
+xdpc    dp2 pgate dp3 VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ quarter of the device
+xdpd    dp3 pgate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ quarter of the device
 xpres1a IBN_RES pgate pres1m VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 20 nA, two units
 xpres1b pres1m pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ second half
 xpres2a IBN_RES pgate pres2m VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit
@@ -87,13 +93,13 @@ xsd1    sen IBIAS sd1 VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.
 xsd2    sd1 IBIAS sd2 VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ quarter unit
 xsd3    sd2 IBIAS sd3 VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ quarter unit
 xsd4    sd3 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ quarter unit
-xdc     det sen VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ comparator, lvt and wide to end the range near 1.6 V
+xdc     det sen VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ comparator, lvt and wide: threshold under 1.6 V at slow, 0 C
 xpd1    pd1 pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ quarter unit, four in series
 xpd2    pd2 pgate pd1 VDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ quarter unit
 xpd3    pd3 pgate pd2 VDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ quarter unit
 xpd4    det pgate pd3 VDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ quarter unit
 xnd     detb det VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42        $ det inverted for the reset
-xpdb    detb det VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpdb    detb det VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42      $ minimum, drives one gate
 
 * timer
 xrt     tim detb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42        $ reset to VDD
@@ -112,10 +118,10 @@ xct4    VSS tim VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58
 xct5    VSS tim VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58          $ timer capacitor unit
 xct6    VSS tim VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58          $ timer capacitor unit
 
-* output inverters; the first is long, as the timer crosses it slowly
-xin1    ob1 tim VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xip1    ob1 tim VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xin2    PON ob1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xip2    PON ob1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* output inverters
+xin1    ob1 tim VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42       $ long, the timer crosses it slowly
+xip1    ob1 tim VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42       $ long, as xin1
+xin2    PON ob1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives six switch gates
+xip2    PON ob1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum
 
 .ends bias

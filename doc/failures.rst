@@ -523,3 +523,21 @@ search, PON rose and the six switches tied the gates to their nodes, which
 is the trap of the node-tied feeds above. The same deck converged by dynamic
 gmin stepping with the switches' gates on VSS. The timer now starts at VDD
 and discharges, so every node of the pulse rests at VSS with PON low.
+
+**Gates after a slow supply ramp.** With the discharging timer, a 50 ms
+supply ramp (``signoff sim`` of gate_dc_ramp at typical on the schematic,
+commit 45b7151) leaves the gates 7.72 mV under their nodes 5 ms after the
+supply reaches 90%, against 2 mV. The detector releases at 1.42 V and PON
+falls 3 ms later at 1.55 V, as designed, but the nodes are not final there.
+A DC sweep of the supply in the same deck puts VCM1 at 1.0592 V at 1.55 V
+and 1.0621 V at 1.8 V, bp at 1.0552 and 1.0621 V and it at 1.0524 and
+1.0593 V, so the common modes still rise by about 7 mV after the switches
+open. The gates follow through their attenuators only, and the feeds
+(about 0.1 s on 3 pF) do not close the rest within 7 ms. bp also carries
+2.7 mV of differential DC at the reading. The fast ramp and the dip are met
+(0.13 and 0.045 mV at typical), where the supply is final before PON falls.
+A level detector cannot release near 1.8 V, because its threshold spreads
+from 1.24 V (fast, 70 C) to 1.57 V (slow, 0 C) and must stay under 1.7 V.
+The row needs common modes within about 2 mV from the release to 1.8 V, a
+detector threshold with far less spread, or a pulse that holds while the
+supply still rises.
