@@ -7,9 +7,9 @@
 * so each loop drives only a few load units a side.
 
 * Every nfet of the pairs, their degeneration, the tails and the tail master
-* is one unit device of the nfet_01v8_lvt bin at W 0.42 to 1 um and L 8 to
-* 20.2 um, whose mobility exponent (ute -1.18) holds the inversion level flat
-* on the PTAT bias.
+* is built from one unit device of the nfet_01v8_lvt bin at W 0.42 to 1 um
+* and L 8 to 20.2 um, whose mobility exponent (ute -1.18) holds the inversion
+* level flat on the PTAT bias.
 
 *------------------------------------------------------------------------------
 * Unit devices
@@ -18,6 +18,26 @@
 .subckt res_unit D G S B
 x1    D     G     S     B    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=20  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ unit of every pair, tail and mirror
 .ends res_unit
+
+* Tail at 20 nA, four units two in series by two in parallel. It keeps the
+* unit's W/L and inversion level at four times its area, to halve the
+* threshold mismatch that sets G2 and G3.
+.subckt tail_unit D G S B
+x1    D     G     m     B    res_unit
+x2    D     G     m     B    res_unit
+x3    m     G     S     B    res_unit
+x4    m     G     S     B    res_unit
+.ends tail_unit
+
+* Master diode at 20 nA, four tail units two in series by two in parallel.
+* Its threshold mismatch moves every G at once, so it gets four times the
+* tail's area.
+.subckt master_unit D G S B
+x1    D     G     m     B    tail_unit
+x2    D     G     m     B    tail_unit
+x3    m     G     S     B    tail_unit
+x4    m     G     S     B    tail_unit
+.ends master_unit
 
 * input device, IC 6 at 40 nA
 .subckt input_stack D G S B
@@ -60,14 +80,14 @@ x4    n3    VR    GATE  VSS  res_unit
 .subckt tail_master VSS IIN VCM
 x1    IIN   VCM   y1    VSS  input_stack
 x2    y1    VCM   y     VSS  input_stack
-x3    y     IIN   VSS   VSS  res_unit
+x3    y     IIN   VSS   VSS  master_unit
 .ends tail_master
 
 * copy of the master branch, so its drain voltage matches the master's
 .subckt tail_copy VSS OUT VBN VCM
 x1    OUT   VCM   y1    VSS  input_stack
 x2    y1    VCM   y     VSS  input_stack
-x3    y     VBN   VSS   VSS  res_unit
+x3    y     VBN   VSS   VSS  tail_unit
 .ends tail_copy
 
 *------------------------------------------------------------------------------
@@ -92,10 +112,10 @@ x5    s2    INN   mid   VSS  res_unit
 x6    s2    INN   mid   VSS  res_unit
 
 * tails
-x7    s1    VBN   VSS   VSS  res_unit
-x8    s1    VBN   VSS   VSS  res_unit
-x9    s2    VBN   VSS   VSS  res_unit
-x10   s2    VBN   VSS   VSS  res_unit
+x7    s1    VBN   VSS   VSS  tail_unit
+x8    s1    VBN   VSS   VSS  tail_unit
+x9    s2    VBN   VSS   VSS  tail_unit
+x10   s2    VBN   VSS   VSS  tail_unit
 
 * loads
 x11   OUTN  CMI   VDD   load_unit
@@ -119,8 +139,8 @@ x5    s1    INP   mid   VSS  res_unit
 x7    s2    INN   mid   VSS  res_unit
 
 * tails
-x9    s1    VBN   VSS   VSS  res_unit
-x10   s2    VBN   VSS   VSS  res_unit
+x9    s1    VBN   VSS   VSS  tail_unit
+x10   s2    VBN   VSS   VSS  tail_unit
 
 * loads
 x11   OUTN  CMI   VDD   load_unit
