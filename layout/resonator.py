@@ -19,7 +19,7 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ["cells/resonator.spice", "cells/ota_kj.spice", "cells/cmfb.spice"]
 TOP = "resonator"
-PORTS = ["VDD", "VSS", "BPP", "BPN", "IBP", "IBN", "VCM1", "VCM2", "CMO1", "CMI1", "CMO2", "CMI2"]
+PORTS = ["VDD", "VSS", "BPP", "BPN", "IBP", "IBN", "VCM1", "VCM2", "CMO1", "CMI1", "CMO2", "CMI2", "PON"]
 
 # ------------------------------------------------------------------------------
 # Layers (GDS layer, datatype)
@@ -61,6 +61,7 @@ WELL_GAP     = 2.10    # diffusion to diffusion between n-wells of their own
 TAP_HEIGHT   = 0.41
 TAP_GAP      = 0.45    # tap top to device diffusion
 PAD_GAP      = 0.30    # tallest diffusion to poly contact
+SHORT_NECK   = 0.10    # diffusion to the neck of a gate shorter than it
 TRACK_PITCH  = 0.50
 TRACK_WIDTH  = 0.32
 SPINE_PITCH  = 0.70
@@ -262,11 +263,39 @@ def strings(cmfb, sense, ref, node, vcm):
 
 
 def feed(name):
-    return tuple(f"{name}.x{k}.x1" for k in range(1, 5))
+    """The feed's first three units on one diffusion, then the last one, so
+    that n3 is contacted for its leak return."""
+    return [tuple(f"{name}.x{k}.x1" for k in range(1, 4)), f"{name}.x4.x1"]
+
+
+def leak_returns(*names):
+    """Leak-return pfets of the feeds, in ABBA order between each feed and its partner."""
+    order = []
+    for first, second in zip(names[::2], names[1::2]):
+        order += abba([f"{first}.xc{k}" for k in (1, 2, 3)], [f"{second}.xc{k}" for k in (1, 2, 3)])
+    return order
 
 
 def tail_chain(name):
-    return stack(f"{name}.x1") + stack(f"{name}.x2") + (f"{name}.x3.x1",)
+    return stack(f"{name}.x1") + stack(f"{name}.x2")
+
+
+def tail_units(name):
+    """The four units of a tail, two in series by two in parallel."""
+    return [f"{name}.x{k}.x1" for k in range(1, 5)]
+
+
+def master_units(name):
+    return [device for k in range(1, 5) for device in tail_units(f"{name}.x{k}")]
+
+
+def slice_tails(ota):
+    """Row and partner row of one slice's tail units, s1 against s2."""
+    first = tail_units(f"{ota}.x7") + tail_units(f"{ota}.x8")
+    second = tail_units(f"{ota}.x9") + tail_units(f"{ota}.x10")
+    lower, upper = checker((first, second))
+    tracks = channel(f"{ota}.s1", f"{ota}.x7.m", f"{ota}.x8.m", "IBN", f"{ota}.x9.m", f"{ota}.x10.m", f"{ota}.s2")
+    return [("nfet", ["dummy", *lower, "dummy"], tracks), ("nfet", ["dummy", *upper, "dummy"], "above")]
 
 
 def slices(ota, count):
@@ -282,6 +311,7 @@ def floorplan(group):
     gm2, gm3 = slices("xgm2", 2), slices("xgm3", 3)
     gm4p = stack("xgm4.x1") + stack("xgm4.x2")
     gm4n = stack("xgm4.x3") + stack("xgm4.x4")
+    gm4_tails = checker((tail_units("xgm4.x9"), tail_units("xgm4.x10")))
     halves = lambda stem: (group(f"{stem}p"), group(f"{stem}n"))
     mims = checker((group("xci", "ITP"), group("xci", "ITN")), halves("xmb"),
                    (group("xcb", "BPP"), group("xcb", "BPN")), halves("xag2"), halves("xag4"), halves("xag3"),
@@ -308,25 +338,31 @@ def floorplan(group):
         ("nfet", ["dummy", *unit("xgm32", 5, 3, 4, 6), "dummy"], "above"),
 
         # gm4
-        ("nfet", [gm4p, *unit("xgm4", 5, 9)],
-                 c("xgm4.s1", "g4p", "BPP", "xgm4.mid", "IBN", "BPN", "g4n", "xgm4.s2")),
-        ("nfet", [gm4n, *unit("xgm4", 7, 10)], "above"),
+        ("nfet", [gm4p, *unit("xgm4", 5), *gm4_tails[0], "dummy"],
+                 c("xgm4.s1", "g4p", "BPP", "xgm4.mid", "IBN", "xgm4.x9.m", "xgm4.x10.m", "BPN", "g4n", "xgm4.s2")),
+        ("nfet", [gm4n, *unit("xgm4", 7), *gm4_tails[1], "dummy"], "above"),
 
         # DC feeds and tail gates, each feed level with its partner
-        ("nfet", [feed("xdg2p"), tail_chain("xtm")], c("g2p", "BPP", "vr1", "IBN", "VCM1", "vbp", "BPN", "g2n")),
-        ("nfet", [feed("xdg2n"), tail_chain("xtc")], "above"),
-        ("nfet", [feed("xdg4p"), feed("xdg3p")],
-                 c("g4p", "BPP", "vr1", "BPN", "g4n", "g3p", "ITP", "vr2", "ITN", "g3n")),
-        ("nfet", [feed("xdg4n"), feed("xdg3n")], "above"),
+        ("nfet", ["xsg2p", *feed("xdg2p"), tail_chain("xtm")],
+                 c("g2p", "BPP", "PON", "xdg2p.n3", "vr1", "IBN", "VCM1", "xtm.y", "xtc.y", "vbp", "xdg2n.n3",
+                   "BPN", "g2n")),
+        ("nfet", ["xsg2n", *feed("xdg2n"), tail_chain("xtc")], "above"),
+        ("nfet", ["xsg4p", *feed("xdg4p"), *feed("xdg3p"), "xsg3p"],
+                 c("g4p", "BPP", "xdg4p.n3", "vr1", "xdg4n.n3", "BPN", "g4n", "PON", "g3p", "ITP", "xdg3p.n3",
+                   "vr2", "xdg3n.n3", "ITN", "g3n")),
+        ("nfet", ["xsg4n", *feed("xdg4n"), *feed("xdg3n"), "xsg3n"], "above"),
         ("nfet", [tail_chain("xlc"), "xcm1.xd", "xcm1.xo", "xcm2.xd", "xcm2.xo",
                   *group("xr1"), *group("xr2"), "xcm1.xf1", "xcm1.xf2", "xcm2.xf1", "xcm2.xf2"],
-                 c("vbl", "IBN", "VCM1", "xcm1.d", "xcm1.sense", "xcm1.ref", "CMO1",
+                 c("vbl", "xlc.y", "IBN", "VCM1", "xcm1.d", "xcm1.sense", "xcm1.ref", "CMO1",
                    "xcm2.d", "xcm2.sense", "xcm2.ref", "CMO2", "vr1", "vr2", "VCM2", "xcm1.sb", "xcm2.sb")),
 
-        # tails
-        ("nfet", [*unit("xgm21", 7, 9, 10, 8), *unit("xgm22", 7, 9, 10, 8)],
-                 c(*nets_of(gm2, "s1"), *nets_of(gm2, "s2"), "IBN", *nets_of(gm3, "s1"), *nets_of(gm3, "s2"))),
-        ("nfet", [name for ota in gm3 for name in unit(ota, 7, 9, 10, 8)], "above"),
+        # tails, each slice's s1 and s2 units cross-coupled over two rows;
+        # the tail master and the tail copies of the bias
+        *[row for ota in gm2 + gm3 for row in slice_tails(ota)],
+        ("nfet", ["dummy", *master_units("xtm.x3")[:8], *tail_units("xtc.x3"), "dummy"],
+                 c("xtm.y", "xtm.x3.m", *[f"xtm.x3.x{k}.m" for k in range(1, 5)], "IBN", "xtc.y", "xtc.x3.m",
+                   "xlc.y", "xlc.x3.m")),
+        ("nfet", ["dummy", *master_units("xtm.x3")[8:], *tail_units("xlc.x3"), "dummy"], "above"),
 
         # common-mode sense and reference strings, on p-wells of their own
         strings("xcm1", "xtp", "xr1", "BPP", "VCM1"),
@@ -347,12 +383,16 @@ def floorplan(group):
                  c("BPP", "xtrp.n4", "BPN", "xtrn.n4", "xtrp.n3", "xtrn.n3", "xtrp.n2", "xtrn.n2",
                    "xtrp.n1", "xtrn.n1", "vbl")),
         ("pfet", group("xcm1.xs") + group("xcm2.xs"), c("vbp", "xcm1.d", "xcm2.d")),
+        ("pfet", leak_returns("xdg2p", "xdg2n", "xdg4p", "xdg4n", "xdg3p", "xdg3n"),
+                 c("g2p", "xdg2p.n3", "xdg2n.n3", "g2n", "g4p", "xdg4p.n3", "xdg4n.n3", "g4n", "g3p",
+                   "xdg3p.n3", "xdg3n.n3", "g3n")),
     ]
 
 
 # vertical metal3, left to right; every port has one, and two free slots
 # stand before each spine of bp, it and the attenuated gates
-SPINES = ["VSS", "VDD", "IBP", "IBN", "VCM1", "VCM2", "CMO1", "CMI1", "CMO2", "CMI2", "vbp", "vbl", "vr1", "vr2",
+SPINES = ["VSS", "VDD", "IBP", "IBN", "VCM1", "VCM2", "CMO1", "CMI1", "CMO2", "CMI2", "PON", "vbp", "vbl", "vr1", "vr2",
+          "xtm.y", "xtc.y", "xlc.y", "xdg2p.n3", "xdg2n.n3", "xdg4p.n3", "xdg4n.n3", "xdg3p.n3", "xdg3n.n3",
           "xcm1.d", "xcm1.ref", "xcm1.sense", "xcm1.sb", "xcm2.d", "xcm2.ref", "xcm2.sense", "xcm2.sb",
           "xtrp.n1", "xtrn.n1", "xgm21.s1", "xgm22.s1", "xgm31.s1", "xgm32.s1", "xgm33.s1",
           "xgm21.s2", "xgm22.s2", "xgm31.s2", "xgm32.s2", "xgm33.s2"]
@@ -486,10 +526,12 @@ def draw_chain(draw, item, x0, yd, y_pad):
 
     left = x0 + CONTACT_END + contact_gap(item.segments[0][1])
     for gate, length in item.segments:
-        assert length >= 0.33, "the gate neck is wider than the gate"
+        # A gate shorter than the neck runs on past the diffusion first, so
+        # that the wider neck keeps its spacing to the diffusion.
+        neck = yd + item.w + (0 if length >= 0.33 else SHORT_NECK)
         centre = left + length / 2
-        draw.box(POLY, left, yd - ENDCAP, left + length, yd + item.w + ENDCAP)
-        draw.box(POLY, centre - 0.165, yd + item.w, centre + 0.165, y_pad + 0.25)
+        draw.box(POLY, left, yd - ENDCAP, left + length, max(yd + item.w + ENDCAP, neck))
+        draw.box(POLY, centre - 0.165, neck, centre + 0.165, y_pad + 0.25)
         draw.box(LICON, centre - 0.085, y_pad, centre + 0.085, y_pad + 0.17)
         draw.box(LI, centre - 0.165, y_pad - 0.08, centre + 0.165, y_pad + 0.25)
         draw.box(MCON, centre - 0.085, y_pad, centre + 0.085, y_pad + 0.17)
