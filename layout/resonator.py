@@ -62,6 +62,8 @@ TAP_HEIGHT   = 0.41
 TAP_GAP      = 0.45    # tap top to device diffusion
 PAD_GAP      = 0.30    # tallest diffusion to poly contact
 SHORT_NECK   = 0.10    # diffusion to the neck of a gate shorter than it
+SHORT_CONTACT = 0.14   # gate edge to contact centre of a short device
+SHORT_END    = 0.285   # gate edge to diffusion end, the schematic's 0.29
 TRACK_PITCH  = 0.50
 TRACK_WIDTH  = 0.32
 SPINE_PITCH  = 0.70
@@ -485,14 +487,19 @@ def chain(devices, uses):
     return Chain(first.kind, first.w, left, segments, end)
 
 
-def column(draw, x, y0, y1):
-    """Contacts from diffusion or tap up to metal1, centred at x over y0..y1."""
+def column(draw, x, y0, y1, contact=None):
+    """Contacts from diffusion or tap up to metal1, centred at x over y0..y1;
+    with contact, the diffusion contacts stand there and local interconnect
+    joins them to the metal1 at x."""
     count = max(1, int((y1 - y0 - 0.17) / 0.34 + 1e-9) + 1)
     start = (y0 + y1) / 2 - (count * 0.34 - 0.17) / 2
+    at = x if contact is None else contact
     for i in range(count):
-        draw.box(LICON, x - 0.085, start + i * 0.34, x + 0.085, start + i * 0.34 + 0.17)
+        draw.box(LICON, at - 0.085, start + i * 0.34, at + 0.085, start + i * 0.34 + 0.17)
     li0, li1 = start - 0.08, start + count * 0.34 - 0.17 + 0.08
     draw.box(LI, x - 0.165, li0, x + 0.165, li1)
+    if contact is not None:
+        draw.box(LI, min(x, contact - 0.085), li0, max(x, contact + 0.085), li1)
     mcons = max(1, int((li1 - li0 - 0.33) / 0.36 + 1e-9) + 1)
     first = (li0 + li1) / 2 - (mcons * 0.36 - 0.19) / 2
     for i in range(mcons):
@@ -517,12 +524,24 @@ def draw_chain(draw, item, x0, yd, y_pad):
     over field, and with it the wiring capacitance of bp and it, small.
     """
     x1 = x0 + chain_width(item)
-    draw.box(DIFF, x0, yd, x1, yd + item.w)
-
     terminals = []
-    for x, net in ((x0 + CONTACT_END, item.left), (x1 - CONTACT_END, item.right)):
-        bottom, top = column(draw, x, yd + 0.06, yd + item.w - 0.06)
-        terminals.append((x, net, bottom, top))
+    short = len(item.segments) == 1 and item.segments[0][1] < 0.33
+    if short:
+        # The diffusion of a short device ends as close to its gate as the
+        # contacts allow, so its junctions keep the schematic's area, and local
+        # interconnect carries each contact out to the usual stub.
+        gate_left = x0 + CONTACT_END + contact_gap(item.segments[0][1])
+        gate_right = gate_left + item.segments[0][1]
+        draw.box(DIFF, gate_left - SHORT_END, yd, gate_right + SHORT_END, yd + item.w)
+        for x, contact, net in ((x0 + CONTACT_END, gate_left - SHORT_CONTACT, item.left),
+                                (x1 - CONTACT_END, gate_right + SHORT_CONTACT, item.right)):
+            bottom, top = column(draw, x, yd + 0.06, yd + item.w - 0.06, contact)
+            terminals.append((x, net, bottom, top))
+    else:
+        draw.box(DIFF, x0, yd, x1, yd + item.w)
+        for x, net in ((x0 + CONTACT_END, item.left), (x1 - CONTACT_END, item.right)):
+            bottom, top = column(draw, x, yd + 0.06, yd + item.w - 0.06)
+            terminals.append((x, net, bottom, top))
 
     left = x0 + CONTACT_END + contact_gap(item.segments[0][1])
     for gate, length in item.segments:
