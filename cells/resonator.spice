@@ -85,7 +85,7 @@ xcm2  VDD VSS ITP ITN VCM2 vbp CMO2 cmfb
 * Each gate sees its node through MIM units above gate-oxide units, and gets
 * its DC from the same node through a feed.
 
-* gm2, 2 MIM over 14 oxide units a side
+* gm2, 2 MIM over 13.5 oxide units a side
 xag2p1  BPP  g2p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag2p2  BPP  g2p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xog2p1  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
@@ -101,7 +101,7 @@ xog2p10  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=
 xog2p11  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog2p12  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog2p13  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
-xog2p14  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2p14  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=2.5  l=5  ad=0.725  as=0.725  pd=5.58  ps=5.58  $ half oxide unit, trims f0 on the extraction
 xdg2p   BPP  g2p  vr1  VDD  VSS  dc_feed
 xsg2p   BPP  PON  g2p  VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ power-on switch, minimum diffusions
 xag2n1  BPN  g2n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
@@ -119,7 +119,7 @@ xog2n10  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=
 xog2n11  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog2n12  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog2n13  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
-xog2n14  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
+xog2n14  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=2.5  l=5  ad=0.725  as=0.725  pd=5.58  ps=5.58  $ half oxide unit, trims f0 on the extraction
 xdg2n   BPN  g2n  vr1  VDD  VSS  dc_feed
 xsg2n   BPN  PON  g2n  VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ power-on switch, minimum diffusions
 
