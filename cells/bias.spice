@@ -25,9 +25,7 @@ x12     n11 TOP S   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.12
 
 * Each mirror device is two w=4 l=16 halves in series, the W/L of the w=2
 * l=16 unit at four times its area. Every block shares this mirror's
-* mismatch, so its area sets much of the supply and f0 spread. The sink into
-* the PMOS diode and the diode itself are single devices that every PMOS
-* source copies, so each is four w=8 l=16 quarters, sixteen unit areas.
+* mismatch, so its area sets much of the supply and f0 spread.
 
 * input diode, five units for 50 nA
 xdn1a   IBIAS IBIAS dn1m VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ IC 0.2, long for matching
@@ -48,16 +46,12 @@ xsg1ba  IBP_GM1 IBIAS sg1bm VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16
 xsg1bb  sg1bm IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ second half
 xsresa  IBP_RES IBIAS sresm VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 nA
 xsresb  sresm IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ second half
-xspma   pgate IBIAS spm1 VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ 10 nA into the PMOS diode, 16 unit areas
-xspmb   spm1 IBIAS spm2 VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ quarter of the device
-xspmc   spm2 IBIAS spm3 VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ quarter of the device
-xspmd   spm3 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ quarter of the device
+xspma   pgate IBIAS spmm VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 10 nA into the PMOS diode
+xspmb   spmm IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ second half
 
 * PMOS diode and sources
-xdpa    pgate pgate dp1 VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ unit, IC 0.7, 16 unit areas
-xdpb    dp1 pgate dp2 VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ quarter of the device
-xdpc    dp2 pgate dp3 VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ quarter of the device
-xdpd    dp3 pgate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ quarter of the device
+xdpa    pgate pgate dpm VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ unit, IC 0.7
+xdpb    dpm pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ second half
 xpres1a IBN_RES pgate pres1m VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 20 nA, two units
 xpres1b pres1m pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ second half
 xpres2a IBN_RES pgate pres2m VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit

@@ -42,7 +42,7 @@ xb4   IBP   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29
 
 * Gates of the attenuators' DC feeds. The wide replica at 2.5 nA sets each
 * feed near 1 pA per UT at VDS = 0, 25 to 40 GOhm over the corners and within
-* 12% from 0 to 70 C. The narrow feed units sit in another bin than the
+* 15% from 0 to 70 C. The narrow feed units sit in another bin than the
 * replica, so the W/L ratio sets the level only roughly.
 xf1   vr1   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit source, 2.5 nA
 xr11  vr1   vr1   VCM1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ wide replica, W/L 25 against 0.0053

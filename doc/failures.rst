@@ -541,3 +541,15 @@ from 1.24 V (fast, 70 C) to 1.57 V (slow, 0 C) and must stay under 1.7 V.
 The row needs common modes within about 2 mV from the release to 1.8 V, a
 detector threshold with far less spread, or a pulse that holds while the
 supply still rises.
+
+**A larger PMOS diode and its sink.** Every PMOS source copies the one
+PMOS diode and the one sink that feeds it, so both were made sixteen unit
+areas while the other mirror devices stayed at four. As four w=8 l=16
+quarters in series (commit c4136ea) they came from another bin than the
+w=4 sources, and the first four samples of ``signoff sim`` of offset at
+typical on the schematic read 1.567 to 1.595 uA. As two legs of four w=4
+l=16 in series they stayed in the bin but stacked differently from the
+two-high sources, and the first six samples read 1.262 to 1.316 uA, a mean
+about 4% under that of the four-unit-area mirror, so every block current
+moved. Both are withdrawn, and the diode and sink keep the two-high w=4
+halves of the other mirror devices.
