@@ -569,3 +569,15 @@ keep at least 56.78 degrees and the it loop's slow pole at least 3.95 decades
 below its crossover (lvt8_ext_loop), ``kick`` reads at most 0.0133 mV
 (lvt8_ext_kick), and the resonance reads +0.95%, -4.31% and +5.20%, -6.70% to
 +7.00% at the crossings (lvt8_ext_res).
+
+**A larger PMOS diode and its sink.** Every PMOS source copies the one
+PMOS diode and the one sink that feeds it, so both were made sixteen unit
+areas while the other mirror devices stayed at four. As four w=8 l=16
+quarters in series (commit c4136ea) they came from another bin than the
+w=4 sources, and the first four samples of ``signoff sim`` of offset at
+typical on the schematic read 1.567 to 1.595 uA. As two legs of four w=4
+l=16 in series they stayed in the bin but stacked differently from the
+two-high sources, and the first six samples read 1.262 to 1.316 uA, a mean
+about 4% under that of the four-unit-area mirror, so every block current
+moved. Both are withdrawn, and the diode and sink keep the two-high w=4
+halves of the other mirror devices.
