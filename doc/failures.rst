@@ -581,3 +581,26 @@ two-high sources, and the first six samples read 1.262 to 1.316 uA, a mean
 about 4% under that of the four-unit-area mirror, so every block current
 moved. Both are withdrawn, and the diode and sink keep the two-high w=4
 halves of the other mirror devices.
+
+**Short devices and leak returns in the drawn core.** The first drawing of
+the merged core (commit 2359684) gave each device shorter than the gate neck
+(the power-on switches and the leak returns) 0.57 µm of diffusion a side for
+the metal1 pitch, twice the schematic's junction area. At fast, 70 C the leak
+returns then lifted gm2's and gm4's gates to 1.83 V and the ``core`` bench
+found no peak (``signoff sim`` of core, extracted, with the bias cell of the
+preceding design in a copy of the deck, build/headroom/merged_core_mainbias).
+The schematic's areas put back into that extracted netlist held g2p at
+1.0065 V against bp at 1.0011 V. The diffusion of a short device now ends at
+its contacts, and local interconnect carries each contact out to its stub
+(commit 4994d4b). Magic still lists each leak return, whose drain and source
+share one net, with its own drain area and again with the whole net's area as
+source, 1.47 times the drawn junction. ``gate_op`` on the extraction then
+reads 11.8 to 14.6 mV at 70 C, with every gate above its node, against 0.18 to
+0.31 mV on the schematic (build/headroom/merged3_gateop_ext and
+merged3_gateop_sch, commit 1f54106). The headroom post finds no tail in the
+merged core, because each tail is now four units. With its rules adapted in a
+copy outside the project, the sense strings keep at least 80.3 mV, but at
+70 C the gm3 input stacks read -93.6 to -433.4 mV on the extraction
+(build/headroom/merged3_headroom_scratch), and 117.8 mV at fast, 70 C and
+1.9 V once the leak returns carry the schematic's areas
+(build/headroom/patchtest). The row stays pending.
