@@ -600,7 +600,8 @@ reads 11.8 to 14.6 mV at 70 C, with every gate above its node, against 0.18 to
 merged3_gateop_sch, commit 1f54106). The headroom post finds no tail in the
 merged core, because each tail is now four units. With its rules adapted in a
 copy outside the project, the sense strings keep at least 80.3 mV, but at
-70 C the gm3 input stacks read -93.6 to -433.4 mV on the extraction
-(build/headroom/merged3_headroom_scratch), and 117.8 mV at fast, 70 C and
-1.9 V once the leak returns carry the schematic's areas
-(build/headroom/patchtest). The row stays pending.
+70 C the devices on bp and it read -93.6 to -433.4 mV on the extraction, the
+worst a gm3 input device at fast and 1.9 V
+(build/headroom/merged3_headroom_scratch). The same point reads 117.8 mV once
+the leak returns carry the schematic's areas (build/headroom/patchtest). The
+row stays pending.
