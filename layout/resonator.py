@@ -176,9 +176,12 @@ def flatten(subcircuits, name, prefix="", nets=None, scope=None):
 # slice's degeneration units in ABBA order beside them. The stacks of the
 # three slices of gm3 form a checkerboard of two rows, with their degeneration
 # units in ABBA order in two more. Every one of these rows ends in dummies.
-# The units of every other pair (attenuator and integrating MIMs, oxide units,
-# tails, loads) alternate in ABBA order, and each DC feed lies level with its
-# partner, so both halves see the same wiring.
+# The sixteen tail units of each slice form a checkerboard of a row and its
+# partner in the same way, s1 against s2, with dummies at the ends. The units
+# of every other pair (attenuator and integrating MIMs, oxide units, gm4's
+# tails, loads) alternate in ABBA order, and each DC feed, with its power-on
+# switch beside it, lies level with its partner, as do their leak returns in
+# a pfet row of their own, so both halves see the same wiring.
 
 class Group:
     """Names of the schematic's devices that share a stem, in numeric order;
