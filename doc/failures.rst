@@ -511,3 +511,58 @@ term. ff with R and C high at 0 C keeps only 0.79% of the ±10% window, so
 that point is now an own row (``resonance_passives`` in
 ``signoff/passives.toml``). Gain and 1 mV linearity stay inside their rows
 there (36.18 to 40.01 dB, -2.01% to +1.51%).
+
+**Tail master against the f0 spread.** A threshold shift of 1 mV on one
+group of devices at a time (a copy of the resonance deck on the schematic,
+typical), weighed by the kit's mismatch of each device, gives the f0 spread
+at 1 sigma by group. The tail master's diode, which sets the current of
+every G, gives 1.77%, and the bias cell's mirror chain into IBN 1.37% (the
+PMOS diode 0.90%, its two output devices 0.72%, the NMOS sink 0.71% and the
+input diodes 0.32%). The tails of gm2 and gm3 give 0.35% and 0.24%, the
+fixed-load copy and its load 0.23% and 0.18%, and the pairs, their
+degeneration and the loads 0.02% or less each. The groups add up to 2.3%
+against 2.7% from 30 resonance samples (``signoff sim`` on the schematic).
+With the tail master and the bias chain free of mismatch in a copy of the
+cells, the same 30 samples spread by 0.64%. Four times the area of the
+pairs and their degeneration would therefore not move the spread and would
+add gate capacitance under the attenuators, so they stay single units. The
+tails become ``tail_unit`` (four units, two in series by two in parallel)
+and the master ``master_unit`` (four tail units arranged the same way), at
+the unit's inversion level (commit 5cf8a6c). The new units move f0 by less
+than 0.7% at every corner and crossing on the schematic, so no oxide unit
+changes.
+
+Until the layout holds the new units, the figures come from the extracted
+core of the present layout with its 25 tail devices replaced by the new
+units in the netlist. There resonance reads +1.05% (typical), -4.38%
+(slow) and +5.63% (fast), and -6.16% to +6.74% at the crossings. The 30
+offset samples at typical give the 1 mV linearity at -1.95% to +1.02%
+(sigma 0.64%, against 0.82% over the 29 measured draws before), with every
+draw settled, the gain at 38.63 to 40.70 dB and the supply at 1.253 to
+1.384 µA. The remaining f0 spread is mostly the bias chain's. One oxide
+unit less a side moves f0 at typical by +2.75% under gm2, +3.44% under gm3
+and +0.29% under gm4 on that netlist (+2.91%, +3.81% and +0.35% on the
+schematic). The bare schematic sits at +14.2% (typical), because the
+oxide counts were last set against the drawn wiring (Wiring of the drawn
+core, above), so its gain rows are not taken from it.
+
+On the seed-4 draw of the earlier extracted core the 1 mV level rings in
+the bp common-mode loop. The bp common mode swings 54 mV peak to peak at
+5.33 kHz (the clock less a third of it), the loop's output CMO1 moves 17 mV
+at the same frequency, and the common mode of gm2's and gm4's gates follows
+through the attenuators, its mean shifting by 8 mV within the level. The
+it common mode (4.7 mV), CMO2 (4.3 mV) and IBN (0.5 mV) stay quiet. That
+draw puts the bp common mode at 1019.6 mV and CMO1 at 720 mV. With the
+new units the devices draw their mismatch in another order, so the same
+draw cannot be rerun. Seed 4 now gives -0.91%, the bp common mode holds
+within 11.4 mV with no tone near 5.3 kHz, and every one of the 30 draws
+settles at 1 mV. What makes that one draw ring was not isolated.
+
+The new tails also change the slow loop through gm3's gates. On the same
+netlist the it loop opened at its break starts positive at typical and at
+fast (+632 at 1 mHz at typical, against -952 before), so the opened circuit
+no longer holds a right-half-plane pole there, and ``slow_pole_cm2`` and
+its crossings find no pole and read not measured. The margins stay at
+62.9 and 71.5 degrees (typical) and 55.0 and 70.1 degrees (fast) for the bp
+and it loops, and ``kick`` at typical returns within 0.0044 mV at 27, 0 and
+70 C.
