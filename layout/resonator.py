@@ -277,7 +277,7 @@ def leak_returns(*names):
     """Leak-return pfets of the feeds, in ABBA order between each feed and its partner."""
     order = []
     for first, second in zip(names[::2], names[1::2]):
-        order += abba([f"{first}.xc{k}" for k in (1, 2, 3)], [f"{second}.xc{k}" for k in (1, 2, 3)])
+        order += abba([f"{first}.xc{k}" for k in (1, 2)], [f"{second}.xc{k}" for k in (1, 2)])
     return order
 
 
