@@ -553,3 +553,15 @@ two-high sources, and the first six samples read 1.262 to 1.316 uA, a mean
 about 4% under that of the four-unit-area mirror, so every block current
 moved. Both are withdrawn, and the diode and sink keep the two-high w=4
 halves of the other mirror devices.
+
+**Timer too short at slow, 70 C.** ``signoff sim`` of gate_dc at slow and
+fast with both crossings on the schematic (commit 233009e) reads 0.099 to
+0.140 mV at three points but 203.7 mV at slow, 70 C. There the timer,
+which runs from 1.9 ms (fast, 70 C) to 4.2 ms (slow, 0 C) over the corners
+in a run of the bias cell alone, releases PON about 2.6 ms after the ramp,
+while bp still carries about 190 mV of differential and it has not
+settled; the gates keep 0.88 to 0.98 V against nodes near 1.05 to 1.19 V.
+The timer's spread comes from the detector threshold, which sets the
+timer's start, and from the PTAT discharge current. A timer that ends on
+the settled common modes, or one with less spread and about 4 ms at its
+shortest, is needed; the 5 ms reading leaves little room above that.
