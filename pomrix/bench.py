@@ -276,9 +276,16 @@ def loop(folder):
             crossover, margin, slow = common_mode_margin(table["scale"], ratio)
         report(f"{name}_pm_deg", margin, 4)
         report(f"{name}_ugf_hz", crossover, 4)
-        if slow is not None:
-            report(f"{name}_slow_pole_hz", slow, 4)
-            report(f"{name}_slow_pole_decades", math.log10(crossover / slow), 4)
+        if name == "lpf":
+            continue
+        if slow is None:
+            # No rise of Re T into the right half plane above the sweep's
+            # start, so any slow pole lies below it: the decades are a bound.
+            print(f"pomrix.bench: {name} loop gain starts positive at {table['scale'][0]:.3g} Hz, so the slow "
+                  f"pole's decades are a lower bound", file=sys.stderr)
+            slow = float(table["scale"][0])
+        report(f"{name}_slow_pole_hz", slow, 4)
+        report(f"{name}_slow_pole_decades", math.log10(crossover / slow), 4)
 
 
 NOISE_SHARES = {"resonator": ".xres.", "gm1": ".xgm1."}

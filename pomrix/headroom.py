@@ -64,6 +64,7 @@ IT = {"xdut.xres.itp", "xdut.xres.itn"}
 DEMODULATED = {"xdut.dmp", "xdut.dmn"}
 OUTPUTS = {"outp", "outn"}
 FEED_GATES = {"xdut.xres.vr1", "xdut.xres.vr2"}     # attenuator DC feeds, near VDS = 0
+POWER_ON = {"xdut.pon"}                             # feed switches, open in operation
 
 
 def groups(devices):
@@ -81,12 +82,12 @@ def groups(devices):
         "gm1_sinks": ("saturated", [d for d in devices if d.path.startswith("xdut.xgm1.")
                                     and _net(d, "drain") in {"xdut.xgm1.foldp", "xdut.xgm1.foldn"}
                                     and not d.pfet]),
-        "resonator_tails": ("saturated", [d for d in devices if d.path.startswith("xdut.xres.")
-                                          and _net(d, "gate") == "xdut.ibn_res"
-                                          and _net(d, "drain") != _net(d, "gate")]),
+        "resonator_tails": ("stacked", [d for d in devices if d.path.startswith("xdut.xres.")
+                                        and _net(d, "gate") == "xdut.ibn_res"
+                                        and _net(d, "drain") != _net(d, "gate")]),
         "resonator_outputs": ("saturated", [d for d in devices if d.path.startswith("xdut.xres.")
                                             and _touches(d, BP | IT)
-                                            and _net(d, "gate") not in BP | IT | FEED_GATES]),
+                                            and _net(d, "gate") not in BP | IT | FEED_GATES | POWER_ON]),
         "cmfb_strings": ("triode", [d for d in devices if d.path.startswith("xdut.xres.")
                                     and _net(d, "gate") in BP | IT
                                     and not _touches(d, BP | IT)
@@ -100,6 +101,9 @@ def groups(devices):
     for name, (kind, members) in chosen.items():
         if kind == "saturated":
             members[:] = _without_degeneration(members)
+        if kind == "stacked":
+            members[:] = _stack_tops(members, devices)
+            chosen[name] = ("saturated", members)
         if not members:
             raise HeadroomError(f"no device found for group {name}; does the netlist still match its rule?")
     return chosen
@@ -116,6 +120,21 @@ def _without_degeneration(members):
     return kept
 
 
+def _stack_tops(members, devices):
+    """The top device of each series stack in the group.
+
+    A stack's inner nodes join members only, while its top end meets a device
+    outside the group. The rule reads nets only, because an extraction may
+    name either end of a channel as the drain.
+    """
+    inside = {id(device) for device in members}
+    outside = {_net(device, end) for device in devices if id(device) not in inside
+               for end in ("drain", "source", "gate")}
+    rail = {"0", "vss"}
+    return [device for device in members
+            if any(_net(device, end) in outside and _net(device, end) not in rail for end in ("drain", "source"))]
+
+
 # ------------------------------------------------------------------------------
 # Margins
 # ------------------------------------------------------------------------------
@@ -124,14 +143,20 @@ PARAMETERS = ("vds", "vdsat", "vgs", "vth")
 PRINT_CHUNK = 24        # vectors a print line, to keep ngspice's lines short
 
 
-def margin(kind, values, temperature):
-    """Margin in volts of one device (one gate pair for a switch) from its values."""
+def margin(kind, values, temperature, pfet=False):
+    """Margin in volts of one device (one gate pair for a switch) from its values.
+
+    The triode overdrive is taken to the lower end of an nfet's channel (the
+    upper end of a pfet's), whichever end the netlist names the source.
+    """
     if kind == "saturated":
         return abs(values["vds"]) - abs(values["vdsat"])
     if kind == "pair":
         return abs(values["vds"]) - 4 * THERMAL_VOLTAGE_300K * (temperature + 273.15) / 300.15
     if kind == "triode":
-        return min(abs(values["vdsat"]) - abs(values["vds"]), abs(values["vgs"]) - abs(values["vth"]))
+        reversed_end = max(0.0, values["vds"] if pfet else -values["vds"])
+        overdrive = abs(values["vgs"]) + reversed_end - abs(values["vth"])
+        return min(abs(values["vdsat"]) - abs(values["vds"]), overdrive)
     raise HeadroomError(f"unknown kind {kind}")
 
 
@@ -223,7 +248,7 @@ def figures(chosen, runs, temperature):
                     where.append(f"{case} {between}")
             else:
                 for device in members:
-                    margins.append(margin(kind, values[device.path], temperature))
+                    margins.append(margin(kind, values[device.path], temperature, device.pfet))
                     where.append(f"{case} {device.path}")
         value, index = worst(margins)
         found[name] = (1e3 * value, where[index])

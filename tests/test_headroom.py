@@ -85,3 +85,35 @@ def test_missing_or_garbled_values_fail(tmp_path):
         headroom.read_values([printed], [device])
     with pytest.raises(headroom.HeadroomError):
         headroom.read_values([], [device])
+
+
+def test_a_reversed_triode_device_reads_its_gate_to_the_lower_end():
+    named = {"vds": 0.024, "vdsat": 0.10, "vgs": 0.60, "vth": 0.55}
+    reversed_names = {"vds": -0.024, "vdsat": 0.10, "vgs": 0.576, "vth": 0.55}
+    assert headroom.margin("triode", named, 27) == pytest.approx(0.05)
+    assert headroom.margin("triode", reversed_names, 27) == pytest.approx(0.05)
+    pfet = {"vds": 0.024, "vdsat": -0.10, "vgs": -0.576, "vth": -0.55}
+    assert headroom.margin("triode", pfet, 27, pfet=True) == pytest.approx(0.05)
+
+
+STACKED = """
+.subckt unit D G S B
+x1 D G m B sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20
+x2 D G m B sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20
+x3 m G S B sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20
+x4 m G S B sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20
+.ends unit
+.subckt top VDD VSS A BIAS
+x1 out A s VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20
+xt1 s BIAS VSS VSS unit
+xt2 VSS BIAS s VSS unit
+.ends top
+"""
+
+
+def test_stack_tops_keep_the_device_at_each_stack_top_in_either_naming():
+    devices = flatten(read_subcircuits(STACKED), "xdut", "top", ["vdd", "0", "a", "bias"])
+    tails = [device for device in devices if device.gate == "bias"]
+    tops = headroom._stack_tops(tails, devices)
+    assert sorted(device.path for device in tops) == ["xdut.xt1.x1", "xdut.xt1.x2", "xdut.xt2.x3", "xdut.xt2.x4"]
+    assert headroom._stack_tops([], devices) == []

@@ -123,19 +123,23 @@ def loop_tables(folder, cm1, cm2):
 
 
 @pytest.mark.parametrize("unstable", ["cm1", "cm2"])
-def test_loop_prints_the_slow_pole_only_where_the_low_end_is_negative(tmp_path, capsys, unstable):
+def test_loop_bounds_the_slow_pole_at_the_sweep_start_where_the_low_end_is_positive(tmp_path, capsys, unstable):
     negative = opened(FREQUENCY, -1000.0, 0.3, 1.2)
     positive = opened(FREQUENCY, 110.0, 2.6, 2.0, unstable=False)
     loop_tables(tmp_path, *((negative, positive) if unstable == "cm1" else (positive, negative)))
     assert bench.main(["bench", "loop", str(tmp_path)]) == 0
-    found = figures(capsys)
+    captured = capsys.readouterr()
+    found = {name: float(value) for name, value in (line.split(" = ") for line in captured.out.splitlines())}
     stable = "cm2" if unstable == "cm1" else "cm1"
+    assert f"{stable} loop gain starts positive" in captured.err and unstable + " loop" not in captured.err
 
     crossover, margin, slow = expected(-1000.0, 0.3, 1.2)
     assert found[f"{unstable}_pm_deg"] == pytest.approx(margin, abs=0.3)
     assert found[f"{unstable}_slow_pole_hz"] == pytest.approx(slow, rel=1e-2)
     assert found[f"{unstable}_slow_pole_decades"] == pytest.approx(math.log10(crossover / slow), abs=0.01)
-    assert f"{stable}_slow_pole_hz" not in found and f"{stable}_slow_pole_decades" not in found
+    assert found[f"{stable}_slow_pole_hz"] == pytest.approx(FREQUENCY[0], rel=1e-6)
+    stable_crossover = expected(110.0, 2.6, 2.0, unstable=False)[0]
+    assert found[f"{stable}_slow_pole_decades"] == pytest.approx(math.log10(stable_crossover / FREQUENCY[0]), abs=0.01)
     assert found[f"{stable}_pm_deg"] == pytest.approx(expected(110.0, 2.6, 2.0, unstable=False)[1], abs=0.3)
     assert "lpf_pm_deg" in found and "lpf_slow_pole_hz" not in found
 
