@@ -101,9 +101,8 @@ is simulated within them.
 3. Electrical characteristics
 -----------------------------
 
-The figures below come from the sign-off run that ``.ci/run`` made on a
-clean clone of commit 5cd0135 (``signoff run signoff/pomrix.toml`` through
-``make check``), at gmin = 1e-15, with the
+The figures below come from the sign-off run ``signoff run
+signoff/pomrix.toml`` on commit d3e886d, at gmin = 1e-15, with the
 resonator simulated from its Magic extraction (capacitance only) and the
 other blocks from their schematics, unless a row names the model. Typical is
 tt, 1.8 V, 27 °C, slow is ss, 1.7 V, 0 °C with R and C high, and fast is ff,
@@ -124,56 +123,56 @@ analysis.
      - Source and notes
    * - Demodulated DC gain, 0.1 mV input
      - 38 to 42 dB (typ), 34 to 43 dB
-     - 40.38 dB
-     - 38.70 dB
-     - 40.69 dB
+     - 40.57 dB
+     - 38.63 dB
+     - 41.07 dB
      - ``dcgain``, extracted core
    * - Gain over 30 mismatch samples
      - 38 to 42 dB, every sample
-     - 38.66 to 40.78 dB
+     - 40.03 to 40.82 dB
      -
      -
      - ``offset`` levels
    * - Gain at 1 mV against 0.1 mV
      - within ±3%
-     - -0.52%
-     - -1.76%
-     - +0.25%
+     - -0.74%
+     - -1.82%
+     - +0.55%
      - ``dcgain``, extracted core
    * - Same over 30 mismatch samples
      - within ±3%
-     - -2.98% to +0.83%
+     - -1.62% to +0.30%
      -
      -
-     - ``offset`` levels, ahead of the low-pass; 29 draws, the seed-4 draw not settled (section 7)
+     - ``offset`` levels, ahead of the low-pass; every draw settled
    * - Bandpass centre against the clock
      - within ±10%
-     - +1.00%
-     - -4.33%
-     - +5.36%
+     - +0.09%
+     - -4.91%
+     - +3.91%
      - ``resonance``, choppers static
    * - Same at the crossings (0 °C, 70 °C)
      - within ±10%
-     - +1.82%, -0.30%
-     - -4.33%, -6.71%
-     - +7.21%, +5.36%
+     - +0.67%, -1.19%
+     - -4.91%, -7.12%
+     - +5.34%, +3.91%
      - ``resonance`` at both temperatures
    * - Same with R and C low at ss and high at ff (0 °C, 70 °C)
      - within ±10%
      -
      - -6.21%, -8.52%
      - +9.21%, +7.29%
-     - ``resonance`` in ``signoff/passives.toml``
+     - ``resonance`` in ``signoff/passives.toml``, run of commit 5cd0135 (before the tail units)
    * - Quality factor Q
      - 3 to 4.5 (design)
-     - 3.29
-     - 3.33
-     - 3.20
+     - 3.35
+     - 3.39
+     - 3.25
      - ``resonance``
    * - Input noise, 0.5 to 7 Hz
      - at most 0.6 µVrms (slow, 70 °C)
      -
-     - 0.373 µVrms
+     - 0.375 µVrms
      -
      - ``noise`` at slow and 70 °C, estimate from .noise
    * - Baseband noise injected at bp, change of the input noise
@@ -181,72 +180,72 @@ analysis.
      -
      - +0.016%
      -
-     - ``noise_bp`` at slow and 70 °C; the same injection reads 7.86 µVrms at the static output
+     - ``noise_bp`` at slow and 70 °C; the same injection reads 8.03 µVrms at the static output
    * - Residual input offset, \|mean\| + 3 sigma
      - at most 100 µV
-     - 66.7 µV
+     - 61.5 µV
      -
      -
      - ``offset``, 30 fixed-seed samples
    * - Supply current, host bias excluded
      - at most 1.4 µA (typ)
-     - 1.331 µA
+     - 1.328 µA
      -
      -
      - ``dcgain``
    * - Same over 30 mismatch samples
      - at most 1.4 µA
-     - 1.249 to 1.395 µA
+     - 1.295 to 1.353 µA
      -
      -
      - ``offset``
    * - Common-mode settling after power-up (bp, it)
      - at most 5 ms
-     - 0.97, 1.31 ms
-     - 1.00, 1.13 ms
-     - 2.63, 2.64 ms
+     - 0.91, 0.85 ms
+     - 1.04, 0.89 ms
+     - 0.87, 0.79 ms
      - ``startup``
    * - Phase margin (bp loop, it loop, follower)
      - at least 45°
-     - 62.8, 70.8, 87.5°
-     - 69.4, 71.8, 87.8°
-     - 53.2, 69.2, 87.2°
+     - 65.0°, 72.0°, 87.5°
+     - 70.4°, 72.8°, 87.8°
+     - 58.1°, 71.0°, 87.2°
      - ``loop``
-   * - Slow right-half-plane pole of the opened it loop below its crossover
+   * - Slow right-half-plane pole of the opened bp and it loops below their crossovers
      - at least 2 decades
-     - 4.26
-     - none
-     - 4.06
-     - ``loop``; 4.06 to 4.28 at the crossings
+     - 6.98
+     - 6.91
+     - 7.05
+     - ``loop``; no loop starts negative, so each figure is the bound at the sweep's start (1 mHz)
    * - Return 1 s after a 20 mV kick of the gates, bp and it
      - at most 1 mV
-     - 0.003 mV
-     - 0.015 mV
-     - 0.001 mV
+     - 0.005 mV
+     - 0.019 mV
+     - 0.002 mV
      - ``kick``; at most 0.015 mV at the crossings
    * - Attenuated gate DC at the operating point (0 °C, 70 °C)
      - at most 2 mV
-     - 0.15, 4.88 mV
-     - 0.18, 5.33 mV
-     - 0.12, 4.34 mV
+     - 0.10, 0.10 mV
+     - 0.15, 0.07 mV
+     - 0.06, 0.12 mV
      - ``gate_op``; missed at 70 °C (section 7)
    * - Attenuated gate DC 5 ms after power-up (0 °C, 70 °C)
      - at most 2 mV
-     - 125.4, 193.5 mV
-     - 129.1, 132.2 mV
-     - 125.7, 206.8 mV
+     - 9.78, 8.95 mV
+     - 8.31, 188.3 mV
+     - 10.35, 10.22 mV
      - ``gate_dc``; missed (section 7)
    * - Headroom at the peak swing
      - at least 0 mV
      -
      -
-     - -27.1 mV (0 °C, 1.7 V), -20.5 mV (0 °C, 1.9 V)
-     - ``headroom``; every other point at least 12.7 mV; missed
+     - 46.0 mV (0 °C, 1.7 V)
+     - ``headroom``, the least of twelve points, at the output chopper
    * - Transconductor compression at the 1 mV swing (gm2, gm3, gm4)
      - within ±1%
-     -
-     - -0.30, -0.29, +0.54%
-     -
+     - -0.23, -0.25, +0.52%
+     - -0.23, -0.30, +0.58%
+     - +0.05, +0.00, +0.68%
      - ``ota``, worst corner (slow)
    * - Follower offset, 1 sigma of 30 samples
      - at most 2.4 mV
@@ -256,15 +255,15 @@ analysis.
      - ``follower_offset``
    * - Model gain against transistors
      - within ±0.5 dB
-     - -0.01 dB
-     - -0.01 dB
-     - +0.01 dB
+     - +0.00 dB
+     - +0.02 dB
+     - +0.12 dB
      - ``model`` against its own ``dcgain`` run
    * - Bridge current for 0.04 g at unit SNR
      - at most 1 µA (stretch)
-     - 0.87 µA
+     - 0.85 µA
      - 0.90 µA
-     - 0.94 µA
+     - 0.90 µA
      - model
 
 
@@ -339,9 +338,9 @@ SKY130 1.8 V devices changes it as follows.
   density while the integrating capacitance rises with its MIM part, so the
   MIM corner cancels in f0 to first order.
 - Each attenuated gate takes its DC from its own node through a
-  subthreshold feed of about 240 GΩ, biased by a PTAT replica, so that at DC
+  subthreshold feed of 25 to 40 GΩ, biased by a PTAT replica, so that at DC
   gm2 still senses bp and the gm2 and gm3 loop holds the differential DC of
-  bp. Its junction at the gate still faces the substrate (section 7).
+  bp. Two off pfets return its junction leakage from the VDD well.
 
 6. Capacitance share and centre-frequency spread
 ------------------------------------------------
@@ -395,11 +394,11 @@ clock, which is beyond this design, is the remedy.
 7. Not met and not built
 ------------------------
 
-The items below are not met or not built. Each stands in
-``signoff/pending``, and the sign-off of the amplifier therefore ends in
-SIGNOFF OPEN. The drawn resonator alone (``signoff/resonator.toml``) and the
-bandpass centre at the R and C pairings (``signoff/passives.toml``) end in
-SIGNOFF PASS. Every figure is taken at gmin = 1e-15.
+The items below are not met. Each stands in ``signoff/pending``, and the
+sign-off of the amplifier therefore ends in SIGNOFF OPEN. The drawn
+resonator alone (``signoff/resonator.toml``) and the bandpass centre at the
+R and C pairings (``signoff/passives.toml``) end in SIGNOFF PASS. Every
+figure is taken at gmin = 1e-15 on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -408,38 +407,35 @@ SIGNOFF PASS. Every figure is taken at gmin = 1e-15.
    * - Row
      - Best figure
      - Reason
-   * - ``gate_op``, ``gate_op_crossings``
-     - 4.34 to 5.33 mV at 70 °C
-     - Each attenuated gate takes its DC through a subthreshold feed whose
-       junction at the gate faces the substrate. At 70 °C that junction's
-       leakage flows through the feed and holds every gate under its node.
-       At 0 and 27 °C the gates sit within 0.21 mV of their nodes.
    * - ``gate_dc``
-     - 125.4 to 206.8 mV
-     - The feeds need seconds to lift the gates after the supply ramp. The
-       power-on path (a switch across each feed, closed by a pulse from the
-       bias cell on a supply condition) is not built, nor are the 50 ms ramp
-       and the 1 ms dip to 1.2 V that ``gate_dc`` must then also pass.
-   * - ``headroom``
-     - -27.1 mV (fast, 0 °C, 1.7 V)
-     - The top device of a CMFB sense string falls below threshold with bp
-       88 mV under its common mode (-20.5 mV at 1.9 V). Every other point
-       keeps at least 12.7 mV.
-   * - ``gain_1mv_samples``
-     - not measured on one of 30 draws
-     - On the seed-4 draw the bp common mode rings near 5.5 kHz at the 1 mV
-       swing, and the demodulated ±1 mV levels do not settle. The other 29
-       draws read -2.98% to +0.83%, and the error follows the f0 spread, which
-       needs larger G2 and G3 units.
+     - 8.31 to 10.35 mV, 188.3 mV at slow, 70 °C
+     - The power-on pulse closes a switch across each feed for 1.9 to
+       4.2 ms after the supply detector lets go. At slow and 70 °C it ends
+       while bp still carries about 190 mV of differential. At the other
+       points the gates are left 8 to 10 mV from their nodes on the
+       extraction, against 0.09 to 0.14 mV on the schematic, which has not
+       been traced yet.
+   * - ``gate_dc_dip``
+     - 9.55 mV
+     - The pulse re-arms in the 1 ms dip to 1.2 V, and the gates are left as
+       in ``gate_dc`` (0.045 mV on the schematic).
+   * - ``gate_dc_ramp``
+     - not measured
+     - The 50 ms ramp transient did not finish on the extracted core in 23
+       minutes and is stopped after 4. On the schematic it read 7.72 mV,
+       because the pulse ends near 1.55 V and the common modes still rise
+       by about 7 mV up to 1.8 V.
    * - ``noise_low`` (stretch)
-     - 0.373 µVrms
+     - 0.375 µVrms
      - The regular-VT follower pair, taken for offset and headroom, raised
        the low-pass share from 0.108 to 0.170 µVrms.
 
-The 300-draw run of ``offset`` (``make offset-300``) has not been run at
-gmin = 1e-15 on the present offset deck. Its last run, at the default gmin
-on commit 2fc16cd, gave no figure on 6 of 300 draws, three of them locked
-through the gmin-biased gates, and 81.2 µV over the other 294. It stays in
+The 300-draw run of ``offset`` (``make offset-300``) was made at
+gmin = 1e-15 on commit 1967bc2, before the tails of four units. It gave
+59.2 µV of offset, the 1 mV linearity at -3.34% to +3.00% over 297 draws
+with 6 outside ±3% and 3 draws unsettled, the gain at 37.67 to 40.92 dB with
+one draw under 38 dB, and the supply at 1.249 to 1.409 µA with 3 draws over
+1.4 µA. It has not been run on the present design and stays in
 ``signoff/pending``.
 
 8. Verification

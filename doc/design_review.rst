@@ -500,3 +500,44 @@ the resonator simulated from its extraction. The datasheet
 The results of R31 to R40 come from the sign-off run that ``.ci/run`` made
 on a clean clone of commit 5cd0135 at gmin = 1e-15, unless a row names
 another run.
+
+The circuit was then changed for R24, R28, R33, R34, R36, R37 and R40: leak
+returns in each gate feed, a power-on switch across each feed with a pulse
+from the bias cell, tails and tail master of four and sixteen units, larger
+bias mirror devices, and an lvt top device in each CMFB sense string, with
+the core redrawn and re-centred. The table below gives the runs of that
+change, from ``signoff run signoff/pomrix.toml`` on commit d3e886d
+(extracted core, gmin = 1e-15) unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Change
+     - Result
+   * - R24
+     - lvt top device in each sense string, drawn so that the extraction
+       names its drain on the sense node
+     - ``headroom``: at least 46.0 mV at all twelve points, met.
+   * - R28, R36, R40
+     - A switch across each feed, closed by a pulse that waits for a supply
+       detector made from IBIAS and re-arms below its threshold
+     - Open. ``gate_dc``: 8.31 to 10.35 mV at five points and 188.3 mV at
+       slow, 70 C; ``gate_dc_dip`` 9.55 mV; ``gate_dc_ramp`` does not
+       finish on the extracted core. On the schematic the same rows read
+       0.09 to 0.14 mV except slow, 70 C (203.7 mV), 0.045 mV and 7.72 mV.
+       Listed after one recorded attempt.
+   * - R33, R37
+     - Two off pfets a feed whose p+ diffusions return the n+ junction
+       leakage of the feed and its switch from the VDD well
+     - ``gate_op`` and its crossings: 0.061 to 0.150 mV, met. ``kick``:
+       at most 0.019 mV, met. The feed measures 25 to 40 GOhm over the
+       corners, not the 240 GOhm of the plan.
+   * - R34
+     - Tails of four units and the tail master of sixteen, at the unit's
+       inversion level; a sensitivity run put 1.77% of the 2.7% f0 spread
+       in the tail master and 1.37% in the bias mirror chain
+     - Over the 30 samples: gain 40.03 to 40.82 dB, 1 mV linearity -1.62%
+       to +0.30%, supply 1.295 to 1.353 µA, offset 61.5 µV, all met.
+       ``make offset-300`` on commit 1967bc2, before the change: 6 of 297
+       draws outside ±3%, 3 unsettled; not rerun on the new design.

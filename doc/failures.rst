@@ -672,3 +672,35 @@ The timer's spread comes from the detector threshold, which sets the
 timer's start, and from the PTAT discharge current. A timer that ends on
 the settled common modes, or one with less spread and about 4 ms at its
 shortest, is needed; the 5 ms reading leaves little room above that.
+
+**Leak returns that span two nets.** The extraction's extra junction area
+belongs to devices whose drain and source share a net, so each leak return
+now spans the gate and n3 of its feed, with its gate on VDD, which keeps
+its channel off (commit 4291ecc). Two such devices at w = 0.42 µm left every
+gate 2.01 to 2.47 mV under its node at 70 C, and three lifted it 1.26 to
+1.44 mV above (``signoff sim`` of gate_op on the extracted core,
+build/lead/gateop_r2 and gateop_r3). Two at w = 0.75 µm read 0.061 to
+0.150 mV at every corner at 0 and 70 C (build/lead/gateop_w75), and the
+extraction now lists each with its drawn area. The cancellation rests on the
+ratio of p+ to n+ junction leakage in the kit's models, which no FET corner
+moves; a wafer whose ratio differs by 25% would move the gates by about
+2 mV at 70 C.
+
+**Headroom post on stacked tails.** The headroom post dropped every tail of
+four units, because its rule against degeneration devices drops any device
+whose two channel ends meet other members. It now keeps the top device of
+each series stack, found from the nets alone (a stack's inner node meets
+only its own members), leaves out the devices gated by PON, and takes a
+triode device's overdrive to the lower end of its channel whichever end the
+netlist names the source. ``signoff sim`` of headroom on the extracted core
+(build/lead/headroom) then reads at least 46.0 mV at all twelve points, the
+least at the output chopper at fast, 0 C and 1.7 V, and the CMFB strings
+keep at least 80.6 mV.
+
+**Power-on path on the extracted core.** ``signoff run`` of the amplifier on
+commit d3e886d (extracted core) reads ``gate_dc`` at 8.31 to 10.35 mV at five
+of six points and 188.3 mV at slow, 70 C, and ``gate_dc_dip`` at 9.55 mV,
+against 0.09 to 0.14 mV and 0.045 mV on the schematic. The cause of the
+8 to 10 mV has not been traced. The 50 ms ramp took 83 s on the schematic but
+did not finish in 23 minutes on the extracted core and was stopped, so the
+bench is now stopped after 4 minutes and its row stays listed.

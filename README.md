@@ -30,44 +30,44 @@ to SKY130.
 
 ## Results
 
-The table below gives the figures of the sign-off run that `.ci/run` made
-on a clean clone of commit 5cd0135 (`signoff run signoff/pomrix.toml` through
-`make check`), at gmin = 1e-15, with the resonator simulated from its Magic
-extraction (`build/gds/resonator.gds`, capacitance only) and every other
-block from its schematic. The corners are typical (tt, 1.8 V, 27 C), slow
-(ss, 1.7 V, 0 C, R and C high) and fast (ff, 1.9 V, 70 C, R and C low). The
-noise is an estimate from .noise with the choppers static and folding
-applied. The datasheet (`doc/datasheet.rst`) gives every figure with its
-source, the curves, and what is not met.
+The table below gives the figures of the sign-off run
+`signoff run signoff/pomrix.toml` on commit d3e886d, at gmin = 1e-15, with
+the resonator simulated from its Magic extraction (`build/gds/resonator.gds`,
+capacitance only) and every other block from its schematic. The corners are
+typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, 0 C, R and C high) and fast (ff,
+1.9 V, 70 C, R and C low). The noise is an estimate from .noise with the
+choppers static and folding applied. The datasheet (`doc/datasheet.rst`)
+gives every figure with its source, the curves, and what is not met.
 
 | Figure | Limit | typical | slow | fast | Status |
 |---|---|---|---|---|---|
-| Demodulated DC gain, 0.1 mV input (gain_typ, gain) | 38 to 42 dB at typical, 34 to 43 dB | 40.38 dB | 38.70 dB | 40.69 dB | met |
-| Gain at 1 mV against 0.1 mV (gain_1mv) | within ±3% | -0.52% | -1.76% | +0.25% | met |
-| Bandpass centre against the 8 kHz clock (resonance) | within ±10% | +1.00% | -4.33% | +5.36% | met |
-| Same at 0 and 70 C (own row resonance_crossings) | within ±10% | +1.82, -0.30% | -4.33, -6.71% | +7.21, +5.36% | met |
-| Same with R and C low at ss, high at ff, 0 and 70 C (own row resonance_passives) | within ±10% | | -6.21, -8.52% | +9.21, +7.29% | met |
-| Input noise, 0.5 to 7 Hz (noise), estimate from .noise | at most 0.6 µVrms at slow, 70 C | | 0.373 µVrms | | met (stretch 0.35 missed) |
-| Residual input offset, \|mean\| + 3 sigma of 30 samples (offset) | within ±100 µV | 66.7 µV | | | met |
-| Supply current, host bias excluded (supply) | at most 1.4 µA | 1.331 µA | | | met |
-| bp, it common mode settled after power-up (startup_cm1, cm2) | at most 5 ms | 0.97, 1.31 ms | 1.00, 1.13 ms | 2.63, 2.64 ms | met |
-| Phase margin, bp and it loops and follower (stability) | at least 45° | 62.8, 70.8, 87.5° | 69.4, 71.8, 87.8° | 53.2, 69.2, 87.2° | met |
-| Model gain against transistors (model_gain) | within ±0.5 dB | -0.01 dB | -0.01 dB | +0.01 dB | met |
-| Bridge current for 0.04 g, model (bridge_current, stretch) | at most 1 µA | 0.87 µA | 0.90 µA | 0.94 µA | met |
-| Gain and supply over 30 mismatch samples (own rows gain_typ_samples, supply_samples) | 38 to 42 dB, at most 1.4 µA | 38.66 to 40.78 dB, 1.249 to 1.395 µA | | | met |
-| 1 mV linearity over 30 mismatch samples (own row gain_1mv_samples) | within ±3% | -2.98 to +0.83% on 29 draws | | | not measured on one draw |
-| Return 1 s after a 20 mV kick of gates, bp and it (own rows kick) | at most 1 mV | 0.003 mV | 0.015 mV | 0.001 mV | met |
-| Attenuated gate DC at the operating point, 0 and 70 C (own rows gate_op) | at most 2 mV | 0.15, 4.88 mV | 0.18, 5.33 mV | 0.12, 4.34 mV | missed at 70 C |
-| Attenuated gate DC 5 ms after power-up, 0 and 70 C (own row gate_dc) | at most 2 mV | 125.4, 193.5 mV | 129.1, 132.2 mV | 125.7, 206.8 mV | missed |
-| Headroom at the peak swing (own row headroom) | at least 0 mV | | | -27.1 mV (0 C, 1.7 V), -20.5 mV (0 C, 1.9 V) | missed |
+| Demodulated DC gain, 0.1 mV input (gain_typ, gain) | 38 to 42 dB at typical, 34 to 43 dB | 40.57 dB | 38.63 dB | 41.07 dB | met |
+| Gain at 1 mV against 0.1 mV (gain_1mv) | within ±3% | -0.74% | -1.82% | +0.55% | met |
+| Bandpass centre against the 8 kHz clock (resonance) | within ±10% | +0.09% | -4.91% | +3.91% | met |
+| Same at 0 and 70 C (own row resonance_crossings) | within ±10% | +0.67, -1.19% | -4.91, -7.12% | +5.34, +3.91% | met |
+| Same with R and C low at ss, high at ff, 0 and 70 C (own row resonance_passives, run of commit 5cd0135, before the tail units) | within ±10% | | -6.21, -8.52% | +9.21, +7.29% | met |
+| Input noise, 0.5 to 7 Hz (noise), estimate from .noise | at most 0.6 µVrms at slow, 70 C | | 0.375 µVrms | | met (stretch 0.35 missed) |
+| Residual input offset, \|mean\| + 3 sigma of 30 samples (offset) | within ±100 µV | 61.5 µV | | | met |
+| Supply current, host bias excluded (supply) | at most 1.4 µA | 1.328 µA | | | met |
+| bp, it common mode settled after power-up (startup_cm1, cm2) | at most 5 ms | 0.91, 0.85 ms | 1.04, 0.89 ms | 0.87, 0.79 ms | met |
+| Phase margin, bp and it loops and follower (stability) | at least 45° | 65.0, 72.0, 87.5° | 70.4, 72.8, 87.8° | 58.1, 71.0, 87.2° | met |
+| Model gain against transistors (model_gain) | within ±0.5 dB | +0.00 dB | +0.02 dB | +0.12 dB | met |
+| Bridge current for 0.04 g, model (bridge_current, stretch) | at most 1 µA | 0.85 µA | 0.90 µA | 0.90 µA | met |
+| Gain and supply over 30 mismatch samples (own rows gain_typ_samples, supply_samples) | 38 to 42 dB, at most 1.4 µA | 40.03 to 40.82 dB, 1.295 to 1.353 µA | | | met |
+| 1 mV linearity over 30 mismatch samples (own row gain_1mv_samples) | within ±3% | -1.62 to +0.30% | | | met |
+| Return 1 s after a 20 mV kick of gates, bp and it (own rows kick) | at most 1 mV | 0.005 mV | 0.019 mV | 0.002 mV | met |
+| Attenuated gate DC at the operating point, 0 and 70 C (own rows gate_op) | at most 2 mV | 0.10, 0.10 mV | 0.15, 0.07 mV | 0.06, 0.12 mV | met |
+| Attenuated gate DC 5 ms after power-up, 0 and 70 C (own row gate_dc) | at most 2 mV | 9.78, 8.95 mV | 8.31, 188.3 mV | 10.35, 10.22 mV | missed |
+| Headroom at the peak swing (own row headroom) | at least 0 mV | | | 46.0 mV (0 C, 1.7 V), the least of twelve points | met |
+| Attenuated gate DC after a 1 ms dip to 1.2 V and after a 50 ms ramp (own rows gate_dc_dip, gate_dc_ramp) | at most 2 mV | 9.55 mV, not measured | | | missed |
 | Other own rows (ota, follower, gm1 offset, slow pole, noise injection) | README, section 5 | | | | met |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. The drawn
 resonator alone (`signoff run signoff/resonator.toml`) ends in `SIGNOFF PASS`:
 DRC, LVS, extraction, its own centre-frequency row and its planted layout
 fault. So does the bandpass centre at the R and C pairings
-(`signoff/passives.toml`). The amplifier ends in `SIGNOFF OPEN`, 29 of 34
-rows met and both planted circuit faults caught: the rows still open are in
+(`signoff/passives.toml`). The amplifier ends in `SIGNOFF OPEN`, 35 of 38
+spec items met and both planted circuit faults caught: the rows still open are in
 `signoff/pending` with their best figures and reasons (section 7).
 
 ## 1. Ports
@@ -107,7 +107,7 @@ The design values at the typical corner are listed below.
 | Attenuation k = Ca/(Ca + Cb) | 0.12 (gm2), 0.37 (gm3), 0.28 (gm4), 10 µm MIM units over 5 µm nfet_01v8_lvt gate units |
 | Resonator pairs | Krummenacher slices of nfet_01v8_lvt units (W 0.42, L 20 µm, ute -1.18), inversion coefficient about 6, K = 1/6 |
 | Integrating capacitance | 1.46 pF at bp and 1.30 pF at it (schematic); 72% and 68% of it follows the MIM on the extracted core (`share` bench, commit ee8ab77), so the attenuation ratios cancel the MIM corner |
-| Attenuated gate DC | subthreshold nfet feed from the gate's own node, about 240 GΩ, set by a PTAT replica (its junction faces the substrate, section 7) |
+| Attenuated gate DC | subthreshold nfet feed from the gate's own node, 25 to 40 GΩ, set by a PTAT replica; its junction leakage is returned from the VDD well, and a power-on switch lies across it |
 | Low-pass | Gm/C = 2π·50 Hz, 49 pF and 15.5 nS per side |
 
 Changes from the published design:
@@ -257,34 +257,41 @@ Every locked row of the specification is met at every corner, the stability
 rows and the model's agreement included, with the resonator simulated from
 its extraction and every configuration at gmin = 1e-15. The rows that stand
 in `signoff/pending` are the project's own, and they all come from the
-attenuated gates' DC feeds, the CMFB sense strings and the 1 mV linearity
-under mismatch.
+power-on path of the attenuated gates.
 
-At the operating point every attenuated gate sits within 0.21 mV of its node
-at 0 and 27 C, but at 70 C the feeds' junction leakage to the substrate flows
-through the feed and holds every gate 4.3 to 5.3 mV under its node
-(`gate_op_crossings`, and `gate_op` at fast). After the supply ramp the feeds
-need seconds to lift the gates, so `gate_dc` reads 125 to 207 mV 5 ms after the
-supply reaches 90%. Both wait for a feed that holds its gate at 70 C and for
-the power-on path of the plan (a switch across each feed, closed by a pulse
-from the bias cell), which is not built and is listed. The closed common-mode
-loops are stable below 1 Hz: every gate and both nodes of bp and it return to
-within 0.016 mV of the operating point 1 s after a 20 mV kick at every corner
-and crossing.
+Each attenuated gate takes its DC from its node through a replica-biased
+subthreshold feed of 25 to 40 GOhm. The feed's n+ junctions and those of its
+power-on switch leak to the substrate, and at 70 C that current would hold
+the gate several mV under its node. Two off pfets whose p+ diffusions sit on
+the gate and on the feed's third node return it from the VDD well, so every
+gate sits within 0.15 mV of its node at the operating point at every corner,
+0 and 70 C (`gate_op`). The cancellation rests on the ratio of p+ to n+
+junction leakage in the kit's models, which no corner moves. The closed
+common-mode loops are stable below 1 Hz: every gate and both nodes of bp and
+it return to within 0.02 mV of the operating point 1 s after a 20 mV kick at
+every corner and crossing.
 
-`headroom` misses at fast and 0 C (-27.1 mV at 1.7 V, -20.5 mV at 1.9 V),
-where the top device of a CMFB sense string falls below threshold with bp
-88 mV under its common mode. The earlier attempts ran at the default gmin,
-so none of them counts at the physical operating point.
+The power-on pulse from the bias cell closes a switch across each feed while
+a supply detector made from IBIAS reads the supply low, then for 1.9 to
+4.2 ms (schematic of the bias cell). On the extracted core the gates are
+still 8.3 to 10.4 mV from their nodes 5 ms after the supply ramp, and
+188 mV at slow and 70 C, where the pulse ends before the common modes have
+settled; after a 1 ms dip to 1.2 V they are 9.6 mV off, and the 50 ms ramp
+transient does not finish on the extracted core. These three rows are listed
+after one recorded attempt.
 
-Over the 30 mismatch samples at typical the gain and the supply are met on
-every draw (38.66 to 40.78 dB and at most 1.395 µA). The 1 mV linearity
-reads -2.98% to +0.83% on 29 draws, following the f0 spread, and on the seed-4
-draw its ±1 mV levels do not settle (the bp common mode rings near 5.5 kHz
-at that swing), so `gain_1mv_samples` reads not measured and is listed.
-The 300-draw run of `offset` (`make offset-300`) has not been run at
-gmin = 1e-15 on the present offset deck; its last run, at the default gmin on
-commit 2fc16cd, gave no figure on 6 of 300 draws, and it stays listed.
+The CMFB sense strings now have an lvt top device, and the headroom row keeps
+at least 46 mV at all twelve points. The tails and the tail master are built
+of four and sixteen units at the unit's inversion level, because their
+mismatch and that of the bias mirror chain set the f0 spread, so over the 30
+mismatch samples at typical the gain reads 40.03 to 40.82 dB, the 1 mV
+linearity -1.62% to +0.30% and the supply at most 1.353 µA.
+
+The 300-draw run of `offset` (`make offset-300`) was made at gmin = 1e-15 on
+commit 1967bc2, before the tail units: the offset read 59.2 µV, but 6 of 297
+draws missed ±3% at 1 mV, 3 draws did not settle, one draw read 37.67 dB and
+3 drew more than 1.4 µA. It has not been run on the present design and stays
+listed.
 
 `doc/failures.rst` records every attempt with its figures.
 
@@ -292,9 +299,8 @@ commit 2fc16cd, gave no figure on 6 of 300 draws, and it stays listed.
 `doc/design_review.rst` the findings of the design review with the runs that
 cover them.
 
-`.ci/run` in a clean clone of commit 5cd0135, with an empty HOME and a
-read-only copy of the shared documents beside it, was green in 1637 s on 8
-cores (`make run`, then `make check`), with the figures above.
+`.ci/run` in a clean clone runs `make run`, then `make check`, with an empty
+HOME; the sign-off's figures above come from the run named under Results.
 
 ## 8. Figures
 
