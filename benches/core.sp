@@ -4,8 +4,8 @@
 * is included here rather than listed in the configuration, because an undrawn
 * cell in a bench holds its row to the schematic.
 .include ../cells/bias.spice
-xbias   vdd 0 ibias ibp_gm1 ibp_res ibn_res ibn_lpf vcm1 vcm2 pon bias
-xres    vdd 0 bpp bpn ibp_res ibn_res vcm1 vcm2 cm1 cm1 cm2 cm2 pon resonator
+xbias   vdd 0 ibias ibp_gm1 ibp_res ibn_res ibn_lpf vcm1 vcm2 pon ponb bias
+xres    vdd 0 bpp bpn ibp_res ibn_res vcm1 vcm2 cm1 cm1 cm2 cm2 pon ponb resonator
 
 vdd     vdd  0       {vdd}
 bibias  0    ibias   i = 50n*(temper+273.15)/300.15

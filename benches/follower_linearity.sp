@@ -36,6 +36,11 @@ xlp     vdd clk lp_p lp_n demodulator amplitude={large} phase={-theta}
 xsn     vdd clk sn_p sn_n demodulator amplitude={small} phase={theta}
 xln     vdd clk ln_p ln_n demodulator amplitude={large} phase={theta}
 
+* KLU solves this transient in about three quarters of the default solver's
+* time, with the same figures (dcgain at typical: 40.573 and 40.572 dB).
+* The .noise decks keep the default solver, which KLU would break.
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

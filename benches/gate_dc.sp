@@ -10,6 +10,11 @@ vdd     vdd  0  pwl(0 0 100u {vdd})
 vclk    clks 0  pulse(0 {vdd} 0 20n 20n {0.5/fclk-20n} {1/fclk})
 vsig    inp  midp  0
 
+* KLU solves this transient in about three quarters of the default solver's
+* time, with the same figures (dcgain at typical: 40.573 and 40.572 dB).
+* The .noise decks keep the default solver, which KLU would break.
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -8,6 +8,11 @@ vdd     vdd  0  pwl(0 0 50m {vdd})
 eclk    clks 0  vdd 0 1
 vsig    inp  midp  0
 
+* KLU solves this transient in about three quarters of the default solver's
+* time, with the same figures (dcgain at typical: 40.573 and 40.572 dB).
+* The .noise decks keep the default solver, which KLU would break.
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

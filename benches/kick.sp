@@ -30,6 +30,11 @@ vsig    inp  midp  0
 * fast, 0 C, so the deck integrates by Gear's method.
 .options method=gear
 
+* KLU solves this transient in about three quarters of the default solver's
+* time, with the same figures (dcgain at typical: 40.573 and 40.572 dB).
+* The .noise decks keep the default solver, which KLU would break.
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

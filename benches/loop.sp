@@ -10,10 +10,10 @@ vsig    inp  midp  0
 * output and feedback pins. Each break has a series source for voltage
 * injection and a shunt source at the driving side for current injection
 * (Middlebrook); with both off the loop is closed.
-xbias   vdd 0 ibias ibp_gm1 ibp_res ibn_res ibn_lpf vcm1 vcm2 pon bias
+xbias   vdd 0 ibias ibp_gm1 ibp_res ibn_res ibn_lpf vcm1 vcm2 pon ponb bias
 xchin   vdd 0 clk inp inn chp chn chopper
 xgm1    vdd 0 chp chn bpp bpn ibp_gm1 gm1
-xres    vdd 0 bpp bpn ibp_res ibn_res vcm1 vcm2 cmo1 cmi1 cmo2 cmi2 pon resonator
+xres    vdd 0 bpp bpn ibp_res ibn_res vcm1 vcm2 cmo1 cmi1 cmo2 cmi2 pon ponb resonator
 xchout  vdd 0 clk bpp bpn dmp dmn chopper
 xlpf    vdd 0 dmp dmn outp outn fbp outn ibn_lpf lpf
 

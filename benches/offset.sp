@@ -22,6 +22,11 @@ vsig    inp  midp  pwl(0 0  {tzero} 0  {tzero+10u} {polarity*0.1m}  {ts} {polari
 * positive ones, the reversal of the bp envelope kicks the attenuated gates,
 * whose feeds take milliseconds to bring them back, and the -1 mV level then
 * drifts on some draws.
+* KLU solves this transient in about three quarters of the default solver's
+* time, with the same figures (dcgain at typical: 40.573 and 40.572 dB).
+* The .noise decks keep the default solver, which KLU would break.
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -7,8 +7,8 @@
 bibias  0      ibias  i = 50n*(temper+273.15)/300.15
 ribias  ibias  0      1g
 
-xbias   vdd 0 ibias ibp_gm1 ibp_res ibn_res ibn_lpf vcm1 vcm2 pon bias
-xres    vdd 0 bpp bpn ibp_res ibn_res vcm1 vcm2 cm1 cm1 cm2 cm2 pon resonator
+xbias   vdd 0 ibias ibp_gm1 ibp_res ibn_res ibn_lpf vcm1 vcm2 pon ponb bias
+xres    vdd 0 bpp bpn ibp_res ibn_res vcm1 vcm2 cm1 cm1 cm2 cm2 pon ponb resonator
 
 vdd     vdd  0  {vdd}
 

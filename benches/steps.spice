@@ -12,6 +12,11 @@ vclk    clks 0  pulse(0 {vdd} 0 20n 20n {0.5/fclk-20n} {1/fclk})
 vsig    inp  midp  pwl(0 0.1m  {tstep} 0.1m  {tstep+10u} -0.1m  {2*tstep} -0.1m
 +                      {2*tstep+10u} 1m  {3*tstep} 1m  {3*tstep+10u} -1m  {4*tstep} -1m)
 
+* KLU solves this transient in about three quarters of the default solver's
+* time, with the same figures (dcgain at typical: 40.573 and 40.572 dB).
+* The .noise decks keep the default solver, which KLU would break.
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -21,7 +21,7 @@ x11     n10 TOP n11 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.12
 x12     n11 TOP S   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ resonator unit
 .ends cm_replica
 
-.subckt bias VDD VSS IBIAS IBP_GM1 IBP_RES IBN_RES IBN_LPF VCM1 VCM2 PON
+.subckt bias VDD VSS IBIAS IBP_GM1 IBP_RES IBN_RES IBN_LPF VCM1 VCM2 PON PONB
 
 * Each mirror device is two w=4 l=16 halves in series, the W/L of the w=2
 * l=16 unit at four times its area. Every block shares this mirror's
@@ -76,7 +76,8 @@ xcm2d   cm2m cm2m VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd
 * The detector compares the supply with the stack xdd1 and xdd2 plus the gate
 * of xdc. Below it xdc cannot sink its quarter unit, det rises and xrt holds
 * the timer at VDD. Above it an eighth of a unit empties the timer over about
-* 3 ms, and PON follows the timer through two inverters.
+* 3 ms, and PON follows the timer through two inverters; PONB, its
+* complement for the pfet halves of the switches, through a third.
 * The timer discharges rather than charges so that every high-impedance node
 * here rests at VSS with PON low. Newton's method pulls such nodes towards VSS
 * through gmin, and a PON that rose during the op search closed the switches
@@ -117,5 +118,7 @@ xin1    ob1 tim VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=
 xip1    ob1 tim VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42       $ long, as xin1
 xin2    PON ob1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives six switch gates
 xip2    PON ob1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum
+xin3    PONB PON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ as xin2, so PONB rises as PON falls
+xip3    PONB PON VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ as xip2
 
 .ends bias

@@ -64,19 +64,22 @@ x5    D     G     n4    load_unit
 * Subthreshold feed of an attenuated gate from its own node. Near VDS = 0 its
 * conductance is I/UT of the replica current scaled by W/L, so it stays flat
 * on the PTAT bias instead of moving by decades as a leakage element would.
-* At 70 C its n+ junctions and the power-on switch's leak about 0.3 pA into
-* the substrate, several mV across the feed. The p+ diffusions of xc1 and xc2
-* return that current from the VDD well, one at the gate and one at n3, where
-* a leak counts three quarters. Their ratio to the n+ leakage does not move
-* with the FET corner. Each spans two nets, because the extraction counts the
-* junction of a device whose drain and source share a net about 1.5 times.
+* At 70 C its n+ junctions and the power-on switch's nfet leak about 0.3 pA
+* into the substrate, several mV across the feed. The p+ diffusions of the
+* switch's pfet half (at the gate) and of xc1 and xc2 (at the gate and at n3,
+* where a leak counts three quarters) return that current from the VDD well.
+* Their ratio to the n+ leakage does not move with the FET corner. Each leak
+* return spans two nets, because the extraction counts the junction of a
+* device whose drain and source share a net about 1.5 times. They were w=0.75
+* before the switch had its pfet half; at w=0.42 the gates sit within 0.3 mV
+* of their nodes at 0 and 70 C.
 .subckt dc_feed NODE GATE VR VDD VSS
 x1    NODE  VR    n1    VSS  res_unit
 x2    n1    VR    n2    VSS  res_unit
 x3    n2    VR    n3    VSS  res_unit
 x4    n3    VR    GATE  VSS  res_unit
-xc1   GATE  VDD   n3    VDD  sky130_fd_pr__pfet_01v8  w=0.75  l=0.15  ad=0.22   as=0.22   pd=2.08  ps=2.08  $ leak return, off
-xc2   GATE  VDD   n3    VDD  sky130_fd_pr__pfet_01v8  w=0.75  l=0.15  ad=0.22   as=0.22   pd=2.08  ps=2.08  $ leak return
+xc1   GATE  VDD   n3    VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ leak return, off
+xc2   GATE  VDD   n3    VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ leak return
 .ends dc_feed
 
 *------------------------------------------------------------------------------

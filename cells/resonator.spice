@@ -4,7 +4,7 @@
 
 * The common-mode loops close outside the cell: each CMO pin drives the CMI pin
 * of its loop in the top cell, so the loop bench can open them on this cell.
-.subckt resonator VDD VSS BPP BPN IBP IBN VCM1 VCM2 CMO1 CMI1 CMO2 CMI2 PON
+.subckt resonator VDD VSS BPP BPN IBP IBN VCM1 VCM2 CMO1 CMI1 CMO2 CMI2 PON PONB
 
 *------------------------------------------------------------------------------
 * Bias
@@ -83,7 +83,11 @@ xcm2  VDD VSS ITP ITN VCM2 vbp CMO2 cmfb
 *------------------------------------------------------------------------------
 
 * Each gate sees its node through MIM units above gate-oxide units, and gets
-* its DC from the same node through a feed.
+* its DC from the same node through a feed. A transmission gate across each
+* feed holds the gate on its node while PON is high. An nfet alone is near
+* its threshold at the node's 1.1 V at slow, 70 C and 1.7 V: its resistance
+* against the gate capacitance turned the unattenuated loop into an
+* oscillator of 0.5 V, and the gates were let go mid-swing.
 
 * gm2, 2 MIM over 13.5 oxide units a side
 xag2p1  BPP  g2p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
@@ -104,6 +108,7 @@ xog2p13  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=
 xog2p14  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=2.5  l=5  ad=0.725  as=0.725  pd=5.58  ps=5.58  $ half oxide unit, trims f0 on the extraction
 xdg2p   BPP  g2p  vr1  VDD  VSS  dc_feed
 xsg2p   BPP  PON  g2p  VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ power-on switch, minimum diffusions
+xsp2p   BPP  PONB  g2p  VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ its pfet half, on where the nfet is weak
 xag2n1  BPN  g2n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag2n2  BPN  g2n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xog2n1  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
@@ -122,6 +127,7 @@ xog2n13  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=
 xog2n14  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=2.5  l=5  ad=0.725  as=0.725  pd=5.58  ps=5.58  $ half oxide unit, trims f0 on the extraction
 xdg2n   BPN  g2n  vr1  VDD  VSS  dc_feed
 xsg2n   BPN  PON  g2n  VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ power-on switch, minimum diffusions
+xsp2n   BPN  PONB  g2n  VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ its pfet half, on where the nfet is weak
 
 * gm4, 5 MIM over 12 oxide units a side
 xag4p1  BPP  g4p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
@@ -143,6 +149,7 @@ xog4p11  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=
 xog4p12  VSS  g4p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xdg4p   BPP  g4p  vr1  VDD  VSS  dc_feed
 xsg4p   BPP  PON  g4p  VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ power-on switch, minimum diffusions
+xsp4p   BPP  PONB  g4p  VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ its pfet half, on where the nfet is weak
 xag4n1  BPN  g4n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag4n2  BPN  g4n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag4n3  BPN  g4n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
@@ -162,6 +169,7 @@ xog4n11  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=
 xog4n12  VSS  g4n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xdg4n   BPN  g4n  vr1  VDD  VSS  dc_feed
 xsg4n   BPN  PON  g4n  VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ power-on switch, minimum diffusions
+xsp4n   BPN  PONB  g4n  VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ its pfet half, on where the nfet is weak
 
 * gm3, 6 MIM over 7 oxide units a side
 xag3p1  ITP  g3p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
@@ -179,6 +187,7 @@ xog3p6  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1
 xog3p7  VSS  g3p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xdg3p   ITP  g3p  vr2  VDD  VSS  dc_feed
 xsg3p   ITP  PON  g3p  VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ power-on switch, minimum diffusions
+xsp3p   ITP  PONB  g3p  VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ its pfet half, on where the nfet is weak
 xag3n1  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag3n2  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag3n3  ITN  g3n  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
@@ -194,6 +203,7 @@ xog3n6  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1
 xog3n7  VSS  g3n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xdg3n   ITN  g3n  vr2  VDD  VSS  dc_feed
 xsg3n   ITN  PON  g3n  VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ power-on switch, minimum diffusions
+xsp3n   ITN  PONB  g3n  VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ its pfet half, on where the nfet is weak
 
 *------------------------------------------------------------------------------
 * Integrating capacitance

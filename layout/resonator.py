@@ -19,7 +19,7 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ["cells/resonator.spice", "cells/ota_kj.spice", "cells/cmfb.spice"]
 TOP = "resonator"
-PORTS = ["VDD", "VSS", "BPP", "BPN", "IBP", "IBN", "VCM1", "VCM2", "CMO1", "CMI1", "CMO2", "CMI2", "PON"]
+PORTS = ["VDD", "VSS", "BPP", "BPN", "IBP", "IBN", "VCM1", "VCM2", "CMO1", "CMI1", "CMO2", "CMI2", "PON", "PONB"]
 
 # ------------------------------------------------------------------------------
 # Layers (GDS layer, datatype)
@@ -179,9 +179,13 @@ def flatten(subcircuits, name, prefix="", nets=None, scope=None):
 # The sixteen tail units of each slice form a checkerboard of a row and its
 # partner in the same way, s1 against s2, with dummies at the ends. The units
 # of every other pair (attenuator and integrating MIMs, oxide units, gm4's
-# tails, loads) alternate in ABBA order, and each DC feed, with its power-on
-# switch beside it, lies level with its partner, as do their leak returns in
-# a pfet row of their own, so both halves see the same wiring.
+# tails, loads) alternate in ABBA order, and each DC feed lies level with its
+# partner, as do their leak returns in a pfet row of their own, so both halves
+# see the same wiring. The power-on switches stand side by side in the lower
+# row of a channel, nfet halves in the feed rows and pfet halves in the
+# leak-return row, with PON or PONB on the channel's first track and two free
+# tracks above it: PON once ran beside gm3's gate across a whole row, and its
+# 10 fF there left the gate 9 mV off when the pulse ended.
 
 class Group:
     """Names of the schematic's devices that share a stem, in numeric order;
@@ -348,14 +352,14 @@ def floorplan(group):
         ("nfet", [gm4n, *unit("xgm4", 7), *gm4_tails[1], "dummy"], "above"),
 
         # DC feeds and tail gates, each feed level with its partner
-        ("nfet", ["xsg2p", *feed("xdg2p"), tail_chain("xtm")],
-                 c("g2p", "BPP", "PON", "xdg2p.n3", "vr1", "IBN", "VCM1", "xtm.y", "xtc.y", "vbp", "xdg2n.n3",
-                   "BPN", "g2n")),
-        ("nfet", ["xsg2n", *feed("xdg2n"), tail_chain("xtc")], "above"),
-        ("nfet", ["xsg4p", *feed("xdg4p"), *feed("xdg3p"), "xsg3p"],
-                 c("g4p", "BPP", "xdg4p.n3", "vr1", "xdg4n.n3", "BPN", "g4n", "PON", "g3p", "ITP", "xdg3p.n3",
+        ("nfet", [*[f"xsg{k}{side}" for k in (2, 4, 3) for side in "pn"], *feed("xdg2p"), tail_chain("xtm")],
+                 c("PON", "", "", "IBN", "VCM1", "xtm.y", "xtc.y", "vbp", "vr1", "", "xdg2p.n3", "g2p", "g4p", "BPP",
+                   "g3p", "ITP", "ITN", "g3n", "g4n", "g2n", "xdg2n.n3", "BPN")),
+        ("nfet", [*feed("xdg2n"), tail_chain("xtc")], "above"),
+        ("nfet", [*feed("xdg4p"), *feed("xdg3p")],
+                 c("g4p", "BPP", "xdg4p.n3", "vr1", "xdg4n.n3", "BPN", "g4n", "g3p", "ITP", "xdg3p.n3",
                    "vr2", "xdg3n.n3", "ITN", "g3n")),
-        ("nfet", ["xsg4n", *feed("xdg4n"), *feed("xdg3n"), "xsg3n"], "above"),
+        ("nfet", [*feed("xdg4n"), *feed("xdg3n")], "above"),
         ("nfet", [tail_chain("xlc"), "xcm1.xd", "xcm1.xo", "xcm2.xd", "xcm2.xo",
                   *group("xr1"), *group("xr2"), "xcm1.xf1", "xcm1.xf2", "xcm2.xf1", "xcm2.xf2"],
                  c("vbl", "xlc.y", "IBN", "VCM1", "xcm1.d", "xcm1.sense", "xcm1.ref", "CMO1",
@@ -388,15 +392,16 @@ def floorplan(group):
                  c("BPP", "xtrp.n4", "BPN", "xtrn.n4", "xtrp.n3", "xtrn.n3", "xtrp.n2", "xtrn.n2",
                    "xtrp.n1", "xtrn.n1", "vbl")),
         ("pfet", group("xcm1.xs") + group("xcm2.xs"), c("vbp", "xcm1.d", "xcm2.d")),
-        ("pfet", leak_returns("xdg2p", "xdg2n", "xdg4p", "xdg4n", "xdg3p", "xdg3n"),
-                 c("g2p", "xdg2p.n3", "xdg2n.n3", "g2n", "g4p", "xdg4p.n3", "xdg4n.n3", "g4n", "g3p",
-                   "xdg3p.n3", "xdg3n.n3", "g3n")),
+        ("pfet", [*[f"xsp{k}{side}" for k in (2, 4, 3) for side in "pn"],
+                  *leak_returns("xdg2p", "xdg2n", "xdg4p", "xdg4n", "xdg3p", "xdg3n")],
+                 c("PONB", "", "", "BPP", "BPN", "ITP", "ITN", "", "", "g2p", "xdg2p.n3", "xdg2n.n3", "g2n", "g4p", "xdg4p.n3",
+                   "xdg4n.n3", "g4n", "g3p", "xdg3p.n3", "xdg3n.n3", "g3n")),
     ]
 
 
 # vertical metal3, left to right; every port has one, and two free slots
 # stand before each spine of bp, it and the attenuated gates
-SPINES = ["VSS", "VDD", "IBP", "IBN", "VCM1", "VCM2", "CMO1", "CMI1", "CMO2", "CMI2", "PON", "vbp", "vbl", "vr1", "vr2",
+SPINES = ["VSS", "VDD", "IBP", "IBN", "VCM1", "VCM2", "CMO1", "CMI1", "CMO2", "CMI2", "PON", "PONB", "vbp", "vbl", "vr1", "vr2",
           "xtm.y", "xtc.y", "xlc.y", "xdg2p.n3", "xdg2n.n3", "xdg4p.n3", "xdg4n.n3", "xdg3p.n3", "xdg3n.n3",
           "xcm1.d", "xcm1.ref", "xcm1.sense", "xcm1.sb", "xcm2.d", "xcm2.ref", "xcm2.sense", "xcm2.sb",
           "xtrp.n1", "xtrn.n1", "xgm21.s1", "xgm22.s1", "xgm31.s1", "xgm32.s1", "xgm33.s1",

@@ -177,7 +177,8 @@ The project needs these tools, which the machine provides:
   and matplotlib from `requirements.txt`.
 
 `.ci/run` installs what is missing from Debian's packages, checks that the
-tools are there, and runs `make run` and then `make check`.
+tools are there, and runs `make check`, whose sign-off runs every bench of
+`make run` at every corner.
 
 ## 5. Verification
 
@@ -299,8 +300,7 @@ listed.
 `doc/design_review.rst` the findings of the design review with the runs that
 cover them.
 
-`.ci/run` in a clean clone runs `make run`, then `make check`, with an empty
-HOME; the sign-off's figures above come from the run named under Results.
+`.ci/run` in a clean clone runs `make check` with an empty HOME; the sign-off's figures above come from the run named under Results.
 
 ## 8. Figures
 
