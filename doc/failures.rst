@@ -704,3 +704,51 @@ against 0.09 to 0.14 mV and 0.045 mV on the schematic. The cause of the
 8 to 10 mV has not been traced. The 50 ms ramp took 83 s on the schematic but
 did not finish in 23 minutes on the extracted core and was stopped, so the
 bench is now stopped after 4 minutes and its row stays listed.
+
+**PON beside the gates in the drawn core.** The 8 to 10 mV of ``gate_dc``
+on the extraction came from the drawing. PON ran on a metal2 track beside
+gm3's gate across the whole second feed row, and the extraction put 10.3 fF
+from PON to g3p, 5.5 fF to g4n and 4.9 fF to the middle node of g2p's feed,
+against 0.3 to 0.7 fF to the other gates. When PON fell, each gate took its
+own share of 1.8 V, and the differential part on gm2's gates was multiplied
+by about 1/k at bp, because gm2's integrator nulls its own input. The
+switches now stand together at the start of one row, with PON on the
+channel's first track and two free tracks above it, and the extraction gives
+0.26 to 0.46 fF from PON to each gate (commit 2893811).
+
+**Power-on switch too weak at slow, 70 C.** The 188 mV at slow, 70 C was not
+the timer. With PON held high (``signoff sim`` of gate_dc at slow, 70 C on
+the extracted core, run deck edited, build/lead/exp/A), bp and it oscillated
+at about 0.5 V peak from 1 ms on and never settled. The switches bypass the
+attenuators while PON is high, and at 1.7 V an nfet with its source near
+1.1 V is near its threshold, so its resistance and the gate's 3.4 pF added
+phase to every integrator. Ideal 1 kOhm switches (build/lead/exp/B) and a
+pfet in parallel with each nfet (build/lead/exp/D) settle to within 0.01 mV
+by 1.5 ms, and nfets ten times wider settle more slowly (2.4 mV of
+differential at 1 ms, 0.02 mV at 2 ms, build/lead/exp/C). The same oscillation at typical during the 50 ms ramp,
+where the supply is low for tens of milliseconds, is why that transient did
+not finish on the extraction. Each switch is now a transmission gate with
+PONB from a third inverter in the bias cell (commit 2893811). ``gate_dc``
+then reads 0.11 to 0.91 mV at all six points (build/lead/gdc2, extracted
+core), and ``gate_dc_ramp`` finishes in under 4 minutes.
+
+**Leak returns after the pfet half.** The pfet half puts a p+ diffusion in
+the VDD well on each gate, and ``gate_op`` at 70 C rose to 2.07 to 2.43 mV
+above the nodes (build/lead/gop2). With one leak return of each feed at
+w = 0.42 µm it read 0.93 to 1.04 mV (build/lead/gop3), and with both at
+w = 0.42 µm it reads -0.04 to -0.29 mV at 0 and 70 C on every corner
+(build/lead/gop4, extracted core).
+
+**Slow ramp, second run.** On the extracted core with the transmission gates
+``gate_dc_ramp`` reads 7.85 mV at typical (build/lead/ramp2). The detector
+releases at about 1.44 V, PON falls at about 1.57 V, and the bp common mode
+then rises from 1.0550 V to 1.0627 V by the end of the ramp, as the paragraph
+on the slow ramp above describes. A DC sweep of the supply on the extracted
+core at typical (build/lead/exp/dcs) puts 4.6 mV of that rise in the bp
+loop's tracking of VCM1 (bp 4.6 mV under VCM1 at 1.55 V and level with it at
+1.8 V) and 2.9 mV in VCM1 itself. A pulse that holds while the supply rises
+cannot be told apart from the recovery after a fast ramp within the 5 ms of
+``gate_dc`` by any slope detector of a few pF, so the fix lies in the common
+modes' supply rejection, which was not changed here. The same sweep found a
+second solution at 1.60 and 1.65 V, below the specified supply range, with
+VCM1 near 0.09 V; a transient start at those supplies was not run.

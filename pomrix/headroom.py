@@ -40,6 +40,11 @@ vbpp    xdut.bpp      bpmid          0
 vbpn    bpmid         xdut.bpn       0
 vitp    xdut.xres.itp itmid          0
 vitn    itmid         xdut.xres.itn  0
+
+* Gmin stepping pulls PONB towards VSS, which closes the pfet halves of the
+* power-on switches in mid-search and left three of twelve points to a
+* transient operating point. The search starts in the pulse's steady state.
+.nodeset v(xdut.pon)=0 v(xdut.ponb)={vdd}
 """
 
 
@@ -64,7 +69,13 @@ IT = {"xdut.xres.itp", "xdut.xres.itn"}
 DEMODULATED = {"xdut.dmp", "xdut.dmn"}
 OUTPUTS = {"outp", "outn"}
 FEED_GATES = {"xdut.xres.vr1", "xdut.xres.vr2"}     # attenuator DC feeds, near VDS = 0
-POWER_ON = {"xdut.pon"}                             # feed switches, open in operation
+POWER_ON = {"xdut.pon", "xdut.ponb"}# feed switch halves, open in operation
+
+
+def _resonator_output(device):
+    """A device on bp or it that carries signal current, not a feed or switch."""
+    return (device.path.startswith("xdut.xres.") and _touches(device, BP | IT)
+            and _net(device, "gate") not in BP | IT | FEED_GATES | POWER_ON)
 
 
 def groups(devices):
@@ -85,9 +96,7 @@ def groups(devices):
         "resonator_tails": ("stacked", [d for d in devices if d.path.startswith("xdut.xres.")
                                         and _net(d, "gate") == "xdut.ibn_res"
                                         and _net(d, "drain") != _net(d, "gate")]),
-        "resonator_outputs": ("saturated", [d for d in devices if d.path.startswith("xdut.xres.")
-                                            and _touches(d, BP | IT)
-                                            and _net(d, "gate") not in BP | IT | FEED_GATES | POWER_ON]),
+        "resonator_outputs": ("saturated", [d for d in devices if _resonator_output(d)]),
         "cmfb_strings": ("triode", [d for d in devices if d.path.startswith("xdut.xres.")
                                     and _net(d, "gate") in BP | IT
                                     and not _touches(d, BP | IT)
@@ -255,6 +264,16 @@ def figures(chosen, runs, temperature):
     return found
 
 
+def operating_points_solved(log):
+    """Stop unless every operating point of the deck was a DC solution.
+
+    ngspice falls back to a transient operating point when every stepping
+    method fails, and the margins of that state are not the circuit's.
+    """
+    if "transient op" in log.lower():
+        raise HeadroomError("an operating point fell back to a transient one; see headroom.log")
+
+
 def main(argv):
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -274,6 +293,7 @@ def main(argv):
         (folder / "headroom.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0 or re.search(r"(?im)^\s*error", done.stdout + done.stderr):
             raise HeadroomError(f"ngspice failed; see {folder / 'headroom.log'}")
+        operating_points_solved(done.stdout + done.stderr)
         runs = {name: read_values(sorted(folder.glob(f"{name}_*.txt")), judged) for name, *_ in cases()}
         found = figures(chosen, runs, temperature)
         for name, (value, where) in found.items():

@@ -2,6 +2,8 @@
 # test_headroom.py  netlist flattening and operating margins
 #------------------------------------------------------------------------------
 
+from pathlib import Path
+
 import pytest
 
 from pomrix import headroom
@@ -117,3 +119,18 @@ def test_stack_tops_keep_the_device_at_each_stack_top_in_either_naming():
     tops = headroom._stack_tops(tails, devices)
     assert sorted(device.path for device in tops) == ["xdut.xt1.x1", "xdut.xt1.x2", "xdut.xt2.x3", "xdut.xt2.x4"]
     assert headroom._stack_tops([], devices) == []
+
+
+def test_power_on_switch_halves_are_left_out_of_the_outputs():
+    model_n, model_p = "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8"
+    devices = [Mosfet("xdut.xres.xsg2p", model_n, "xdut.bpp", "xdut.pon", "xdut.xres.g2p", "0"),
+               Mosfet("xdut.xres.xsp2p", model_p, "xdut.bpp", "xdut.ponb", "xdut.xres.g2p", "vdd"),
+               Mosfet("xdut.xres.xload", model_p, "xdut.bpp", "xdut.xres.vbl", "vdd", "vdd")]
+    assert [device.path for device in devices if headroom._resonator_output(device)] == ["xdut.xres.xload"]
+
+
+def test_a_transient_operating_point_fails():
+    log = (Path(__file__).parent / "cases" / "transient_op.log").read_text()
+    with pytest.raises(headroom.HeadroomError):
+        headroom.operating_points_solved(log)
+    headroom.operating_points_solved("Note: Dynamic gmin stepping completed\n")
