@@ -102,7 +102,7 @@ is simulated within them.
 -----------------------------
 
 The figures below come from the sign-off run ``signoff run
-signoff/pomrix.toml`` on commit d3e886d, at gmin = 1e-15, with the
+signoff/pomrix.toml`` on commit f64d60a, at gmin = 1e-15, with the
 resonator simulated from its Magic extraction (capacitance only) and the
 other blocks from their schematics, unless a row names the model. Typical is
 tt, 1.8 V, 27 °C, slow is ss, 1.7 V, 0 °C with R and C high, and fast is ff,
@@ -123,67 +123,67 @@ analysis.
      - Source and notes
    * - Demodulated DC gain, 0.1 mV input
      - 38 to 42 dB (typ), 34 to 43 dB
-     - 40.57 dB
-     - 38.63 dB
-     - 41.07 dB
+     - 40.64 dB
+     - 38.88 dB
+     - 40.99 dB
      - ``dcgain``, extracted core
    * - Gain over 30 mismatch samples
      - 38 to 42 dB, every sample
-     - 40.03 to 40.82 dB
+     - 40.02 to 40.88 dB
      -
      -
      - ``offset`` levels
    * - Gain at 1 mV against 0.1 mV
      - within ±3%
-     - -0.74%
-     - -1.82%
-     - +0.55%
+     - -0.52%
+     - -1.76%
+     - +0.70%
      - ``dcgain``, extracted core
    * - Same over 30 mismatch samples
      - within ±3%
-     - -1.62% to +0.30%
+     - -1.71% to +0.29%
      -
      -
      - ``offset`` levels, ahead of the low-pass; every draw settled
    * - Bandpass centre against the clock
      - within ±10%
-     - +0.09%
-     - -4.91%
-     - +3.91%
+     - +0.28%
+     - -4.33%
+     - +4.46%
      - ``resonance``, choppers static
    * - Same at the crossings (0 °C, 70 °C)
      - within ±10%
-     - +0.67%, -1.19%
-     - -4.91%, -7.12%
-     - +5.34%, +3.91%
+     - +1.24%, -0.63%
+     - -4.33%, -6.57%
+     - +5.59%, +4.46%
      - ``resonance`` at both temperatures
    * - Same with R and C low at ss and high at ff (0 °C, 70 °C)
      - within ±10%
      -
-     - -6.21%, -8.52%
-     - +9.21%, +7.29%
-     - ``resonance`` in ``signoff/passives.toml``, run of commit 5cd0135 (before the tail units)
+     - -6.34%, -8.49%
+     - +7.75%, +6.53%
+     - ``resonance`` in ``signoff/passives.toml``, run of the same commit
    * - Quality factor Q
      - 3 to 4.5 (design)
-     - 3.35
-     - 3.39
-     - 3.25
+     - 3.43
+     - 3.46
+     - 3.32
      - ``resonance``
    * - Input noise, 0.5 to 7 Hz
      - at most 0.6 µVrms (slow, 70 °C)
      -
-     - 0.375 µVrms
+     - 0.368 µVrms
      -
      - ``noise`` at slow and 70 °C, estimate from .noise
    * - Baseband noise injected at bp, change of the input noise
      - at most 1%
      -
-     - +0.016%
+     - +0.017%
      -
-     - ``noise_bp`` at slow and 70 °C; the same injection reads 8.03 µVrms at the static output
+     - ``noise_bp`` at slow and 70 °C; the same injection reads 7.83 µVrms at the static output
    * - Residual input offset, \|mean\| + 3 sigma
      - at most 100 µV
-     - 61.5 µV
+     - 46.9 µV
      -
      -
      - ``offset``, 30 fixed-seed samples
@@ -195,21 +195,21 @@ analysis.
      - ``dcgain``
    * - Same over 30 mismatch samples
      - at most 1.4 µA
-     - 1.295 to 1.353 µA
+     - 1.277 to 1.377 µA
      -
      -
      - ``offset``
    * - Common-mode settling after power-up (bp, it)
      - at most 5 ms
-     - 0.91, 0.85 ms
-     - 1.04, 0.89 ms
-     - 0.87, 0.79 ms
+     - 0.96, 0.66 ms
+     - 1.03, 0.71 ms
+     - 0.87, 0.73 ms
      - ``startup``
    * - Phase margin (bp loop, it loop, follower)
      - at least 45°
-     - 65.0°, 72.0°, 87.5°
-     - 70.4°, 72.8°, 87.8°
-     - 58.1°, 71.0°, 87.2°
+     - 65.6°, 72.1°, 87.5°
+     - 70.6°, 72.8°, 87.8°
+     - 58.5°, 71.0°, 87.2°
      - ``loop``
    * - Slow right-half-plane pole of the opened bp and it loops below their crossovers
      - at least 2 decades
@@ -225,16 +225,22 @@ analysis.
      - ``kick``; at most 0.015 mV at the crossings
    * - Attenuated gate DC at the operating point (0 °C, 70 °C)
      - at most 2 mV
-     - 0.10, 0.10 mV
-     - 0.15, 0.07 mV
-     - 0.06, 0.12 mV
-     - ``gate_op``; missed at 70 °C (section 7)
+     - 0.08, 0.24 mV
+     - 0.13, 0.29 mV
+     - 0.04, 0.18 mV
+     - ``gate_op``
    * - Attenuated gate DC 5 ms after power-up (0 °C, 70 °C)
      - at most 2 mV
-     - 9.78, 8.95 mV
-     - 8.31, 188.3 mV
-     - 10.35, 10.22 mV
-     - ``gate_dc``; missed (section 7)
+     - 0.14, 0.12 mV
+     - 0.14, 0.15 mV
+     - 0.15, 0.42 mV
+     - ``gate_dc``
+   * - Attenuated gate DC after a 1 ms dip to 1.2 V, and after a 50 ms ramp
+     - at most 2 mV
+     - 0.32 mV, 7.36 mV
+     -
+     -
+     - ``gate_dc_dip``, ``gate_dc_ramp``, clock static; the ramp is missed (section 7)
    * - Headroom at the peak swing
      - at least 0 mV
      -
@@ -243,9 +249,9 @@ analysis.
      - ``headroom``, the least of twelve points, at the output chopper
    * - Transconductor compression at the 1 mV swing (gm2, gm3, gm4)
      - within ±1%
-     - -0.23, -0.25, +0.52%
-     - -0.23, -0.30, +0.58%
-     - +0.05, +0.00, +0.68%
+     - -0.24, -0.24, +0.56%
+     - -0.25, -0.29, +0.60%
+     - +0.01, +0.01, +0.66%
      - ``ota``, worst corner (slow)
    * - Follower offset, 1 sigma of 30 samples
      - at most 2.4 mV
@@ -255,15 +261,15 @@ analysis.
      - ``follower_offset``
    * - Model gain against transistors
      - within ±0.5 dB
-     - +0.00 dB
+     - +0.06 dB
      - +0.02 dB
-     - +0.12 dB
+     - +0.13 dB
      - ``model`` against its own ``dcgain`` run
    * - Bridge current for 0.04 g at unit SNR
      - at most 1 µA (stretch)
      - 0.85 µA
-     - 0.90 µA
-     - 0.90 µA
+     - 0.88 µA
+     - 0.91 µA
      - model
 
 
@@ -271,10 +277,10 @@ analysis.
 -----------------------------
 
 The curves below are drawn by ``make plots`` (module ``pomrix.plots``)
-from the run folders of the sign-off run of commit ee8ab77, at the default
-gmin, and of ``make clock-sweep`` on the same commit; they have not been
-redrawn at gmin = 1e-15, where the figures of section 3 moved by at most
-0.24 dB and 0.4% of f0. Each plot names its source at its foot.
+from the run folders of the sign-off run of section 3 (commit f64d60a,
+gmin = 1e-15, extracted core) and of ``make clock-sweep`` on the same
+commit. The noise curve is an estimate from .noise. Each plot names its
+source at its foot.
 
 .. figure:: resonance.png
 
@@ -340,7 +346,9 @@ SKY130 1.8 V devices changes it as follows.
 - Each attenuated gate takes its DC from its own node through a
   subthreshold feed of 25 to 40 GΩ, biased by a PTAT replica, so that at DC
   gm2 still senses bp and the gm2 and gm3 loop holds the differential DC of
-  bp. Two off pfets return its junction leakage from the VDD well.
+  bp. Two off pfets return its junction leakage from the VDD well, and a
+  transmission gate across the feed holds the gate on its node for about
+  3 ms after the supply comes up.
 
 6. Capacitance share and centre-frequency spread
 ------------------------------------------------
@@ -365,12 +373,13 @@ share below.
      - 32.2%
 
 With the attenuators, f0 ∝ √(k2·k3)·g/C, so the MIM corner cancels to first
-order, and the simulated spread over the corners and crossings is -6.7% to +7.2%
+order, and the simulated spread over the corners and crossings is -6.6% to +5.6%
 (section 3). The kit's R and C corners are independent of its FET corners,
 and at the two pairings that the sign-off corners leave out (``make
-passives`` and ``signoff/passives.toml``, extracted core) f0 reads -6.21% and
--8.52% at ss with R and C low (0 and 70 °C) and +9.21% and +7.29% at ff with
-R and C high, so the centre rises slightly with the MIM density. The kit's FET corners used by the sign-off hold the oxide
+passives`` and ``signoff/passives.toml``, extracted core, commit f64d60a) f0
+reads -6.34% and -8.49% at ss with R and C low (0 and 70 °C) and +7.75% and
++6.53% at ff with R and C high, so the centre rises slightly with the MIM
+density. The kit's FET corners used by the sign-off hold the oxide
 thickness and the mobility at their nominal values, so that spread leaves
 both out. A hand estimate adds them. The attenuation ratios rise with the
 oxide thickness as (1 − k), the oxide part of C falls with it, and at an
@@ -385,10 +394,10 @@ thickness, which gives
 The kit's discrete FET corner files set the oxide thickness to 0.9635 and
 1.0365 of nominal at ff and ss (up to 1.052 at fs), which moves f0 by ±2.4%
 (up to 3.4%). A mobility spread of ±10%, assumed here and not taken from the
-kit, moves it by ±4%. Added in root-sum-square to the simulated +7.4% of the
-sign-off corners, the worst case reaches about 8.8%, and to the +9.21% of ff
-with R and C high at 0 °C about 10.3%, just outside the ±10% window. A
-linear worst case would exceed it further. The resonance tuning loop locked to the
+kit, moves it by ±4%. Added in root-sum-square to the simulated -6.6% of the
+sign-off corners, the worst case reaches about 8.1%, and to the -8.49% of ss
+with R and C low at 70 °C about 9.7%, just inside the ±10% window. A linear
+worst case would exceed it. The resonance tuning loop locked to the
 clock, which is beyond this design, is the remedy.
 
 7. Not met and not built
@@ -407,26 +416,15 @@ figure is taken at gmin = 1e-15 on the extracted core.
    * - Row
      - Best figure
      - Reason
-   * - ``gate_dc``
-     - 8.31 to 10.35 mV, 188.3 mV at slow, 70 °C
-     - The power-on pulse closes a switch across each feed for 1.9 to
-       4.2 ms after the supply detector lets go. At slow and 70 °C it ends
-       while bp still carries about 190 mV of differential. At the other
-       points the gates are left 8 to 10 mV from their nodes on the
-       extraction, against 0.09 to 0.14 mV on the schematic, which has not
-       been traced yet.
-   * - ``gate_dc_dip``
-     - 9.55 mV
-     - The pulse re-arms in the 1 ms dip to 1.2 V, and the gates are left as
-       in ``gate_dc`` (0.045 mV on the schematic).
    * - ``gate_dc_ramp``
-     - not measured
-     - The 50 ms ramp transient did not finish on the extracted core in 23
-       minutes and is stopped after 4. On the schematic it read 7.72 mV,
-       because the pulse ends near 1.55 V and the common modes still rise
-       by about 7 mV up to 1.8 V.
+     - 7.36 mV
+     - The pulse ends near 1.57 V during a 50 ms ramp, and the bp common
+       mode still rises by about 7.7 mV up to 1.8 V (4.6 mV in the bp loop's
+       tracking of VCM1, 2.9 mV in VCM1 itself). The gates follow it through
+       their attenuators only. The fix lies in the supply rejection of the
+       common modes.
    * - ``noise_low`` (stretch)
-     - 0.375 µVrms
+     - 0.368 µVrms
      - The regular-VT follower pair, taken for offset and headroom, raised
        the low-pass share from 0.108 to 0.170 µVrms.
 
@@ -453,7 +451,7 @@ answers and garbled inputs (``make test``).
 9. Layout
 ---------
 
-The resonator core (309.6 × 239.0 µm) is drawn by ``layout/resonator.py``
+The resonator core (352.0 × 324.3 µm) is drawn by ``layout/resonator.py``
 with klayout.db. gm2's two slices form a cross-coupled quad and gm3's three
 slices a two-row checkerboard, dummy-ended, and the halves of every
 attenuator and integrating capacitor are interleaved. DRC and LVS pass, and

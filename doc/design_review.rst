@@ -541,3 +541,73 @@ change, from ``signoff run signoff/pomrix.toml`` on commit d3e886d
        to +0.30%, supply 1.295 to 1.353 µA, offset 61.5 µV, all met.
        ``make offset-300`` on commit 1967bc2, before the change: 6 of 297
        draws outside ±3%, 3 unsettled; not rerun on the new design.
+
+The power-on switches were then changed. Each became a transmission gate
+(the nfet and a pfet_01v8 of w = 0.42 µm on a new PONB from the bias cell),
+the leak returns went from w = 0.75 to 0.42 µm, PON and PONB were given
+their own tracks in the drawn core, and the centre was trimmed by half an
+oxide unit less under gm2. One reviewer with only the specification and the
+plan read that change (R41 to R45), without simulations. The results below
+come from ``signoff run signoff/pomrix.toml`` on commit f64d60a (extracted
+core, gmin = 1e-15) unless a row names another run. The same run also meets
+R28, R36 and R40 above: ``gate_dc`` reads 0.12 to 0.42 mV at every corner
+and crossing and ``gate_dc_dip`` 0.32 mV, while ``gate_dc_ramp`` reads
+7.36 mV and stays listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - R41
+     - At slow and 0 C the node common mode is about 1.2 V, so both halves
+       of the switch may sit near their thresholds, and the unattenuated
+       loop could oscillate again while PON is high.
+     - serious
+     - None beyond the run. The reviewer proposed an lvt pfet half.
+     - ``gate_dc`` at slow, 0 C: 0.14 mV, met, and the waveform of the
+       first run with the change (build/lead/gdc2) shows no oscillation
+       while PON is high at any of the six points. The switch resistance
+       itself was not recorded.
+   * - R42
+     - The leakage balance holds only in the models: a 1.5 to 1 shift
+       between p+/n-well and n+/substrate leakage would move the gates by
+       2 to 3.5 mV at 70 C, and the mismatch samples draw no junction
+       mismatch.
+     - moderate
+     - Not changed. A feed of 12 to 15 GOhm at 70 C would halve every
+       leakage term.
+     - Open. ``gate_op`` reads 0.04 to 0.29 mV at every corner, 0 and
+       70 C. No run scales the junction currents; the datasheet and README
+       state the dependence on the kit's ratio.
+   * - R43
+     - PONB rises one inverter delay after PON falls, so the two kicks do
+       not cancel on a gm2 gate, about 1.1 mV at worst by estimate.
+     - minor
+     - Not changed.
+     - ``gate_dc`` at slow, 70 C: 0.15 mV; the largest reading is 0.42 mV
+       (fast, 70 C).
+   * - R44
+     - The slow ramp and the dip are benched at typical only; at slow and
+       0 C a slower ramp releases the switches below 1.7 V.
+     - moderate
+     - The dip at the slow corner at both temperatures, as an extra run.
+     - ``signoff sim`` of gate_dc_dip at slow, 0 and 70 C on the extracted
+       core (build/lead/dip2, commit 2893811): 0.31 and 1.09 mV, met. The
+       ramp at the slow corner was not run; the ramp at typical is missed
+       and listed.
+   * - R45
+     - The plan gives each switch its junctions on the substrate; the pfet
+       half and the leak returns put p+ in the VDD well, and the plan does
+       not list PONB.
+     - minor
+     - A VDD well keeps Newton's method a path, unlike a node-tied well.
+       The departure from the plan is listed.
+     - ``signoff/pending`` row ``plan_switch_junctions``. Every bench of
+       the run solved its operating point without a transient fallback,
+       after the headroom deck was given a starting guess for PON and PONB
+       (failure log, section 6).

@@ -752,3 +752,27 @@ cannot be told apart from the recovery after a fast ramp within the 5 ms of
 modes' supply rejection, which was not changed here. The same sweep found a
 second solution at 1.60 and 1.65 V, below the specified supply range, with
 VCM1 near 0.09 V; a transient start at those supplies was not run.
+
+**Headroom after the pfet halves.** The first sign-off run with the
+transmission gates (commit 2893811) read ``headroom`` at -42 to -888 mV.
+The post judged the pfet halves, which are off in operation, as signal
+devices, and at three of the twelve points (typical at 70 C and 1.9 V, fast
+at 0 C and 1.7 V, fast at 70 C and 1.9 V) an operating point fell back to a
+transient one. Gmin stepping pulls PONB towards VSS, so the pfet halves
+closed in mid-search, and the transient fallback ran the power-on pulse. The
+post now leaves out every device gated by PON or PONB and fails on a
+transient operating point, and the deck starts its search with PON low and
+PONB high, the pulse's only steady state (commit f64d60a). ``signoff sim``
+of headroom on the extracted core then reads 46.0 to 122.2 mV at the twelve
+points with every operating point solved by gmin stepping (build/lead/hr3).
+No other bench of that run fell back to a transient operating point.
+
+**Centre after the transmission gates.** The same run read the resonance at
+-1.10% (typical), -5.64% (slow) and +2.98% (fast), crossings down to -7.85%
+(slow, 70 C), and the R and C pairings at -9.78% (ss with R and C low,
+70 C), 0.22% inside the limit. The pfet halves and the wider channels add
+capacitance at the gates and nodes. Half an oxide unit less under each of
+gm2's gates (13 units) moves the centre by +1.4%: ``signoff sim`` of
+resonance at every corner and temperature (build/lead/res3) reads +0.28%,
+-4.33% and +4.46%, the crossings -6.57% to +5.59%, and ``signoff run
+signoff/passives.toml`` -8.49% to +7.75% (commit f64d60a).

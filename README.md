@@ -31,7 +31,7 @@ to SKY130.
 ## Results
 
 The table below gives the figures of the sign-off run
-`signoff run signoff/pomrix.toml` on commit d3e886d, at gmin = 1e-15, with
+`signoff run signoff/pomrix.toml` on commit f64d60a, at gmin = 1e-15, with
 the resonator simulated from its Magic extraction (`build/gds/resonator.gds`,
 capacitance only) and every other block from its schematic. The corners are
 typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, 0 C, R and C high) and fast (ff,
@@ -41,34 +41,35 @@ gives every figure with its source, the curves, and what is not met.
 
 | Figure | Limit | typical | slow | fast | Status |
 |---|---|---|---|---|---|
-| Demodulated DC gain, 0.1 mV input (gain_typ, gain) | 38 to 42 dB at typical, 34 to 43 dB | 40.57 dB | 38.63 dB | 41.07 dB | met |
-| Gain at 1 mV against 0.1 mV (gain_1mv) | within ±3% | -0.74% | -1.82% | +0.55% | met |
-| Bandpass centre against the 8 kHz clock (resonance) | within ±10% | +0.09% | -4.91% | +3.91% | met |
-| Same at 0 and 70 C (own row resonance_crossings) | within ±10% | +0.67, -1.19% | -4.91, -7.12% | +5.34, +3.91% | met |
-| Same with R and C low at ss, high at ff, 0 and 70 C (own row resonance_passives, run of commit 5cd0135, before the tail units) | within ±10% | | -6.21, -8.52% | +9.21, +7.29% | met |
-| Input noise, 0.5 to 7 Hz (noise), estimate from .noise | at most 0.6 µVrms at slow, 70 C | | 0.375 µVrms | | met (stretch 0.35 missed) |
-| Residual input offset, \|mean\| + 3 sigma of 30 samples (offset) | within ±100 µV | 61.5 µV | | | met |
+| Demodulated DC gain, 0.1 mV input (gain_typ, gain) | 38 to 42 dB at typical, 34 to 43 dB | 40.64 dB | 38.88 dB | 40.99 dB | met |
+| Gain at 1 mV against 0.1 mV (gain_1mv) | within ±3% | -0.52% | -1.76% | +0.70% | met |
+| Bandpass centre against the 8 kHz clock (resonance) | within ±10% | +0.28% | -4.33% | +4.46% | met |
+| Same at 0 and 70 C (own row resonance_crossings) | within ±10% | +1.24, -0.63% | -4.33, -6.57% | +5.59, +4.46% | met |
+| Same with R and C low at ss, high at ff, 0 and 70 C (own row resonance_passives, `signoff run signoff/passives.toml` on the same commit) | within ±10% | | -6.34, -8.49% | +7.75, +6.53% | met |
+| Input noise, 0.5 to 7 Hz (noise), estimate from .noise | at most 0.6 µVrms at slow, 70 C | | 0.368 µVrms | | met (stretch 0.35 missed) |
+| Residual input offset, \|mean\| + 3 sigma of 30 samples (offset) | within ±100 µV | 46.9 µV | | | met |
 | Supply current, host bias excluded (supply) | at most 1.4 µA | 1.328 µA | | | met |
-| bp, it common mode settled after power-up (startup_cm1, cm2) | at most 5 ms | 0.91, 0.85 ms | 1.04, 0.89 ms | 0.87, 0.79 ms | met |
-| Phase margin, bp and it loops and follower (stability) | at least 45° | 65.0, 72.0, 87.5° | 70.4, 72.8, 87.8° | 58.1, 71.0, 87.2° | met |
-| Model gain against transistors (model_gain) | within ±0.5 dB | +0.00 dB | +0.02 dB | +0.12 dB | met |
-| Bridge current for 0.04 g, model (bridge_current, stretch) | at most 1 µA | 0.85 µA | 0.90 µA | 0.90 µA | met |
-| Gain and supply over 30 mismatch samples (own rows gain_typ_samples, supply_samples) | 38 to 42 dB, at most 1.4 µA | 40.03 to 40.82 dB, 1.295 to 1.353 µA | | | met |
-| 1 mV linearity over 30 mismatch samples (own row gain_1mv_samples) | within ±3% | -1.62 to +0.30% | | | met |
+| bp, it common mode settled after power-up (startup_cm1, cm2) | at most 5 ms | 0.96, 0.66 ms | 1.03, 0.71 ms | 0.87, 0.73 ms | met |
+| Phase margin, bp and it loops and follower (stability) | at least 45° | 65.6, 72.1, 87.5° | 70.6, 72.8, 87.8° | 58.5, 71.0, 87.2° | met |
+| Model gain against transistors (model_gain) | within ±0.5 dB | +0.06 dB | +0.02 dB | +0.13 dB | met |
+| Bridge current for 0.04 g, model (bridge_current, stretch) | at most 1 µA | 0.85 µA | 0.88 µA | 0.91 µA | met |
+| Gain and supply over 30 mismatch samples (own rows gain_typ_samples, supply_samples) | 38 to 42 dB, at most 1.4 µA | 40.02 to 40.88 dB, 1.277 to 1.377 µA | | | met |
+| 1 mV linearity over 30 mismatch samples (own row gain_1mv_samples) | within ±3% | -1.71 to +0.29% | | | met |
 | Return 1 s after a 20 mV kick of gates, bp and it (own rows kick) | at most 1 mV | 0.005 mV | 0.019 mV | 0.002 mV | met |
-| Attenuated gate DC at the operating point, 0 and 70 C (own rows gate_op) | at most 2 mV | 0.10, 0.10 mV | 0.15, 0.07 mV | 0.06, 0.12 mV | met |
-| Attenuated gate DC 5 ms after power-up, 0 and 70 C (own row gate_dc) | at most 2 mV | 9.78, 8.95 mV | 8.31, 188.3 mV | 10.35, 10.22 mV | missed |
+| Attenuated gate DC at the operating point, 0 and 70 C (own rows gate_op) | at most 2 mV | 0.08, 0.24 mV | 0.13, 0.29 mV | 0.04, 0.18 mV | met |
+| Attenuated gate DC 5 ms after power-up, 0 and 70 C (own row gate_dc) | at most 2 mV | 0.14, 0.12 mV | 0.14, 0.15 mV | 0.15, 0.42 mV | met |
 | Headroom at the peak swing (own row headroom) | at least 0 mV | | | 46.0 mV (0 C, 1.7 V), the least of twelve points | met |
-| Attenuated gate DC after a 1 ms dip to 1.2 V and after a 50 ms ramp (own rows gate_dc_dip, gate_dc_ramp) | at most 2 mV | 9.55 mV, not measured | | | missed |
+| Attenuated gate DC after a 1 ms dip to 1.2 V and after a 50 ms ramp (own rows gate_dc_dip, gate_dc_ramp) | at most 2 mV | 0.32 mV, 7.36 mV | | | dip met, ramp missed |
 | Other own rows (ota, follower, gm1 offset, slow pole, noise injection) | README, section 5 | | | | met |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. The drawn
 resonator alone (`signoff run signoff/resonator.toml`) ends in `SIGNOFF PASS`:
 DRC, LVS, extraction, its own centre-frequency row and its planted layout
 fault. So does the bandpass centre at the R and C pairings
-(`signoff/passives.toml`). The amplifier ends in `SIGNOFF OPEN`, 35 of 38
-spec items met and both planted circuit faults caught: the rows still open are in
-`signoff/pending` with their best figures and reasons (section 7).
+(`signoff/passives.toml`). The amplifier ends in `SIGNOFF OPEN`, 37 of 38
+spec items met and both planted circuit faults caught once the pending list
+drops the two rows that this run met: the row still open is in
+`signoff/pending` with its best figure and reason (section 7).
 
 ## 1. Ports
 
@@ -100,14 +101,14 @@ The design values at the typical corner are listed below.
 | Quantity | Value |
 |---|---|
 | f0 | 8.0 kHz, equal to the clock |
-| Q | 3.2 to 3.3 on the extracted core (3 to 4.5 allowed) |
+| Q | 3.3 to 3.5 on the extracted core (3 to 4.5 allowed) |
 | Peak gain G1/G4 | 138 (42.8 dB), 41 dB demodulated |
 | G1 | 3.0 µS, hvt PMOS pair in weak inversion (gm/ID about 24) |
 | G2, G3, G4 | 33, 155 and 21.4 nS after attenuation (`ota` bench, schematic) |
 | Attenuation k = Ca/(Ca + Cb) | 0.12 (gm2), 0.37 (gm3), 0.28 (gm4), 10 µm MIM units over 5 µm nfet_01v8_lvt gate units |
 | Resonator pairs | Krummenacher slices of nfet_01v8_lvt units (W 0.42, L 20 µm, ute -1.18), inversion coefficient about 6, K = 1/6 |
 | Integrating capacitance | 1.46 pF at bp and 1.30 pF at it (schematic); 72% and 68% of it follows the MIM on the extracted core (`share` bench, commit ee8ab77), so the attenuation ratios cancel the MIM corner |
-| Attenuated gate DC | subthreshold nfet feed from the gate's own node, 25 to 40 GΩ, set by a PTAT replica; its junction leakage is returned from the VDD well, and a power-on switch lies across it |
+| Attenuated gate DC | subthreshold nfet feed from the gate's own node, 25 to 40 GΩ, set by a PTAT replica; its junction leakage is returned from the VDD well, and a power-on transmission gate lies across it |
 | Low-pass | Gm/C = 2π·50 Hz, 49 pF and 15.5 nS per side |
 
 Changes from the published design:
@@ -134,7 +135,7 @@ takes of it.
 | `gm1` | hvt PMOS pair (n-well at VDD), folded into NMOS cascodes, cascoded PMOS output sources, all mirrored from one reference | 640 nA, its 20 nA reference included |
 | `resonator` | gm2 (two slices), gm3 (three slices) and gm4 (`ota_kj`), each behind a MIM attenuator with its DC feeds, triode-string CMFB on bp and it (`cmfb`), MIM and gate-oxide integrating capacitors; drawn (`layout/resonator.py`) | about 0.64 µA with the bias block |
 | `lpf` | two gm-C followers, each a Krummenacher pair of regular-VT nfets with a 6:1 divided output | about 32 nA |
-| `bias` | IBIAS mirror to the reference pins, two common-mode references from replica stacks | included above |
+| `bias` | IBIAS mirror to the reference pins, two common-mode references from replica stacks, and the power-on pulse (PON, PONB) from a supply detector and a timer | included above |
 
 ## 4. Getting started
 
@@ -256,37 +257,36 @@ model's gain with it, by `gain_typ`.
 
 Every locked row of the specification is met at every corner, the stability
 rows and the model's agreement included, with the resonator simulated from
-its extraction and every configuration at gmin = 1e-15. The rows that stand
-in `signoff/pending` are the project's own, and they all come from the
-power-on path of the attenuated gates.
+its extraction and every configuration at gmin = 1e-15. One row of the
+project's own stands in `signoff/pending`: the gates after a 50 ms supply
+ramp.
 
 Each attenuated gate takes its DC from its node through a replica-biased
-subthreshold feed of 25 to 40 GOhm. The feed's n+ junctions and those of its
-power-on switch leak to the substrate, and at 70 C that current would hold
-the gate several mV under its node. Two off pfets whose p+ diffusions sit on
-the gate and on the feed's third node return it from the VDD well, so every
-gate sits within 0.15 mV of its node at the operating point at every corner,
-0 and 70 C (`gate_op`). The cancellation rests on the ratio of p+ to n+
-junction leakage in the kit's models, which no corner moves. The closed
-common-mode loops are stable below 1 Hz: every gate and both nodes of bp and
-it return to within 0.02 mV of the operating point 1 s after a 20 mV kick at
-every corner and crossing.
+subthreshold feed of 25 to 40 GOhm. The feed's n+ junctions and the nfet half
+of its power-on switch leak to the substrate, and at 70 C that current would
+hold the gate several mV under its node. The p+ diffusions of the switch's
+pfet half and of two off pfets on the gate and on the feed's third node
+return it from the VDD well, so every gate sits within 0.3 mV of its node at
+the operating point at every corner, 0 and 70 C (`gate_op`). The
+cancellation rests on the ratio of p+ to n+ junction leakage in the kit's
+models, which no corner moves. The closed common-mode loops are stable below
+1 Hz: every gate and both nodes of bp and it return to within 0.02 mV of the
+operating point 1 s after a 20 mV kick at every corner and crossing.
 
-The power-on pulse from the bias cell closes a switch across each feed while
-a supply detector made from IBIAS reads the supply low, then for 1.9 to
-4.2 ms (schematic of the bias cell). On the extracted core the gates are
-still 8.3 to 10.4 mV from their nodes 5 ms after the supply ramp, and
-188 mV at slow and 70 C, where the pulse ends before the common modes have
-settled; after a 1 ms dip to 1.2 V they are 9.6 mV off, and the 50 ms ramp
-transient does not finish on the extracted core. These three rows are listed
-after one recorded attempt.
+The power-on pulse from the bias cell closes a transmission gate across each
+feed while a supply detector made from IBIAS reads the supply low, then for
+about 3 ms. Five ms after a 100 µs supply ramp every gate is within 0.42 mV
+of its node at every corner and crossing, and 0.32 mV after a 1 ms dip to
+1.2 V. After a 50 ms ramp the gates are 7.36 mV off, because the pulse ends
+near 1.57 V and the bp common mode still rises by about 7.7 mV up to 1.8 V;
+the fix lies in the common modes' supply rejection, and the row is listed.
 
-The CMFB sense strings now have an lvt top device, and the headroom row keeps
-at least 46 mV at all twelve points. The tails and the tail master are built
-of four and sixteen units at the unit's inversion level, because their
-mismatch and that of the bias mirror chain set the f0 spread, so over the 30
-mismatch samples at typical the gain reads 40.03 to 40.82 dB, the 1 mV
-linearity -1.62% to +0.30% and the supply at most 1.353 µA.
+The CMFB sense strings have an lvt top device, and the headroom row keeps at
+least 46 mV at all twelve points. The tails and the tail master are built of
+four and sixteen units at the unit's inversion level, because their mismatch
+and that of the bias mirror chain set the f0 spread, so over the 30 mismatch
+samples at typical the gain reads 40.02 to 40.88 dB, the 1 mV linearity
+-1.71% to +0.29% and the supply at most 1.377 µA.
 
 The 300-draw run of `offset` (`make offset-300`) was made at gmin = 1e-15 on
 commit 1967bc2, before the tail units: the offset read 59.2 µV, but 6 of 297
@@ -305,10 +305,9 @@ cover them.
 ## 8. Figures
 
 The figures are drawn by `make plots` (module `pomrix.plots`) from the run
-folders of the sign-off run of commit ee8ab77 and of `make clock-sweep` on
-the same commit, both at the default gmin. They have not been redrawn at
-gmin = 1e-15, where the figures of the results table moved by at most
-0.24 dB and 0.4% of f0. The datasheet shows all of them.
+folders of the sign-off run of commit f64d60a (gmin = 1e-15, extracted core)
+and of `make clock-sweep` on the same commit. The datasheet shows all of
+them.
 
 ![Bandpass response at the three corners](doc/resonance.png)
 
