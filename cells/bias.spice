@@ -27,6 +27,12 @@ x12     n11 TOP S   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.12
 * l=16 unit at four times its area. Every block shares this mirror's
 * mismatch, so its area sets much of the supply and f0 spread.
 
+* The sink that feeds the PMOS diode and the two VCM sources carry lvt
+* cascodes. Without them every current rose with the supply, the sink's
+* drain at the PMOS diode's gate, and the common modes rose 8 mV from where
+* the power-on pulse ends to 1.8 V; with them 5.5 mV (failure log, slow
+* ramp, third run).
+
 * input diode, five units for 50 nA
 xdn1a   IBIAS IBIAS dn1m VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ IC 0.2, long for matching
 xdn1b   dn1m IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ second half
@@ -46,7 +52,8 @@ xsg1ba  IBP_GM1 IBIAS sg1bm VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16
 xsg1bb  sg1bm IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ second half
 xsresa  IBP_RES IBIAS sresm VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 nA
 xsresb  sresm IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ second half
-xspma   pgate IBIAS spmm VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 10 nA into the PMOS diode
+xspc    pgate IBIAS spc VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ cascode, lvt under the diode's gate: 0.2 V across the mirror
+xspma   spc IBIAS spmm VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 10 nA into the PMOS diode
 xspmb   spmm IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ second half
 
 * PMOS diode and sources
@@ -58,9 +65,11 @@ xpres2a IBN_RES pgate pres2m VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.1
 xpres2b pres2m pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ second half
 xplpfa  IBN_LPF pgate plpfm VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 nA
 xplpfb  plpfm pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ second half
-xpcm1a  VCM1 pgate pcm1m VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 10 nA
+xpcm1c  VCM1 pgate pcm1c VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ cascode, lvt: 0.2 V across the mirror
+xpcm1a  pcm1c pgate pcm1m VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 10 nA
 xpcm1b  pcm1m pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ second half
-xpcm2a  VCM2 pgate pcm2m VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 10 nA
+xpcm2c  VCM2 pgate pcm2c VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ cascode, as xpcm1c
+xpcm2a  pcm2c pgate pcm2m VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 10 nA
 xpcm2b  pcm2m pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ second half
 
 * common-mode references

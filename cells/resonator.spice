@@ -89,7 +89,7 @@ xcm2  VDD VSS ITP ITN VCM2 vbp CMO2 cmfb
 * against the gate capacitance turned the unattenuated loop into an
 * oscillator of 0.5 V, and the gates were let go mid-swing.
 
-* gm2, 2 MIM over 13 oxide units a side
+* gm2, 2 MIM over 12 oxide units a side
 xag2p1  BPP  g2p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xag2p2  BPP  g2p  sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ MIM unit, Ca
 xog2p1  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
@@ -104,7 +104,6 @@ xog2p9  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1
 xog2p10  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog2p11  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog2p12  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
-xog2p13  VSS  g2p  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xdg2p   BPP  g2p  vr1  VDD  VSS  dc_feed
 xsg2p   BPP  PON  g2p  VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ power-on switch, minimum diffusions
 xsp2p   BPP  PONB  g2p  VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ its pfet half, on where the nfet is weak
@@ -122,7 +121,6 @@ xog2n9  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1
 xog2n10  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog2n11  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xog2n12  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
-xog2n13  VSS  g2n  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=5  l=5  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ oxide unit, Cb
 xdg2n   BPN  g2n  vr1  VDD  VSS  dc_feed
 xsg2n   BPN  PON  g2n  VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ power-on switch, minimum diffusions
 xsp2n   BPN  PONB  g2n  VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ its pfet half, on where the nfet is weak
