@@ -102,7 +102,7 @@ is simulated within them.
 -----------------------------
 
 The figures below come from the sign-off run ``signoff run
-signoff/pomrix.toml`` on commit f64d60a, at gmin = 1e-15, with the
+signoff/pomrix.toml`` on commit 4d91a28, at gmin = 1e-15, with the
 resonator simulated from its Magic extraction (capacitance only) and the
 other blocks from their schematics, unless a row names the model. Typical is
 tt, 1.8 V, 27 °C, slow is ss, 1.7 V, 0 °C with R and C high, and fast is ff,
@@ -123,121 +123,121 @@ analysis.
      - Source and notes
    * - Demodulated DC gain, 0.1 mV input
      - 38 to 42 dB (typ), 34 to 43 dB
-     - 40.64 dB
-     - 38.88 dB
-     - 40.99 dB
+     - 40.87 dB
+     - 39.22 dB
+     - 41.23 dB
      - ``dcgain``, extracted core
    * - Gain over 30 mismatch samples
      - 38 to 42 dB, every sample
-     - 40.02 to 40.88 dB
+     - 40.27 to 41.24 dB
      -
      -
      - ``offset`` levels
    * - Gain at 1 mV against 0.1 mV
      - within ±3%
-     - -0.52%
-     - -1.76%
-     - +0.70%
+     - -0.33%
+     - -1.81%
+     - +0.76%
      - ``dcgain``, extracted core
    * - Same over 30 mismatch samples
      - within ±3%
-     - -1.71% to +0.29%
+     - -1.67% to +0.25%
      -
      -
      - ``offset`` levels, ahead of the low-pass; every draw settled
    * - Bandpass centre against the clock
      - within ±10%
-     - +0.28%
-     - -4.33%
-     - +4.46%
+     - +0.49%
+     - -3.89%
+     - +4.42%
      - ``resonance``, choppers static
    * - Same at the crossings (0 °C, 70 °C)
      - within ±10%
-     - +1.24%, -0.63%
-     - -4.33%, -6.57%
-     - +5.59%, +4.46%
+     - +1.43%, -0.50%
+     - -3.89%, -6.31%
+     - +5.45%, +4.42%
      - ``resonance`` at both temperatures
    * - Same with R and C low at ss and high at ff (0 °C, 70 °C)
      - within ±10%
      -
-     - -6.34%, -8.49%
-     - +7.75%, +6.53%
+     - -5.84%, -8.17%
+     - +7.52%, +6.41%
      - ``resonance`` in ``signoff/passives.toml``, run of the same commit
    * - Quality factor Q
      - 3 to 4.5 (design)
-     - 3.43
-     - 3.46
-     - 3.32
+     - 3.53
+     - 3.57
+     - 3.41
      - ``resonance``
    * - Input noise, 0.5 to 7 Hz
      - at most 0.6 µVrms (slow, 70 °C)
      -
-     - 0.368 µVrms
+     - 0.358 µVrms
      -
      - ``noise`` at slow and 70 °C, estimate from .noise
    * - Baseband noise injected at bp, change of the input noise
      - at most 1%
      -
-     - +0.017%
+     - +0.018%
      -
-     - ``noise_bp`` at slow and 70 °C; the same injection reads 7.83 µVrms at the static output
+     - ``noise_bp`` at slow and 70 °C; the same injection reads 7.17 µVrms at the static output
    * - Residual input offset, \|mean\| + 3 sigma
      - at most 100 µV
-     - 46.9 µV
+     - 53.9 µV
      -
      -
      - ``offset``, 30 fixed-seed samples
    * - Supply current, host bias excluded
      - at most 1.4 µA (typ)
-     - 1.328 µA
+     - 1.296 µA
      -
      -
      - ``dcgain``
    * - Same over 30 mismatch samples
      - at most 1.4 µA
-     - 1.277 to 1.377 µA
+     - 1.260 to 1.352 µA
      -
      -
      - ``offset``
    * - Common-mode settling after power-up (bp, it)
      - at most 5 ms
      - 0.96, 0.66 ms
-     - 1.03, 0.71 ms
-     - 0.87, 0.73 ms
+     - 1.02, 0.81 ms
+     - 0.88, 0.77 ms
      - ``startup``
    * - Phase margin (bp loop, it loop, follower)
      - at least 45°
-     - 65.6°, 72.1°, 87.5°
-     - 70.6°, 72.8°, 87.8°
-     - 58.5°, 71.0°, 87.2°
+     - 65.0°, 72.2°, 87.5°
+     - 70.4°, 73.0°, 87.8°
+     - 57.5°, 71.2°, 87.2°
      - ``loop``
    * - Slow right-half-plane pole of the opened bp and it loops below their crossovers
      - at least 2 decades
-     - 6.98
-     - 6.91
-     - 7.05
+     - 6.97
+     - 6.90
+     - 7.03
      - ``loop``; no loop starts negative, so each figure is the bound at the sweep's start (1 mHz)
    * - Return 1 s after a 20 mV kick of the gates, bp and it
      - at most 1 mV
-     - 0.005 mV
-     - 0.019 mV
-     - 0.002 mV
+     - 0.007 mV
+     - 0.015 mV
+     - 0.003 mV
      - ``kick``; at most 0.015 mV at the crossings
    * - Attenuated gate DC at the operating point (0 °C, 70 °C)
      - at most 2 mV
-     - 0.08, 0.24 mV
-     - 0.13, 0.29 mV
-     - 0.04, 0.18 mV
+     - 0.07, 0.24 mV
+     - 0.12, 0.29 mV
+     - 0.03, 0.18 mV
      - ``gate_op``
    * - Attenuated gate DC 5 ms after power-up (0 °C, 70 °C)
      - at most 2 mV
-     - 0.14, 0.12 mV
-     - 0.14, 0.15 mV
-     - 0.15, 0.42 mV
+     - 0.13, 0.06 mV
+     - 0.15, 0.06 mV
+     - 0.15, 0.62 mV
      - ``gate_dc``
    * - Attenuated gate DC after a 1 ms dip to 1.2 V, and after a 50 ms ramp
      - at most 2 mV
-     - 0.32 mV, 7.36 mV
+     - 0.33 mV, 4.81 mV
      -
      -
      - ``gate_dc_dip``, ``gate_dc_ramp``, clock static; the ramp is missed (section 7)
@@ -245,13 +245,13 @@ analysis.
      - at least 0 mV
      -
      -
-     - 46.0 mV (0 °C, 1.7 V)
+     - 39.1 mV (0 °C, 1.7 V)
      - ``headroom``, the least of twelve points, at the output chopper
    * - Transconductor compression at the 1 mV swing (gm2, gm3, gm4)
      - within ±1%
-     - -0.24, -0.24, +0.56%
-     - -0.25, -0.29, +0.60%
-     - +0.01, +0.01, +0.66%
+     - -0.25, -0.25, +0.58%
+     - -0.28, -0.30, +0.62%
+     - +0.02, +0.00, +0.69%
      - ``ota``, worst corner (slow)
    * - Follower offset, 1 sigma of 30 samples
      - at most 2.4 mV
@@ -261,15 +261,15 @@ analysis.
      - ``follower_offset``
    * - Model gain against transistors
      - within ±0.5 dB
-     - +0.06 dB
+     - +0.07 dB
      - +0.02 dB
      - +0.13 dB
      - ``model`` against its own ``dcgain`` run
    * - Bridge current for 0.04 g at unit SNR
      - at most 1 µA (stretch)
-     - 0.85 µA
+     - 0.82 µA
+     - 0.86 µA
      - 0.88 µA
-     - 0.91 µA
      - model
 
 
@@ -277,7 +277,7 @@ analysis.
 -----------------------------
 
 The curves below are drawn by ``make plots`` (module ``pomrix.plots``)
-from the run folders of the sign-off run of section 3 (commit f64d60a,
+from the run folders of the sign-off run of section 3 (commit 4d91a28,
 gmin = 1e-15, extracted core) and of ``make clock-sweep`` on the same
 commit. The noise curve is an estimate from .noise. Each plot names its
 source at its foot.
@@ -338,7 +338,7 @@ SKY130 1.8 V devices changes it as follows.
   built from one unit device of one kit bin, whose mobility exponent holds
   the inversion level, and so G, flat on a PTAT current from 0 to 70 °C.
 - Each resonator transconductor sits behind a MIM capacitive attenuator
-  (k = 0.12, 0.37 and 0.28 for gm2, gm3 and gm4). A weak-inversion pair
+  (k = 0.13, 0.37 and 0.28 for gm2, gm3 and gm4). A weak-inversion pair
   holds 1% of linearity only up to about 17 mV, and the bp node swings
   176 mV peak for a 1 mV input. The attenuation ratios rise with the MIM
   density while the integrating capacitance rises with its MIM part, so the
@@ -373,12 +373,12 @@ share below.
      - 32.2%
 
 With the attenuators, f0 ∝ √(k2·k3)·g/C, so the MIM corner cancels to first
-order, and the simulated spread over the corners and crossings is -6.6% to +5.6%
+order, and the simulated spread over the corners and crossings is -6.3% to +5.5%
 (section 3). The kit's R and C corners are independent of its FET corners,
 and at the two pairings that the sign-off corners leave out (``make
-passives`` and ``signoff/passives.toml``, extracted core, commit f64d60a) f0
-reads -6.34% and -8.49% at ss with R and C low (0 and 70 °C) and +7.75% and
-+6.53% at ff with R and C high, so the centre rises slightly with the MIM
+passives`` and ``signoff/passives.toml``, extracted core, commit 4d91a28) f0
+reads -5.84% and -8.17% at ss with R and C low (0 and 70 °C) and +7.52% and
++6.41% at ff with R and C high, so the centre rises slightly with the MIM
 density. The kit's FET corners used by the sign-off hold the oxide
 thickness and the mobility at their nominal values, so that spread leaves
 both out. A hand estimate adds them. The attenuation ratios rise with the
@@ -394,9 +394,9 @@ thickness, which gives
 The kit's discrete FET corner files set the oxide thickness to 0.9635 and
 1.0365 of nominal at ff and ss (up to 1.052 at fs), which moves f0 by ±2.4%
 (up to 3.4%). A mobility spread of ±10%, assumed here and not taken from the
-kit, moves it by ±4%. Added in root-sum-square to the simulated -6.6% of the
-sign-off corners, the worst case reaches about 8.1%, and to the -8.49% of ss
-with R and C low at 70 °C about 9.7%, just inside the ±10% window. A linear
+kit, moves it by ±4%. Added in root-sum-square to the simulated -6.3% of the
+sign-off corners, the worst case reaches about 7.8%, and to the -8.17% of ss
+with R and C low at 70 °C about 9.4%, just inside the ±10% window. A linear
 worst case would exceed it. The resonance tuning loop locked to the
 clock, which is beyond this design, is the remedy.
 
@@ -417,14 +417,17 @@ figure is taken at gmin = 1e-15 on the extracted core.
      - Best figure
      - Reason
    * - ``gate_dc_ramp``
-     - 7.36 mV
-     - The pulse ends near 1.57 V during a 50 ms ramp, and the bp common
-       mode still rises by about 7.7 mV up to 1.8 V (4.6 mV in the bp loop's
-       tracking of VCM1, 2.9 mV in VCM1 itself). The gates follow it through
-       their attenuators only. The fix lies in the supply rejection of the
-       common modes.
+     - 4.81 mV
+     - The pulse ends near 1.57 V during a 50 ms ramp, and the common modes
+       still rise up to 1.8 V; the gates follow them through their
+       attenuators only. Cascodes in the bias cell took the figure down from
+       7.36 mV. Much of the rest is the common-mode loops' output device,
+       which has about 0.1 V of room at 1.55 V, and a later release is
+       barred by the detector's spread over the corners. After three
+       recorded runs (failure log, slow ramp, third run) the row stays
+       listed; a fix changes the common-mode loop or the power-on path.
    * - ``noise_low`` (stretch)
-     - 0.368 µVrms
+     - 0.358 µVrms
      - The regular-VT follower pair, taken for offset and headroom, raised
        the low-pass share from 0.108 to 0.170 µVrms.
 

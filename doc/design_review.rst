@@ -611,3 +611,17 @@ and crossing and ``gate_dc_dip`` 0.32 mV, while ``gate_dc_ramp`` reads
        the run solved its operating point without a transient fallback,
        after the headroom deck was given a starting guess for PON and PONB
        (failure log, section 6).
+
+Cascodes were then added in the bias cell, on the sink that feeds the PMOS
+diode and on the two VCM sources, and gm2's attenuators went from 13 to 12
+oxide units a side to hold the centre (commit 4d91a28; failure log,
+section 6, slow ramp, third run). The blocks, their pins and the plan's
+budgets are unchanged, and no reviewer read this change. ``signoff run
+signoff/pomrix.toml`` on commit 4d91a28 (extracted core, gmin = 1e-15)
+gives the findings above these figures: ``gate_dc`` 0.06 to 0.62 mV at every
+corner and crossing (0.15 mV at slow, 0 C, R41; 0.06 mV at slow, 70 C,
+R43), ``gate_dc_dip`` 0.33 mV, ``gate_op`` 0.03 to 0.29 mV (R42),
+``kick`` at most 0.015 mV, the gain over the 30 samples 40.27 to 41.24 dB,
+the 1 mV linearity -1.67% to +0.25% and the supply 1.260 to 1.352 µA (R34),
+and ``headroom`` at least 39.1 mV (R24). ``gate_dc_ramp`` reads 4.81 mV and
+stays listed.

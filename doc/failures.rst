@@ -776,3 +776,42 @@ gm2's gates (13 units) moves the centre by +1.4%: ``signoff sim`` of
 resonance at every corner and temperature (build/lead/res3) reads +0.28%,
 -4.33% and +4.46%, the crossings -6.57% to +5.59%, and ``signoff run
 signoff/passives.toml`` -8.49% to +7.75% (commit f64d60a).
+
+**Slow ramp, third run.** DC sweeps of the supply from 1.5 to 1.9 V on the
+schematic at typical with the clock static and PON low (build/lead/dcs,
+hand-written decks from the resonance bench's netlist, gmin = 1e-15) read
+the bp common mode's rise from 1.54 V, where the pulse ends, to 1.8 V. It
+rose 8.03 mV, 3.06 mV of it in VCM1. Every current of the bias cell rose
+with the supply, because the sink that feeds the PMOS diode had 1.1 V across
+it against the input diode's 0.55 V. With an lvt cascode on that sink and on
+the two VCM sources the rise is 5.54 mV and VCM1's 1.12 mV (sweep sA).
+Cascodes on the VCM sources alone give 7.89 mV (Ap); on every other output
+of the cell as well, with the CMFB cascode below, 3.82 mV against 3.99 mV
+without them (A2). The rest lies in the resonator: on a fixed 1.8 V supply
+with the rest swept it moves -0.24 mV (X2). An nfet cascode on each CMFB
+output device xo, gate on VCM, gives 3.99 mV, but leaves xo with 0.06 V
+across it and bp 5.7 mV under VCM1 (e2); the sense sources and the vbp
+diodes on a fixed supply take 0.9 mV more off (Y6), the loads and their
+diodes 2.3 mV (Y3); routing the CMI pins of all five slices to the loops for
+more loop gain gives 7.40 mV (sB). A third to a half of what remains is a
+knee below 1.6 V (2.0 of the 5.54 mV from 1.54 to 1.6 V): there CMO stands
+1.045 V under VDD (the loads' long pfets) and ref 0.39 V over VSS, so at
+1.54 V xo and its cascode share 0.105 V (``show`` of the e2 operating points
+at 1.54 and 1.8 V, build/lead/dcs/op), and xo alone would be at the edge of
+its saturation in weak inversion; a cascode cannot stand in that space. The
+pulse cannot end later, because the detector's threshold spreads from 1.24
+to 1.57 V over the corners (the first paragraph on the slow ramp). The
+cascodes of the bias cell are taken; they lower the supply current at 1.8 V
+by 2.4% and the centre by 2.6% on the schematic (build/lead/rA), so gm2's
+gates carry one oxide unit less a side, 12 against 13. On the extracted core
+``gate_dc_ramp`` then reads 4.81 mV at typical (build/lead/ramp4), against
+7.36 mV, and ``signoff sim`` of resonance reads +0.49%, -3.89% and +4.42%,
+the crossings -6.31% to +5.45% (build/lead/res4), and ``signoff run
+signoff/passives.toml`` -8.17% to +7.52%. ``signoff run`` of the amplifier
+on the same design meets every other row, with the gain at 40.87 dB at
+typical, 40.27 to 41.24 dB over the 30 samples, the supply at 1.296 µA and
+headroom at 39.1 mV at least. This is the third recorded run on the row, and
+it stays listed at its best figure: meeting it needs a CMFB output with room
+at 1.55 V, or a release whose threshold tracks the loads' pfets, which is a
+change of the common-mode loop or of the power-on path for a design review
+first.

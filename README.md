@@ -31,7 +31,7 @@ to SKY130.
 ## Results
 
 The table below gives the figures of the sign-off run
-`signoff run signoff/pomrix.toml` on commit f64d60a, at gmin = 1e-15, with
+`signoff run signoff/pomrix.toml` on commit 4d91a28, at gmin = 1e-15, with
 the resonator simulated from its Magic extraction (`build/gds/resonator.gds`,
 capacitance only) and every other block from its schematic. The corners are
 typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, 0 C, R and C high) and fast (ff,
@@ -41,25 +41,25 @@ gives every figure with its source, the curves, and what is not met.
 
 | Figure | Limit | typical | slow | fast | Status |
 |---|---|---|---|---|---|
-| Demodulated DC gain, 0.1 mV input (gain_typ, gain) | 38 to 42 dB at typical, 34 to 43 dB | 40.64 dB | 38.88 dB | 40.99 dB | met |
-| Gain at 1 mV against 0.1 mV (gain_1mv) | within ±3% | -0.52% | -1.76% | +0.70% | met |
-| Bandpass centre against the 8 kHz clock (resonance) | within ±10% | +0.28% | -4.33% | +4.46% | met |
-| Same at 0 and 70 C (own row resonance_crossings) | within ±10% | +1.24, -0.63% | -4.33, -6.57% | +5.59, +4.46% | met |
-| Same with R and C low at ss, high at ff, 0 and 70 C (own row resonance_passives, `signoff run signoff/passives.toml` on the same commit) | within ±10% | | -6.34, -8.49% | +7.75, +6.53% | met |
-| Input noise, 0.5 to 7 Hz (noise), estimate from .noise | at most 0.6 µVrms at slow, 70 C | | 0.368 µVrms | | met (stretch 0.35 missed) |
-| Residual input offset, \|mean\| + 3 sigma of 30 samples (offset) | within ±100 µV | 46.9 µV | | | met |
-| Supply current, host bias excluded (supply) | at most 1.4 µA | 1.328 µA | | | met |
-| bp, it common mode settled after power-up (startup_cm1, cm2) | at most 5 ms | 0.96, 0.66 ms | 1.03, 0.71 ms | 0.87, 0.73 ms | met |
-| Phase margin, bp and it loops and follower (stability) | at least 45° | 65.6, 72.1, 87.5° | 70.6, 72.8, 87.8° | 58.5, 71.0, 87.2° | met |
-| Model gain against transistors (model_gain) | within ±0.5 dB | +0.06 dB | +0.02 dB | +0.13 dB | met |
-| Bridge current for 0.04 g, model (bridge_current, stretch) | at most 1 µA | 0.85 µA | 0.88 µA | 0.91 µA | met |
-| Gain and supply over 30 mismatch samples (own rows gain_typ_samples, supply_samples) | 38 to 42 dB, at most 1.4 µA | 40.02 to 40.88 dB, 1.277 to 1.377 µA | | | met |
-| 1 mV linearity over 30 mismatch samples (own row gain_1mv_samples) | within ±3% | -1.71 to +0.29% | | | met |
-| Return 1 s after a 20 mV kick of gates, bp and it (own rows kick) | at most 1 mV | 0.005 mV | 0.019 mV | 0.002 mV | met |
-| Attenuated gate DC at the operating point, 0 and 70 C (own rows gate_op) | at most 2 mV | 0.08, 0.24 mV | 0.13, 0.29 mV | 0.04, 0.18 mV | met |
-| Attenuated gate DC 5 ms after power-up, 0 and 70 C (own row gate_dc) | at most 2 mV | 0.14, 0.12 mV | 0.14, 0.15 mV | 0.15, 0.42 mV | met |
-| Headroom at the peak swing (own row headroom) | at least 0 mV | | | 46.0 mV (0 C, 1.7 V), the least of twelve points | met |
-| Attenuated gate DC after a 1 ms dip to 1.2 V and after a 50 ms ramp (own rows gate_dc_dip, gate_dc_ramp) | at most 2 mV | 0.32 mV, 7.36 mV | | | dip met, ramp missed |
+| Demodulated DC gain, 0.1 mV input (gain_typ, gain) | 38 to 42 dB at typical, 34 to 43 dB | 40.87 dB | 39.22 dB | 41.23 dB | met |
+| Gain at 1 mV against 0.1 mV (gain_1mv) | within ±3% | -0.33% | -1.81% | +0.76% | met |
+| Bandpass centre against the 8 kHz clock (resonance) | within ±10% | +0.49% | -3.89% | +4.42% | met |
+| Same at 0 and 70 C (own row resonance_crossings) | within ±10% | +1.43, -0.50% | -3.89, -6.31% | +5.45, +4.42% | met |
+| Same with R and C low at ss, high at ff, 0 and 70 C (own row resonance_passives, `signoff run signoff/passives.toml` on the same commit) | within ±10% | | -5.84, -8.17% | +7.52, +6.41% | met |
+| Input noise, 0.5 to 7 Hz (noise), estimate from .noise | at most 0.6 µVrms at slow, 70 C | | 0.358 µVrms | | met (stretch 0.35 missed) |
+| Residual input offset, \|mean\| + 3 sigma of 30 samples (offset) | within ±100 µV | 53.9 µV | | | met |
+| Supply current, host bias excluded (supply) | at most 1.4 µA | 1.296 µA | | | met |
+| bp, it common mode settled after power-up (startup_cm1, cm2) | at most 5 ms | 0.96, 0.66 ms | 1.02, 0.81 ms | 0.88, 0.77 ms | met |
+| Phase margin, bp and it loops and follower (stability) | at least 45° | 65.0, 72.2, 87.5° | 70.4, 73.0, 87.8° | 57.5, 71.2, 87.2° | met |
+| Model gain against transistors (model_gain) | within ±0.5 dB | +0.07 dB | +0.02 dB | +0.13 dB | met |
+| Bridge current for 0.04 g, model (bridge_current, stretch) | at most 1 µA | 0.82 µA | 0.86 µA | 0.88 µA | met |
+| Gain and supply over 30 mismatch samples (own rows gain_typ_samples, supply_samples) | 38 to 42 dB, at most 1.4 µA | 40.27 to 41.24 dB, 1.260 to 1.352 µA | | | met |
+| 1 mV linearity over 30 mismatch samples (own row gain_1mv_samples) | within ±3% | -1.67 to +0.25% | | | met |
+| Return 1 s after a 20 mV kick of gates, bp and it (own rows kick) | at most 1 mV | 0.007 mV | 0.015 mV | 0.003 mV | met |
+| Attenuated gate DC at the operating point, 0 and 70 C (own rows gate_op) | at most 2 mV | 0.07, 0.24 mV | 0.12, 0.29 mV | 0.03, 0.18 mV | met |
+| Attenuated gate DC 5 ms after power-up, 0 and 70 C (own row gate_dc) | at most 2 mV | 0.13, 0.06 mV | 0.15, 0.06 mV | 0.15, 0.62 mV | met |
+| Headroom at the peak swing (own row headroom) | at least 0 mV | | | 39.1 mV (0 C, 1.7 V), the least of twelve points | met |
+| Attenuated gate DC after a 1 ms dip to 1.2 V and after a 50 ms ramp (own rows gate_dc_dip, gate_dc_ramp) | at most 2 mV | 0.33 mV, 4.81 mV | | | dip met, ramp missed |
 | Other own rows (ota, follower, gm1 offset, slow pole, noise injection) | README, section 5 | | | | met |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. The drawn
@@ -67,9 +67,8 @@ resonator alone (`signoff run signoff/resonator.toml`) ends in `SIGNOFF PASS`:
 DRC, LVS, extraction, its own centre-frequency row and its planted layout
 fault. So does the bandpass centre at the R and C pairings
 (`signoff/passives.toml`). The amplifier ends in `SIGNOFF OPEN`, 37 of 38
-spec items met and both planted circuit faults caught once the pending list
-drops the two rows that this run met: the row still open is in
-`signoff/pending` with its best figure and reason (section 7).
+spec items met and both planted circuit faults caught: the row still open
+is in `signoff/pending` with its best figure and reason (section 7).
 
 ## 1. Ports
 
@@ -104,8 +103,8 @@ The design values at the typical corner are listed below.
 | Q | 3.3 to 3.5 on the extracted core (3 to 4.5 allowed) |
 | Peak gain G1/G4 | 138 (42.8 dB), 41 dB demodulated |
 | G1 | 3.0 µS, hvt PMOS pair in weak inversion (gm/ID about 24) |
-| G2, G3, G4 | 33, 155 and 21.4 nS after attenuation (`ota` bench, schematic) |
-| Attenuation k = Ca/(Ca + Cb) | 0.12 (gm2), 0.37 (gm3), 0.28 (gm4), 10 µm MIM units over 5 µm nfet_01v8_lvt gate units |
+| G2, G3, G4 | 34.2, 147 and 21.3 nS after attenuation (`ota` bench, extracted core, sign-off run of 4d91a28) |
+| Attenuation k = Ca/(Ca + Cb) | 0.13 (gm2), 0.37 (gm3), 0.28 (gm4), 10 µm MIM units over 5 µm nfet_01v8_lvt gate units |
 | Resonator pairs | Krummenacher slices of nfet_01v8_lvt units (W 0.42, L 20 µm, ute -1.18), inversion coefficient about 6, K = 1/6 |
 | Integrating capacitance | 1.46 pF at bp and 1.30 pF at it (schematic); 72% and 68% of it follows the MIM on the extracted core (`share` bench, commit ee8ab77), so the attenuation ratios cancel the MIM corner |
 | Attenuated gate DC | subthreshold nfet feed from the gate's own node, 25 to 40 GΩ, set by a PTAT replica; its junction leakage is returned from the VDD well, and a power-on transmission gate lies across it |
@@ -126,7 +125,7 @@ Changes from the published design:
 ## 3. Blocks
 
 Each block is one hand-written subcircuit in `cells/`. The amplifier draws
-1.33 µA at the typical corner in `dcgain`; the table gives what each block
+1.30 µA at the typical corner in `dcgain`; the table gives what each block
 takes of it.
 
 | Cell | Contents | Current |
@@ -135,7 +134,7 @@ takes of it.
 | `gm1` | hvt PMOS pair (n-well at VDD), folded into NMOS cascodes, cascoded PMOS output sources, all mirrored from one reference | 640 nA, its 20 nA reference included |
 | `resonator` | gm2 (two slices), gm3 (three slices) and gm4 (`ota_kj`), each behind a MIM attenuator with its DC feeds, triode-string CMFB on bp and it (`cmfb`), MIM and gate-oxide integrating capacitors; drawn (`layout/resonator.py`) | about 0.64 µA with the bias block |
 | `lpf` | two gm-C followers, each a Krummenacher pair of regular-VT nfets with a 6:1 divided output | about 32 nA |
-| `bias` | IBIAS mirror to the reference pins, two common-mode references from replica stacks, and the power-on pulse (PON, PONB) from a supply detector and a timer | included above |
+| `bias` | IBIAS mirror to the reference pins, cascoded where the supply would move it, two common-mode references from replica stacks, and the power-on pulse (PON, PONB) from a supply detector and a timer | included above |
 
 ## 4. Getting started
 
@@ -275,18 +274,22 @@ operating point 1 s after a 20 mV kick at every corner and crossing.
 
 The power-on pulse from the bias cell closes a transmission gate across each
 feed while a supply detector made from IBIAS reads the supply low, then for
-about 3 ms. Five ms after a 100 µs supply ramp every gate is within 0.42 mV
-of its node at every corner and crossing, and 0.32 mV after a 1 ms dip to
-1.2 V. After a 50 ms ramp the gates are 7.36 mV off, because the pulse ends
-near 1.57 V and the bp common mode still rises by about 7.7 mV up to 1.8 V;
-the fix lies in the common modes' supply rejection, and the row is listed.
+about 3 ms. Five ms after a 100 µs supply ramp every gate is within 0.62 mV
+of its node at every corner and crossing, and 0.33 mV after a 1 ms dip to
+1.2 V. After a 50 ms ramp the gates are 4.81 mV off, because the pulse ends
+near 1.57 V and the common modes still rise up to 1.8 V. Cascodes in the
+bias cell took the figure down from 7.36 mV; much of the rest lies in the
+common-mode loop's output device, which has about 0.1 V of room at 1.55 V,
+and in the detector's spread of threshold over the corners. After three
+recorded runs the row stays listed with this figure (`doc/failures.rst`,
+slow ramp, third run).
 
 The CMFB sense strings have an lvt top device, and the headroom row keeps at
-least 46 mV at all twelve points. The tails and the tail master are built of
+least 39.1 mV at all twelve points. The tails and the tail master are built of
 four and sixteen units at the unit's inversion level, because their mismatch
 and that of the bias mirror chain set the f0 spread, so over the 30 mismatch
-samples at typical the gain reads 40.02 to 40.88 dB, the 1 mV linearity
--1.71% to +0.29% and the supply at most 1.377 µA.
+samples at typical the gain reads 40.27 to 41.24 dB, the 1 mV linearity
+-1.67% to +0.25% and the supply at most 1.352 µA.
 
 The 300-draw run of `offset` (`make offset-300`) was made at gmin = 1e-15 on
 commit 1967bc2, before the tail units: the offset read 59.2 µV, but 6 of 297
@@ -305,7 +308,7 @@ cover them.
 ## 8. Figures
 
 The figures are drawn by `make plots` (module `pomrix.plots`) from the run
-folders of the sign-off run of commit f64d60a (gmin = 1e-15, extracted core)
+folders of the sign-off run of commit 4d91a28 (gmin = 1e-15, extracted core)
 and of `make clock-sweep` on the same commit. The datasheet shows all of
 them.
 
