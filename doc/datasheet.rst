@@ -431,13 +431,15 @@ figure is taken at gmin = 1e-15 on the extracted core.
      - The regular-VT follower pair, taken for offset and headroom, raised
        the low-pass share from 0.108 to 0.170 µVrms.
 
-The 300-draw run of ``offset`` (``make offset-300``) was made at
-gmin = 1e-15 on commit 1967bc2, before the tails of four units. It gave
-59.2 µV of offset, the 1 mV linearity at -3.34% to +3.00% over 297 draws
-with 6 outside ±3% and 3 draws unsettled, the gain at 37.67 to 40.92 dB with
-one draw under 38 dB, and the supply at 1.249 to 1.409 µA with 3 draws over
-1.4 µA. It has not been run on the present design and stays in
-``signoff/pending``.
+The 300-draw run of ``offset`` (``make offset-300``) at gmin = 1e-15 on
+commit 4d91a28 (extracted core, typical) gives the 1 mV linearity at
+-2.29% to +0.72% over 298 draws, none outside ±3%, with 2 draws unsettled,
+the supply at 1.242 to 1.352 µA, and the gain at 40.27 to 41.31 dB, except
+on draw 135: there the bp common mode stands at 1.39 V against VCM1 at
+1.05 V, in the operating point and after a power-up, the gain reads
+29.46 dB and the offset of the 300 draws 118.6 µV (56.3 µV without it).
+The bp loop appears to run out of range on that draw (failure log,
+section 6); the run stays in ``signoff/pending``.
 
 8. Verification
 ---------------

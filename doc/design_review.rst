@@ -625,3 +625,7 @@ R43), ``gate_dc_dip`` 0.33 mV, ``gate_op`` 0.03 to 0.29 mV (R42),
 the 1 mV linearity -1.67% to +0.25% and the supply 1.260 to 1.352 µA (R34),
 and ``headroom`` at least 39.1 mV (R24). ``gate_dc_ramp`` reads 4.81 mV and
 stays listed.
+``make offset-300`` on the same commit (R34) reads the 1 mV linearity at
+-2.29% to +0.72% over 298 draws, none outside ±3%, but draw 135 holds bp's
+common mode at 1.39 V and reads 29.46 dB; that run stays listed (failure
+log, section 6).

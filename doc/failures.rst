@@ -815,3 +815,22 @@ it stays listed at its best figure: meeting it needs a CMFB output with room
 at 1.55 V, or a release whose threshold tracks the loads' pfets, which is a
 change of the common-mode loop or of the power-on path for a design review
 first.
+
+**Draw 135 of the 300.** ``make offset-300`` on commit 4d91a28 (extracted
+core, typical, gmin = 1e-15) reads the 1 mV linearity at -2.29% to +0.72%
+over 298 draws, none outside ±3% (6 of 297 on commit 1967bc2), with draws
+153 and 155 unsettled by 0.21% across the level, the supply at 1.242 to
+1.352 µA and the gain at 40.27 to 41.31 dB, but draw 135 at 29.46 dB and the
+offset at 118.6 µV (|mean| + 3 sigma; 56.3 µV without that draw). On draw
+135 the operating point puts bp at 1.512 and 1.264 V against VCM1 at 1.050
+V, gm2's and gm4's gates near 1.20 V with their feeds cut off, and CMO1 at
+0.80 V (build/lead/s135); the output chopper then carries 0.25 V of
+differential DC into the low-pass, whose gain falls to 0.28. The same draw
+in the gate_dc deck at typical and 27 C, from a supply ramp with the
+switches closed (build/lead/gdc135, run deck edited), holds bp at 1.3875 and
+1.3850 V 6.3 ms after the ramp, so the power-up reaches the same high common
+mode, and the gates end 2.4 to 3.1 mV under bp. CMO1 stays near the 1.0 V
+under VDD that the loads' VSG sets on a nominal draw (1.045 V on the
+schematic at typical) for 0.34 V of common-mode error, which points to the
+bp loop at the end of its range against this draw's loads and tails. It has
+not been traced further or mended, and the row stays listed.

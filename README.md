@@ -291,11 +291,12 @@ and that of the bias mirror chain set the f0 spread, so over the 30 mismatch
 samples at typical the gain reads 40.27 to 41.24 dB, the 1 mV linearity
 -1.67% to +0.25% and the supply at most 1.352 µA.
 
-The 300-draw run of `offset` (`make offset-300`) was made at gmin = 1e-15 on
-commit 1967bc2, before the tail units: the offset read 59.2 µV, but 6 of 297
-draws missed ±3% at 1 mV, 3 draws did not settle, one draw read 37.67 dB and
-3 drew more than 1.4 µA. It has not been run on the present design and stays
-listed.
+The 300-draw run of `offset` (`make offset-300`) at gmin = 1e-15 on commit
+4d91a28 puts the 1 mV linearity at -2.29% to +0.72% over 298 draws, none
+outside ±3% (2 unsettled), and the supply at most 1.352 µA, but on draw 135
+the bp common mode stands at 1.39 V, in the operating point and after a
+power-up: the gain reads 29.46 dB there and the offset of the 300 draws
+118.6 µV (56.3 µV without it). The run stays listed.
 
 `doc/failures.rst` records every attempt with its figures.
 
