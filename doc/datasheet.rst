@@ -59,7 +59,8 @@ The top cell ``pomrix`` (``cells/pomrix.spice``) has the ports below.
    * - IBIAS
      - input
      - PTAT bias current from the host into the pin, 50 nA at 27 °C
-       (I = 50 nA · T/300.15 K)
+       (I = 50 nA · T/300.15 K), exactly as given: f0 follows IBIAS, so an
+       IBIAS error detunes the bandpass and lowers the gain
    * - CLK
      - input
      - 8 kHz chopper clock, CMOS levels, 50% duty
@@ -71,7 +72,8 @@ The top cell ``pomrix`` (``cells/pomrix.spice``) has the ports below.
      - demodulated output, common mode near 1.0 V, up to 0.216 pF each
 
 The operating conditions are listed below. Every figure of this datasheet
-is simulated within them.
+is simulated within them, with IBIAS from a source of exactly
+50 nA · T/300.15 K, shunted by 1 GΩ as in every bench.
 
 .. list-table::
    :header-rows: 1
@@ -138,13 +140,18 @@ analysis.
      - -0.33%
      - -1.81%
      - +0.76%
-     - ``dcgain``, extracted core
+     - ``dcgain``, extracted core, read within 12 ms of the 1 mV step,
+       before the attenuated gates settle; a 1 mV input held longer lowers
+       the gain further, which this figure does not include
    * - Same over 30 mismatch samples
      - within ±3%
      - -1.67% to +0.25%
      -
      -
-     - ``offset`` levels, ahead of the low-pass; every draw settled
+     - ``offset`` levels ahead of the low-pass, no draw left out by the
+       bench's drift test, read within 2.25 ms of each 1 mV step, before
+       the attenuated gates settle; a 1 mV input held longer lowers the gain
+       further, which this figure does not include
    * - Bandpass centre against the clock
      - within ±10%
      - +0.49%
@@ -347,8 +354,12 @@ SKY130 1.8 V devices changes it as follows.
   subthreshold feed of 25 to 40 GΩ, biased by a PTAT replica, so that at DC
   gm2 still senses bp and the gm2 and gm3 loop holds the differential DC of
   bp. Two off pfets return its junction leakage from the VDD well, and a
-  transmission gate across the feed holds the gate on its node for about
-  3 ms after the supply comes up.
+  transmission gate across the feed, closed by a power-on pulse, holds the
+  gate on its node for about 3 ms after the supply comes up. The pulse
+  fires on a power-up from a discharged supply. After a dropout of the
+  supply to 0 V it can fail to fire, and no bench runs a dropout. The gates
+  then return to their nodes through the feeds alone, and the gain reads
+  low until they do.
 
 6. Capacitance share and centre-frequency spread
 ------------------------------------------------

@@ -42,7 +42,7 @@ gives every figure with its source, the curves, and what is not met.
 | Figure | Limit | typical | slow | fast | Status |
 |---|---|---|---|---|---|
 | Demodulated DC gain, 0.1 mV input (gain_typ, gain) | 38 to 42 dB at typical, 34 to 43 dB | 40.87 dB | 39.22 dB | 41.23 dB | met |
-| Gain at 1 mV against 0.1 mV (gain_1mv) | within ±3% | -0.33% | -1.81% | +0.76% | met |
+| Gain at 1 mV against 0.1 mV (gain_1mv, `dcgain`), read within 12 ms of the 1 mV step, before the attenuated gates settle; a 1 mV input held longer lowers the gain further, which this figure does not include | within ±3% | -0.33% | -1.81% | +0.76% | met |
 | Bandpass centre against the 8 kHz clock (resonance) | within ±10% | +0.49% | -3.89% | +4.42% | met |
 | Same at 0 and 70 C (own row resonance_crossings) | within ±10% | +1.43, -0.50% | -3.89, -6.31% | +5.45, +4.42% | met |
 | Same with R and C low at ss, high at ff, 0 and 70 C (own row resonance_passives, `signoff run signoff/passives.toml` on the same commit) | within ±10% | | -5.84, -8.17% | +7.52, +6.41% | met |
@@ -54,7 +54,7 @@ gives every figure with its source, the curves, and what is not met.
 | Model gain against transistors (model_gain) | within ±0.5 dB | +0.07 dB | +0.02 dB | +0.13 dB | met |
 | Bridge current for 0.04 g, model (bridge_current, stretch) | at most 1 µA | 0.82 µA | 0.86 µA | 0.88 µA | met |
 | Gain and supply over 30 mismatch samples (own rows gain_typ_samples, supply_samples) | 38 to 42 dB, at most 1.4 µA | 40.27 to 41.24 dB, 1.260 to 1.352 µA | | | met |
-| 1 mV linearity over 30 mismatch samples (own row gain_1mv_samples) | within ±3% | -1.67 to +0.25% | | | met |
+| 1 mV linearity over 30 mismatch samples (own row gain_1mv_samples, `offset`), read within 2.25 ms of each 1 mV step, before the attenuated gates settle; a 1 mV input held longer lowers the gain further, which this figure does not include | within ±3% | -1.67 to +0.25% | | | met |
 | Return 1 s after a 20 mV kick of gates, bp and it (own rows kick) | at most 1 mV | 0.007 mV | 0.015 mV | 0.003 mV | met |
 | Attenuated gate DC at the operating point, 0 and 70 C (own rows gate_op) | at most 2 mV | 0.07, 0.24 mV | 0.12, 0.29 mV | 0.03, 0.18 mV | met |
 | Attenuated gate DC 5 ms after power-up, 0 and 70 C (own row gate_dc) | at most 2 mV | 0.13, 0.06 mV | 0.15, 0.06 mV | 0.15, 0.62 mV | met |
@@ -77,7 +77,7 @@ The top cell `pomrix` (`cells/pomrix.spice`) has the ports below.
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V |
-| IBIAS | input | PTAT bias current from the host, 50 nA at 27 C (I = 50 nA · T/300.15 K), into the pin |
+| IBIAS | input | PTAT bias current from the host, 50 nA at 27 C (I = 50 nA · T/300.15 K), into the pin, exactly as given: f0 follows IBIAS, so an IBIAS error detunes the bandpass and lowers the gain |
 | CLK | input | 8 kHz chopper clock, CMOS levels, 50% duty |
 | INP, INN | input | bridge output, common mode 0 to 50 mV, 3.5 kΩ differential source |
 | OUTP, OUTN | output | demodulated output, common mode near 1.0 V, up to 0.216 pF on each |
@@ -196,7 +196,7 @@ node, a state that only the simulator holds.
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| `dcgain` | transient with ±0.1 mV and ±1 mV steps; the final value of each step is extrapolated from a one-exponential fit of clock-period averages, because the 50 Hz low-pass settles with a 3.2 ms time constant | gain_db, gain_1mv_error_pct, idd_ua |
+| `dcgain` | transient with ±0.1 mV and ±1 mV steps; the final value of each step is extrapolated from a one-exponential fit of clock-period averages, because the 50 Hz low-pass settles with a 3.2 ms time constant; the fit does not include the slower settling of the attenuated gates under a large swing | gain_db, gain_1mv_error_pct, idd_ua |
 | `resonance` | AC with the choppers static and the low-pass attached, bp over the input | f0_error_pct, q, peak_db |
 | `noise` | .noise with the choppers static; bp noise at the first three odd clock harmonics folded to 0.5 to 7 Hz and referred through the demodulated gain, plus the noise of a separate low-pass at the bp common mode | vn_uvrms |
 | `offset` | transient at zero input, then levels of +0.1, -0.1, +1 and -1 mV, 30 fixed-seed mismatch samples | vos_uv, gain_db, gain_1mv_error_pct |
@@ -239,7 +239,7 @@ an explicit floorplan of rows. gm2's two slices form a cross-coupled quad and
 gm3's three slices a two-row checkerboard, with their degeneration units in
 ABBA order and dummies at each row end. The halves of every attenuator,
 integrating capacitor and oxide-unit pair are interleaved, and the CMFB sense
-strings stand side by side in isolated p-wells. The cell is 309.6 × 239.0 µm.
+strings stand side by side in isolated p-wells. The cell is 352.0 × 324.3 µm.
 Magic puts 143 to 226 fF of wiring on bp, it and each attenuated gate, which
 moved f0 by -11% at first; the unit counts were re-centred on the extraction.
 The planted layout fault (`tests/faults/string_wells_joined.patch`, the n-well
@@ -274,15 +274,19 @@ operating point 1 s after a 20 mV kick at every corner and crossing.
 
 The power-on pulse from the bias cell closes a transmission gate across each
 feed while a supply detector made from IBIAS reads the supply low, then for
-about 3 ms. Five ms after a 100 µs supply ramp every gate is within 0.62 mV
-of its node at every corner and crossing, and 0.33 mV after a 1 ms dip to
-1.2 V. After a 50 ms ramp the gates are 4.81 mV off, because the pulse ends
-near 1.57 V and the common modes still rise up to 1.8 V. Cascodes in the
-bias cell took the figure down from 7.36 mV; much of the rest lies in the
-common-mode loop's output device, which has about 0.1 V of room at 1.55 V,
-and in the detector's spread of threshold over the corners. After three
-recorded runs the row stays listed with this figure (`doc/failures.rst`,
-slow ramp, third run).
+about 3 ms. The pulse fires on a power-up from a discharged supply. After a
+dropout of the supply to 0 V it can fail to fire, and no bench runs a
+dropout. The gates then return to their nodes through the feeds alone, and
+the gain reads low until they do.
+
+Five ms after a 100 µs supply ramp every gate is within 0.62 mV of its node
+at every corner and crossing, and 0.33 mV after a 1 ms dip to 1.2 V. After a
+50 ms ramp the gates are 4.81 mV off, because the pulse ends near 1.57 V and
+the common modes still rise up to 1.8 V. Cascodes in the bias cell took the
+figure down from 7.36 mV; much of the rest lies in the common-mode loop's
+output device, which has about 0.1 V of room at 1.55 V, and in the detector's
+spread of threshold over the corners. After three recorded runs the row stays
+listed with this figure (`doc/failures.rst`, slow ramp, third run).
 
 The CMFB sense strings have an lvt top device, and the headroom row keeps at
 least 39.1 mV at all twelve points. The tails and the tail master are built of
