@@ -239,7 +239,8 @@ an explicit floorplan of rows. gm2's two slices form a cross-coupled quad and
 gm3's three slices a two-row checkerboard, with their degeneration units in
 ABBA order and dummies at each row end. The halves of every attenuator,
 integrating capacitor and oxide-unit pair are interleaved, and the CMFB sense
-strings stand side by side in isolated p-wells. The cell is 352.0 × 324.3 µm.
+strings stand side by side in isolated p-wells. The cell that `make layout`
+draws is 352.0 × 324.3 µm.
 Magic puts 143 to 226 fF of wiring on bp, it and each attenuated gate, which
 moved f0 by -11% at first; the unit counts were re-centred on the extraction.
 The planted layout fault (`tests/faults/string_wells_joined.patch`, the n-well
